@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := bias lna mixer tia dac comparator
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all install build netlists test pytest signoff chain clean
+
+all: install build chain
+
+install:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+build: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem exits 0 even when a symbol is missing, so the netlist is checked for its subcircuit
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/cells -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+	@! grep -qE '\bnet[0-9]+\b' $@ || { echo "unlabelled net in $@"; rm -f $@; exit 1; }
+
+# the coil model is copied into the lna netlist through its symbol
+build/cells/lna.spice: cells/coil.sym spice/coil.spice
+
+include rtl.mk
+
+chain: build
+	signoff sim signoff/olarx.toml chain --corner tt
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: install build pytest signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+olarx conversion after its own wake-up and trim
+.param supply_start=1 supply_ramp=1n en_edge=1n
+.param en_start=10n lo_start=2u incident=2m f_rf=5.205g f_lo=5.2g
+.param settle=100n record=200n
+.include benches/receiver.inc
+
+* fine step bound while the lo runs: corners every 10 ps from lo_start on
+vstep step 0 pulse(0 1 {lo_start} 10p 10p 0 20p)
+rstep step 0 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ip) v(in) v(qp) v(qn) v(ready) v(vdd) i(vdd)
+tran 0.2n 2.3u 0 2n
+rusage time
+let points = length(time)
+print points
+
+meas tran supply_current avg i(vdd) from=2.1u to=2.3u
+let power_mw = -supply_current * mean(v(vdd)) * 1e3
+print power_mw
+
+let ip = v(ip)
+let in = v(in)
+let qp = v(qp)
+let qn = v(qn)
+let ready = v(ready)
+wrdata chain.txt ip in qp qn ready
+.endc
+.end

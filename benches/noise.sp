@@ -1,0 +1,72 @@
+olarx noise: lna noise figure at 5.2 ghz with both mixers and both tias as load
+
+* supplies and enable
+vsupply vdd 0 {vdd}
+vground vss 0 0
+venable enable 0 {vdd}
+renable enable en 1k
+
+* bias currents and common mode
+ilnan vdd ibn_lna 10u
+ilnap ibp_lna vss 10u
+itiain vdd ibn_tia_i 10u
+itiaip ibp_tia_i vss 10u
+itiaqn vdd ibn_tia_q 10u
+itiaqp ibp_tia_q vss 10u
+vreference reference vss 0.35
+rreference reference vocm 1k
+
+* floating differential source, 100 ohm in all, pad allowance on each pin
+* the source resistors are noiseless, so the input-referred noise is the lna's own
+vinput drive_p drive_n dc 0 ac 1
+rsourcep drive_p rfp 50 noisy=0
+rsourcen drive_n rfn 50 noisy=0
+rfloat drive_n vss 1g noisy=0
+cpad1 rfp vss 80f
+cpad2 rfn vss 80f
+
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan lna
+
+* differential current into the mixers, 1 v per ampere at the output node
+rsensep lnap mixp 1 noisy=0
+rsensen lnan mixn 1 noisy=0
+esensep half vss lnap mixp 1
+esensen differential half mixn lnan 1
+
+* one lo phase of each mixer held high
+vloip loip_source vss {vdd}
+rloip loip_source lo_ip 50
+vloin loin_source vss 0
+rloin loin_source lo_in 50
+vloqp loqp_source vss {vdd}
+rloqp loqp_source lo_qp 50
+vloqn loqn_source vss 0
+rloqn loqn_source lo_qn 50
+
+xmixer_i vss mixp mixn lo_ip lo_in bb_ip bb_in mixer
+xmixer_q vss mixp mixn lo_qp lo_qn bb_qp bb_qn mixer
+
+xtia_i vdd vss en ibp_tia_i ibn_tia_i vocm bb_ip bb_in ip in tia
+xtia_q vdd vss en ibp_tia_q ibn_tia_q vocm bb_qp bb_qn qp qn tia
+cloadip ip vss 2p
+cloadin in vss 2p
+cloadqp qp vss 2p
+cloadqn qn vss 2p
+
+* klu gives wrong noise results
+.options sparse
+
+.control
+set num_threads=1
+noise v(differential) vinput lin 2 5.2g 5.3g
+setplot noise1
+let density = inoise_spectrum[0]^2
+if length(inoise_spectrum) < 2 or density <= 0
+  echo noise analysis gave no input-referred density
+  quit 1
+end
+let nf_db = 10*log10(1 + density/(4*1.380649e-23*290*100))
+print nf_db
+.endc
+
+.end

@@ -1,0 +1,46 @@
+import os
+
+import numpy as np
+
+from olarx.spectrum import tone_amplitude
+from olarx.waves import (MeasurementError, analysis_seconds, column, crossing, deck_parameters, main_guard, parameter,
+                         read_table, report, run_folder)
+
+
+def conversion(table, values):
+    lo_start = parameter(values, "lo_start")
+    settle = parameter(values, "settle")
+    record = parameter(values, "record")
+    intermediate = abs(parameter(values, "f_rf") - parameter(values, "f_lo"))
+    incident = parameter(values, "incident")
+    supply = parameter(values, "vdd")
+
+    time = column(table, "time")
+    ready = crossing(time, column(table, "ready"), supply / 2)
+    if ready is None or ready >= lo_start:
+        when = "never" if ready is None else f"at {ready * 1e6:.3f} us"
+        raise MeasurementError(f"ready rose {when}, not before the LO started at {lo_start * 1e6:.3f} us")
+
+    start = lo_start + settle
+    figures = {"ready_us": ready * 1e6}
+    gains = []
+    for channel, positive, negative in (("i", "ip", "in"), ("q", "qp", "qn")):
+        output = column(table, positive) - column(table, negative)
+        amplitude = tone_amplitude(time, output, intermediate, start, start + record)
+        gain = 20 * np.log10(amplitude / incident)
+        figures[f"gain_{channel}_db"] = gain
+        gains.append(gain)
+    figures["gain_db"] = min(gains)
+    return figures
+
+
+def main():
+    folder = run_folder()
+    values = deck_parameters(os.path.join(folder, "run.sp"))
+    figures = conversion(read_table(os.path.join(folder, "chain.txt")), values)
+    figures["analysis_s"] = analysis_seconds(os.path.join(folder, "run.log"))
+    report(figures)
+
+
+if __name__ == "__main__":
+    main_guard(main)

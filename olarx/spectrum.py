@@ -1,0 +1,17 @@
+import numpy as np
+
+from olarx.waves import MeasurementError
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    """Peak amplitude of one tone, correlated over a whole number of its periods on the simulator's own time points."""
+    periods = (stop - start) * frequency
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasurementError(f"{start:g} to {stop:g} s is not a whole number of periods of {frequency:g} Hz")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError(f"the record {time[0]:g} to {time[-1]:g} s does not cover {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    phasor = samples * np.exp(-2j * np.pi * frequency * grid)
+    return 2.0 * abs(np.trapezoid(phasor, grid)) / (stop - start)

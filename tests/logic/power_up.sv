@@ -1,0 +1,142 @@
+`timescale 1ns/10ps
+
+module power_up;
+
+  logic       clk = 1'b0;
+  logic       en = 1'b1;
+  logic       bias_ok;
+  logic       cmp_i;
+  logic       cmp_q;
+  logic [5:0] code_i;
+  logic [5:0] code_q;
+  logic       strobe;
+  logic       cmp_en;
+  logic       ready;
+
+  integer seed = 20;
+  int     early_ready = 0;
+
+  trim dut (.*);
+  channel channel_i (.strobe, .code(code_i), .cmp(cmp_i));
+  channel channel_q (.strobe, .code(code_q), .cmp(cmp_q));
+  scoreboard board (.*);
+
+  always #50 clk = ~clk;
+
+  function automatic real uniform(input real low, input real high);
+    return low + (high - low) * ($unsigned($random(seed)) % 100001) / 100000.0;
+  endfunction
+
+  function automatic int pick(input int low, input int high);
+    return low + $unsigned($random(seed)) % (high - low + 1);
+  endfunction
+
+  // Power-up state of every flop and of both clock gate latches. The synchroniser is written last
+  // and through a high level, so that a low reset_n resets the other flops as it would in silicon.
+  task scramble(input logic [3:0] step, input logic [1:0] sync);
+    board.armed = 1'b0;
+    dut.sync = 2'b11;
+    #0.01;
+    dut.step = step;
+    dut.ready = 1'($random(seed));
+    dut.code_i = 6'($random(seed));
+    dut.code_q = 6'($random(seed));
+    if ($random(seed) & 1)
+      force dut.clock_gate.int_fwire_int_GATE = 1'b1;
+    else
+      force dut.clock_gate.int_fwire_int_GATE = 1'b0;
+    if ($random(seed) & 1)
+      force dut.strobe_gate.int_fwire_int_GATE = 1'b1;
+    else
+      force dut.strobe_gate.int_fwire_int_GATE = 1'b0;
+    fork
+      begin
+        wait (clk === 1'b0);
+        #0.01 release dut.clock_gate.int_fwire_int_GATE;
+      end
+      begin
+        wait (dut.gclk === 1'b1);
+        #0.01 release dut.strobe_gate.int_fwire_int_GATE;
+      end
+    join_none
+    #0.01 dut.sync = sync;
+    #0.01;
+  endtask
+
+  task automatic new_offsets();
+    channel_i.offset_mv = uniform(-120.0, 120.0);
+    channel_q.offset_mv = uniform(-120.0, 120.0);
+  endtask
+
+  task automatic check_codes();
+    board.check(code_i == channel_i.expected_code(),
+                $sformatf("code_i %0d, expected %0d", code_i, channel_i.expected_code()));
+    board.check(code_q == channel_q.expected_code(),
+                $sformatf("code_q %0d, expected %0d", code_q, channel_q.expected_code()));
+  endtask
+
+  // ready must stay low from reset until the full search is over
+  always @(posedge ready)
+    if (board.armed && board.strobes < 6)
+      early_ready++;
+
+  // supply ramp with en high: the bias flag is unknown, then low, then rises
+  task automatic ramp_trial(input bit at_zero);
+    if (!at_zero)
+      #(pick(1, 80) + 0.3);
+    bias_ok = 1'bx;
+    scramble(4'($random(seed)), 2'($random(seed)));
+    bias_ok = 1'b0;
+    #0.01 board.armed = 1'b1;
+    board.check(ready === 1'b0 && strobe === 1'b0 && cmp_en === 1'b0,
+                "ready, strobe and cmp_en low at once in reset");
+    board.check(code_i === 6'b100000 && code_q === 6'b100000, "mid-scale codes at once in reset");
+    new_offsets();
+    #(pick(200, 1500) + 0.37);
+    bias_ok = 1'b1;
+    repeat (12) begin
+      @(posedge clk) #0.01;
+      board.check(ready === 1'b0, "ready low during the search");
+    end
+    @(posedge clk) #0.01;
+    board.check(ready === 1'b1, "ready on the thirteenth clock edge");
+    check_codes();
+    #(pick(100, 400));
+  endtask
+
+  // no reset at all: a state outside the sequence returns to idle and searches in full
+  task automatic unused_state_trial();
+    int searches;
+    #(pick(1, 80) + 0.3);
+    scramble(4'(pick(12, 15)), 2'b11);
+    #0.01 board.armed = 1'b1;
+    board.strobes = 0;
+    board.expect_edges = 0;
+    searches = board.searches;
+    new_offsets();
+    @(posedge clk) #0.01;
+    board.check(ready === 1'b0, "ready low after the first edge from an unused state");
+    repeat (10) begin
+      @(posedge clk) #0.01;
+      board.check(ready === 1'b0, "ready low during the search");
+    end
+    @(posedge clk) #0.01;
+    board.check(ready === 1'b1, "ready on the twelfth edge from an unused state");
+    board.check(board.searches == searches + 1, "one search from an unused state");
+    check_codes();
+    board.expect_edges = 13;
+    #(pick(100, 400));
+  endtask
+
+  initial begin
+    ramp_trial(1'b1);
+    repeat (199)
+      ramp_trial(1'b0);
+    repeat (40)
+      unused_state_trial();
+    board.check(early_ready == 0, $sformatf("ready before a full search (%0d times)", early_ready));
+    board.close();
+    $finish;
+  end
+
+endmodule

@@ -1,4 +1,5 @@
-olarx noise: lna noise figure at 5.2 ghz with both mixers and both tias as load
+olarx noise: lna noise figure at 5.2 ghz loaded by both channels
+.include spice/channel.spice
 
 * supplies and enable
 vsupply vdd 0 {vdd}
@@ -6,15 +7,14 @@ vground vss 0 0
 venable enable 0 {vdd}
 renable enable en 1k
 
-* bias currents and common mode
-ilnan vdd ibn_lna 10u
-ilnap ibp_lna vss 10u
-itiain vdd ibn_tia_i 10u
-itiaip ibp_tia_i vss 10u
-itiaqn vdd ibn_tia_q 10u
-itiaqp ibp_tia_q vss 10u
-vreference reference vss 0.35
-rreference reference vocm 1k
+* bias and the rest of the receiver at mid-scale code, comparators idle
+xbias vdd vss en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_tia_q
++ ibp_dac_i ibp_dac_q ibp_cmp_i ibp_cmp_q bias
+vcmp_en cmp_en vss {vdd}
+vstrobe strobe vss 0
+vcentre centre vss {vdd}
+vmsb b5 vss {vdd}
+vlsb b0 vss 0
 
 * floating differential source, 100 ohm in all, pad allowance on each pin
 * the source resistors are noiseless, so the input-referred noise is the lna's own
@@ -33,21 +33,20 @@ rsensen lnan mixn 1 noisy=0
 esensep half vss lnap mixp 1
 esensen differential half mixn lnan 1
 
-* one lo phase of each mixer held high
+* lo_ip held high, every other phase low
 vloip loip_source vss {vdd}
 rloip loip_source lo_ip 50
 vloin loin_source vss 0
 rloin loin_source lo_in 50
-vloqp loqp_source vss {vdd}
+vloqp loqp_source vss 0
 rloqp loqp_source lo_qp 50
 vloqn loqn_source vss 0
 rloqn loqn_source lo_qn 50
 
-xmixer_i vss mixp mixn lo_ip lo_in bb_ip bb_in mixer
-xmixer_q vss mixp mixn lo_qp lo_qn bb_qp bb_qn mixer
-
-xtia_i vdd vss en ibp_tia_i ibn_tia_i vocm bb_ip bb_in ip in tia
-xtia_q vdd vss en ibp_tia_q ibn_tia_q vocm bb_qp bb_qn qp qn tia
+xi vdd vss mixp mixn lo_ip lo_in en ibp_tia_i ibn_tia_i ibp_dac_i ibp_cmp_i vocm
++ b0 b0 b0 b0 b0 b5 centre strobe cmp_en ip in decision_i channel
+xq vdd vss mixp mixn lo_qp lo_qn en ibp_tia_q ibn_tia_q ibp_dac_q ibp_cmp_q vocm
++ b0 b0 b0 b0 b0 b5 centre strobe cmp_en qp qn decision_q channel
 cloadip ip vss 2p
 cloadin in vss 2p
 cloadqp qp vss 2p

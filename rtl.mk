@@ -7,7 +7,7 @@ RTL_SOURCES := $(wildcard rtl/*.sv)
 CLOCK_GATE_MODEL := build/rtl/sg13g2_lgcp_1.v
 CELL_MODELS := $(CLOCK_GATE_MODEL) $(STDCELL_VERILOG)/sg13g2_udp.v
 LOGIC_CASES := power_up en_pulse residual reset
-LOGIC_SUPPORT := tests/logic/channel.sv tests/logic/scoreboard.sv
+LOGIC_SUPPORT := tests/logic/channel.sv tests/logic/scoreboard.sv tests/logic/harness.svh
 
 .PHONY: rtl logic-cases
 
@@ -26,7 +26,7 @@ build/rtl/trim_logic.vvp: $(RTL_SOURCES) $(CELL_MODELS)
 
 build/logic/%.vvp: tests/logic/%.sv $(LOGIC_SUPPORT) $(RTL_SOURCES) $(CELL_MODELS)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -s $* -o $@ $< $(LOGIC_SUPPORT) $(RTL_SOURCES) $(CELL_MODELS)
+	$(IVERILOG) -g2012 -I tests/logic -s $* -o $@ $< $(filter %.sv,$(LOGIC_SUPPORT)) $(RTL_SOURCES) $(CELL_MODELS)
 
 logic-cases: $(LOGIC_CASES:%=build/logic/%.vvp)
 	@status=0; for case in $(LOGIC_CASES); do \

@@ -4,9 +4,9 @@ olarx conversion after its own wake-up and trim
 .param settle=100n record=200n
 .include benches/receiver.inc
 
-* fine step bound while the lo runs: corners every 10 ps from lo_start on
-vstep step 0 pulse(0 1 {lo_start} 10p 10p 0 20p)
-rstep step 0 1k
+* the lo edges and the tone hold the step near 2 ps from lo_start on, so the default tolerance
+* is enough for a gain read from tens of mV and keeps the run near a third of its cost at 1e-4
+.options reltol=1e-3
 
 .control
 set num_threads=1

@@ -27,3 +27,81 @@ Comparator preamplifier in triode
 With 32 kohm loads the preamplifier outputs sat near 0.76 V at tt, which left the PMOS pair with
 about 0.1 V across it, and the gain fell to 1.6. The loads are now 24 kohm and the pair is 16 um by
 0.5 um, which gives a gain of 6 to 7.5 over the corners with the latch inputs near 0.55 V.
+
+TIA latched with its inputs above the pair's range
+--------------------------------------------------
+
+The first TIA had its common-mode feedback acting only on the first-stage NMOS loads. The DC
+operating point at every corner settled with the inputs near 1.17 V and the outputs at the rail.
+There the PMOS input pair is off, nothing lifts the first-stage outputs, and the second-stage
+NMOS stays off, so the common-mode loop has no path left. Two PMOS helpers now share the input
+pair's tail, with their gates at vdd/2 from a divider that power-down opens. In normal operation
+they sit 0.2 V below conduction. When the inputs rise out of range they take the tail current,
+lift both first-stage outputs and pull the outputs down, which removes the second state.
+
+TIA tail out of saturation at ss_cold
+-------------------------------------
+
+With a 20 um input pair and a 48 um tail, the tail kept only 0.09 V at ss_cold and 1.08 V, its
+current fell, and the output common mode sat 36 mV above vocm. The pair is now 60 um by 0.25 um in
+weak inversion and the tail 136 um, each with a reference diode of its own current density. The
+tail keeps 0.17 V at ss_cold and the input common mode is 0.376 V.
+
+Common-mode loop of the TIA unstable
+------------------------------------
+
+The first stability run gave a differential phase margin of 54 degrees but a common-mode margin
+of -2 degrees at 71 MHz. The 8 um by 1 um first-stage loads put a pole near 80 MHz at the node
+that the common-mode amplifier drives. The loads are now 4 um by 0.5 um, the common-mode amplifier
+runs at 40 uA into diodes of one fifth of the loads, and the margin is 46 to 49 degrees over the
+corners. A wake run at ff_cold with the first TIA showed the same fault as a common-mode
+oscillation of 0.4 V at 78 MHz on both outputs, which the differential offset alone did not reveal.
+
+Trim residual up to a whole DAC step
+------------------------------------
+
+The Icarus case that sweeps the channel's offset in 0.1 mV steps found residuals of -4.9 mV at a
+5 mV step and -5.9 mV at a 6 mV step. A sign comparator ends the search on the last level at or
+below zero, and a unit that is on during the search shifts the compared levels with the rest, so
+it cannot centre the result. The fixed unit is now dumped to vss during the search and joins the
+positive TIA input once ready is high. The same sweep then stays within half a step.
+
+Time reversal in the Icarus co-simulation
+-----------------------------------------
+
+The first wake run printed "time reversal in Icarus Shim VPI" at seven clock and strobe edges, and
+each such error voids a run. An input bridge delay of 50 ps put the event into a later analog step
+than the crossing, and when ngspice rejected that step the Icarus side had already advanced. With
+1 ps delays on the input bridges the event falls in the step of its crossing and no reversal is
+left. The output bridges keep their 50 ps edges.
+
+Chain run over its time limit
+-----------------------------
+
+At reltol 1e-4 the chain deck had not finished after 20 minutes. With the LO running, ngspice takes
+steps near 2 ps whatever the step bound, because of the 20 ps LO edges and the switch currents.
+The chain deck alone now sets reltol to 1e-3, which at tt gives 159,422 points in 825 s. The wake
+benches keep 1e-4, since they resolve offsets of a fraction of a millivolt.
+
+LNA bias and match
+------------------
+
+The first LNA drew 8.6 mA, because its bias mirrors ran with 1.1 V across M1 and 0.55 V across the
+diode. The diodes were resized. Its input match was then only -10 dB, with a real input part of
+30 ohm and the DC block adding -16 ohm, so Ls went from 0.6 to 0.9 nH and Lg was retuned. The LNA
+then took 0.95 us to settle after en, because 10 uA charged two 4 pF DC blocks and a 2 pF
+decoupling capacitor. With 2 pF blocks and 1 pF of decoupling it settles in 0.52 us.
+
+Mixer on-resistance
+-------------------
+
+With 24 um switches the on-resistance at ss_cold was 166 ohm, against 80 ohm wanted beside the
+650 ohm of the Ld tank. The switches are now 44 um wide and give 78 ohm.
+
+Coil model missing from the LNA netlist
+---------------------------------------
+
+With the coil model only in the simulator's include list, the LNA netlist referred to a coil
+subcircuit that the sign-off did not find, and xschem wrote an empty coil subcircuit of its own.
+The coil symbol now copies spice/coil.spice into the netlist. ngspice has no pi in parameter
+expressions, so the model writes the number.

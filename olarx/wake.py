@@ -92,8 +92,8 @@ def main(record="wake.txt"):
     figures["analysis_s"] = analysis_seconds(os.path.join(folder, "run.log"))
     report(figures)
     if problem:
+        # the other figures stand, and the missing ready_us fails its row
         print(f"ready_us not measured: {problem}")
-        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -2,26 +2,13 @@
 
 module power_up;
 
-  logic       clk = 1'b0;
   logic       en = 1'b1;
   logic       bias_ok;
-  logic       cmp_i;
-  logic       cmp_q;
-  logic [5:0] code_i;
-  logic [5:0] code_q;
-  logic       strobe;
-  logic       cmp_en;
-  logic       ready;
 
   integer seed = 20;
   int     early_ready = 0;
 
-  trim dut (.*);
-  channel channel_i (.strobe, .code(code_i), .cmp(cmp_i));
-  channel channel_q (.strobe, .code(code_q), .cmp(cmp_q));
-  scoreboard board (.*);
-
-  always #50 clk = ~clk;
+  `include "harness.svh"
 
   function automatic real uniform(input real low, input real high);
     return low + (high - low) * ($unsigned($random(seed)) % 100001) / 100000.0;

@@ -2,25 +2,12 @@
 
 module reset;
 
-  logic       clk = 1'b0;
   logic       en;
   logic       bias_ok;
-  logic       cmp_i;
-  logic       cmp_q;
-  logic [5:0] code_i;
-  logic [5:0] code_q;
-  logic       strobe;
-  logic       cmp_en;
-  logic       ready;
 
   int unknowns = 0;
 
-  trim dut (.*);
-  channel channel_i (.strobe, .code(code_i), .cmp(cmp_i));
-  channel channel_q (.strobe, .code(code_q), .cmp(cmp_q));
-  scoreboard board (.*);
-
-  always #50 clk = ~clk;
+  `include "harness.svh"
 
   wire [14:0] outputs = {code_i, code_q, strobe, cmp_en, ready};
 

@@ -2,26 +2,13 @@
 
 module residual;
 
-  logic       clk = 1'b0;
   logic       en = 1'b0;
   logic       bias_ok = 1'b0;
-  logic       cmp_i;
-  logic       cmp_q;
-  logic [5:0] code_i;
-  logic [5:0] code_q;
-  logic       strobe;
-  logic       cmp_en;
-  logic       ready;
 
   real comparator_offset_mv = 0.0;
   real steps_mv [2] = '{5.0, 6.0};
 
-  trim dut (.*);
-  channel channel_i (.strobe, .code(code_i), .cmp(cmp_i));
-  channel channel_q (.strobe, .code(code_q), .cmp(cmp_q));
-  scoreboard board (.*);
-
-  always #50 clk = ~clk;
+  `include "harness.svh"
 
   task automatic search(input real offset_mv);
     channel_i.offset_mv = offset_mv;

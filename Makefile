@@ -6,7 +6,7 @@ CELLS := bias lna mixer tia dac comparator
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all install build netlists test pytest signoff chain clean
+.PHONY: all install build netlists test pytest signoff chain review-runs plots clean
 
 all: install build chain
 
@@ -33,6 +33,14 @@ include rtl.mk
 
 chain: build
 	signoff sim signoff/olarx.toml chain --corner tt
+
+# longer whole-circuit runs for the design review, kept out of ci
+review-runs: build
+	signoff sim benches/review/review.toml en_pulse --corner ss_cold --out build/review/en_pulse
+	signoff sim benches/review/review.toml tia_high --corner ss_cold --out build/review/tia_high
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/olarx/spec
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -118,14 +118,14 @@ C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CCP model=cap_cmim w=23u l=23u m=1 sp
 C {lab_pin.sym} 0 570 0 0 {name=l69 lab=xn}
 C {lab_pin.sym} 0 630 0 0 {name=l70 lab=zp}
 T {0.8 pf miller} 30 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=RZP w=2u l=2.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=RZP w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 570 0 0 {name=l71 lab=zp}
 C {lab_pin.sym} 260 630 0 0 {name=l72 lab=op}
-T {300 ohm moves the zero} 290 640 0 0 0.2 0.2 {}
+T {2.1 kohm puts the zero near 110 MHz} 290 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 600 0 0 {name=CCN model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l73 lab=xp}
 C {lab_pin.sym} 520 630 0 0 {name=l74 lab=zn}
-C {sg13g2_pr/rppd.sym} 780 600 0 0 {name=RZN w=2u l=2.3u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 600 0 0 {name=RZN w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 570 0 0 {name=l75 lab=zn}
 C {lab_pin.sym} 780 630 0 0 {name=l76 lab=on}
 C {ammeter.sym} 1040 600 0 0 {name=VPROBEP savecurrent=false spice_ignore=0 lvs_ignore=short}
@@ -160,29 +160,29 @@ T {50 kohm common-mode sense} 1330 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RSN w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 0 {name=l93 lab=outn}
 C {lab_pin.sym} 0 1030 0 0 {name=l94 lab=cms}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 1000 0 0 {name=MCT l=0.3u w=27.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 1000 0 0 {name=MCT l=0.3u w=54.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 970 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 240 1000 0 0 {name=l96 lab=ibp}
 C {lab_pin.sym} 280 1030 0 0 {name=l97 lab=ctail}
 C {lab_pin.sym} 280 1000 0 0 {name=l98 lab=vdd}
-T {40 uA} 290 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MC1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {80 uA} 290 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MC1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 0 {name=l99 lab=ctail}
 C {lab_pin.sym} 500 1000 0 0 {name=l100 lab=cms}
 C {lab_pin.sym} 540 1030 0 0 {name=l101 lab=cmfb}
 C {lab_pin.sym} 540 1000 0 0 {name=l102 lab=ctail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1000 0 0 {name=MC2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1000 0 0 {name=MC2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l103 lab=ctail}
 C {lab_pin.sym} 760 1000 0 0 {name=l104 lab=vocm}
 C {lab_pin.sym} 800 1030 0 0 {name=l105 lab=cdump}
 C {lab_pin.sym} 800 1000 0 0 {name=l106 lab=ctail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MC3 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MC3 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 0 {name=l107 lab=cmfb}
 C {lab_pin.sym} 1020 1000 0 0 {name=l108 lab=cmfb}
 C {lab_pin.sym} 1060 1030 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1060 1000 0 0 {name=l110 lab=vss}
-T {one fifth of the loads} 1070 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MC4 l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ratio 2.5 keeps the cmfb pole high} 1070 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MC4 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 970 0 0 {name=l111 lab=cdump}
 C {lab_pin.sym} 1280 1000 0 0 {name=l112 lab=cdump}
 C {lab_pin.sym} 1320 1030 0 0 {name=l113 lab=vss}

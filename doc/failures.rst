@@ -54,8 +54,12 @@ The first stability run gave a differential phase margin of 54 degrees but a com
 of -2 degrees at 71 MHz. The 8 um by 1 um first-stage loads put a pole near 80 MHz at the node
 that the common-mode amplifier drives. The loads are now 4 um by 0.5 um, the common-mode amplifier
 runs at 40 uA into diodes of one fifth of the loads, and the margin is 46 to 49 degrees over the
-corners. A wake run at ff_cold with the first TIA showed the same fault as a common-mode
-oscillation of 0.4 V at 78 MHz on both outputs, which the differential offset alone did not reveal.
+corners. A wake run at ff_cold with that TIA showed the same fault as a common-mode oscillation of
+0.4 V at 78 MHz on both outputs, which the differential offset alone did not reveal. The margin
+was then raised further: the common-mode amplifier now runs at 80 uA into diodes of 1/2.5 of the
+loads, and the Miller nulling resistor went from 300 ohm to 2.1 kohm, which puts a left-half-plane
+zero near 110 MHz. The stability bench then gives 70 to 75 degrees in the differential loop and 67
+to 73 degrees in the common-mode loop.
 
 Trim residual up to a whole DAC step
 ------------------------------------

@@ -9,8 +9,8 @@ DAC most significant bit short of current at ss_cold
 With 1 um NMOS steering switches, the 40 uA of bit 5 could not pass at ss_cold and 1.08 V,
 where the switch has only 0.73 V of gate drive above a source at 0.35 V. The unit's drain rose to
 1.0 V, its PMOS left saturation, and the full-scale current fell from 79 uA to 58 uA. The switch
-width now follows the bit weight (0.5 um up to bit 2, then 1, 2 and 4 um), which holds every unit's
-drain near 0.39 V.
+width now follows the bit weight (0.5 um up to bit 2, then 1, 2 and 4 um). The DAC bench at ss_cold
+gives 78.8 uA of full scale with the most significant unit's drain at 0.39 V.
 
 Comparator repeated its previous decision
 -----------------------------------------
@@ -26,7 +26,9 @@ Comparator preamplifier in triode
 
 With 32 kohm loads the preamplifier outputs sat near 0.76 V at tt, which left the PMOS pair with
 about 0.1 V across it, and the gain fell to 1.6. The loads are now 24 kohm and the pair is 16 um by
-0.5 um, which gives a gain of 6 to 7.5 over the corners with the latch inputs near 0.55 V.
+0.5 um. The comparator bench (`signoff sim signoff/olarx.toml comparator`) now gives a gain of 5.6
+to 6.9 over the four corners, the latch inputs at 0.52 to 0.59 V and a decision within 0.73 ns at
+1 mV.
 
 TIA latched with its inputs above the pair's range
 --------------------------------------------------

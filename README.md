@@ -30,12 +30,55 @@ and Icarus Verilog.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/olarx.toml` in CI on the transistor-level
-schematic of every block (no block is drawn yet), with the trim logic in d_cosim. The corners are
-tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C),
-with wcs passives at ss and bcs at ff.
+Every figure below comes from one run of `make test` (the whole of CI, which runs `signoff run
+signoff/olarx.toml`) on the circuit of commit 061dc5d. No block is drawn yet, so every figure is
+from the schematic netlists. "Transistors" marks a transient of the whole receiver, every analog
+block at transistor level and the trim logic in d_cosim. "Schematic" marks a small-signal analysis
+of the blocks that the row names. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
+(1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with wcs passives at ss and bcs at ff. Power-down
+current is taken at ff_cold with the temperature at 85 C.
 
-RESULTS_TABLE
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | from |
+|---|---|---|---|---|---|---|
+| conversion gain, lower of I and Q (dB) | at least 20 dB | 27.7 | 26.8 | 25.4 | 28.3 | transistors |
+| active power (mW) | at most 16 mW | 11.7 |  |  |  | transistors |
+| LNA noise figure at 5.2 GHz (dB) | at most 5 dB | 2.93 | 3.83 | 3.38 | 2.25 | schematic, .noise |
+| worst S11, 5.15 to 5.35 GHz (dB) | at most -8 dB | -24.5 | -20 | -18.3 | -16.9 | schematic, AC |
+| residual offset after trim (mV) | at most 12 mV | 0.0033 | 0.00691 | 0.00964 | 0.00141 | transistors |
+| offset before trim (mV) | reported | 2.97 | 2.91 | 2.02 | 3.05 | transistors |
+| final code from the end of its range (LSB) | at least 1 LSB | 31 | 31 | 31 | 31 | transistors |
+| enable to ready (us) | at most 2 us | 1.29 | 1.29 | 1.29 | 1.29 | transistors |
+| power-down current (uA) | at most 10 uA |  |  |  | 2.66 (85 C) | transistors |
+| TIA differential phase margin (deg) | at least 45 deg | 74.2 | 73.4 | 69.6 | 75.4 | schematic, AC |
+| TIA common-mode phase margin (deg) | at least 45 deg | 71.8 | 70.2 | 72.7 | 67.2 | schematic, AC |
+| baseband bandwidth into 2 pF (MHz) | at least 10 MHz | 24.5 | 19.3 | 21 | 30.2 | schematic, AC |
+| bias start-up to 2% (ns) | at most 300 ns | 87 | 103 | 110 | 71.6 | transistors |
+| ready after a supply ramp with en high (us) | at most 2 us |  |  | 1 |  | transistors |
+| residual offset after that ramp (mV) | at most 12 mV |  |  | 0.00964 |  | transistors |
+| residual offset, 16 mismatch samples at tt (mV) | at most 12 mV | 0.534 to 7.59 | | | | transistors |
+| offset before trim, 16 mismatch samples at tt (mV) | reported | 2.85 to 8.07 | | | | transistors |
+
+At the four corners the circuit has no mismatch, so the offset before trim is the systematic one
+of the DAC's mid-scale code and the search nulls it to a few microvolts. The 16 fixed-seed
+mismatch samples at tt show the residual that the comparator's own offset and the half-step
+truncation leave.
+
+The logic bench (42,991 checks in three Icarus cases) and the reset test (no unknown output) pass.
+The model, its agreement with the transistors and the flow of the logic are not built yet, and
+their rows stand in `signoff/pending`.
+
+In the same run the chain deck took 877 s of ngspice analysis time at tt for 158,662 time points,
+and 799 to 913 s at the other corners. The wake deck took 16.6 s at tt for 3,767 points. The whole
+of `make test` took 16 minutes on 8 cores.
+
+![wake-up and trim at tt](doc/wake_tt.png)
+
+![conversion at tt](doc/chain_tt.png)
+
+The two plots are drawn by `doc/plots.py` (`make plots`) from the wake and chain runs at tt of
+the same run. The upper one shows both differential outputs through the six decisions, with the
+12 mV band shaded, and the lower one the strobes and ready. The second shows the 5 MHz outputs
+after the LO and the tone start at 2.0 us, with the 200 ns gain window shaded.
 
 ## Setting up
 

@@ -3,8 +3,8 @@ import os
 import numpy as np
 
 from olarx.spectrum import tone_amplitude
-from olarx.waves import (MeasurementError, analysis_seconds, column, crossing, deck_parameters, main_guard, parameter,
-                         read_table, report, run_folder)
+from olarx.waves import (MeasurementError, analysis_seconds, column, crossing, deck_parameters, main_guard,
+                         parameter, read_table, report, run_folder)
 
 
 def conversion(table, values):

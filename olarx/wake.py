@@ -3,8 +3,8 @@ import sys
 
 import numpy as np
 
-from olarx.waves import (MeasurementError, analysis_seconds, column, crossing, deck_parameters, main_guard, parameter,
-                         read_table, report, run_folder)
+from olarx.waves import (MeasurementError, analysis_seconds, column, crossing, deck_parameters, main_guard,
+                         parameter, read_table, report, run_folder)
 
 BITS = 6
 
@@ -49,9 +49,9 @@ def wake(table, values):
     for channel in ("i", "q"):
         output = column(table, f"{channel}p") - column(table, f"{channel}n")
         before = float(np.interp(first_decision, time, output))
-        mean = float(np.mean(output[inside])) if inside.sum() > 10 else None
-        if mean is None:
+        if inside.sum() <= 10:
             raise MeasurementError("too few points in the averaging window")
+        mean = float(np.mean(output[inside]))
         common = (column(table, f"{channel}p") + column(table, f"{channel}n")) / 2
         common_modes.append(float(np.mean(common[inside])))
         code = final_code(table, channel, supply)
@@ -67,12 +67,8 @@ def wake(table, values):
     figures["offset_pre_mv"] = max(pre) * 1e3
     figures["offset_mv"] = max(residual) * 1e3
     figures["code_margin_lsb"] = min(margins)
-    for name in ("rf_p", "rf_n"):
-        if name not in table:
-            break
-    else:
-        common = (column(table, "rf_p") + column(table, "rf_n")) / 2
-        figures["rf_cm_v"] = float(np.interp(first_decision, time, common))
+    rf_common = (column(table, "rf_p") + column(table, "rf_n")) / 2
+    figures["rf_cm_v"] = float(np.interp(first_decision, time, rf_common))
     figures["first_decision_us"] = (first_decision - enable) * 1e6
 
     problem = None

@@ -17,6 +17,8 @@ def record(offset_i, offset_q, pre_i, pre_q, code_i=40, code_q=20, ready_at=1.4e
         table[f"{name}n"] = 0.35 - output / 2
     table["strobe"] = np.where((time > strobe_first) & ((time - strobe_first) % 100e-9 < 50e-9), 1.2, 0.0)
     table["ready"] = np.where(time > ready_at, 1.2, 0.0)
+    table["rf_p"] = np.full_like(time, 0.36)
+    table["rf_n"] = np.full_like(time, 0.34)
     for name, code in (("i", code_i), ("q", code_q)):
         for bit in range(6):
             table[f"c{name}{bit}"] = np.full_like(time, 1.2 if code >> bit & 1 else 0.0)
@@ -32,6 +34,18 @@ def test_offsets_worse_channel_in_both_orders():
     figures, _ = wake(record(3e-3, -7e-3, -0.09, 0.05), VALUES)
     assert figures["offset_pre_i_mv"] == pytest.approx(-90.0, abs=1e-6)
     assert figures["offset_q_mv"] == pytest.approx(-7.0, abs=1e-6)
+    assert figures["rf_cm_v"] == pytest.approx(0.35)
+
+
+def test_output_common_modes_low_and_high_in_both_orders():
+    for shift_i, shift_q in ((0.02, -0.03), (-0.03, 0.02)):
+        table = record(1e-3, 1e-3, 0, 0)
+        for channel, shift in (("i", shift_i), ("q", shift_q)):
+            table[f"{channel}p"] = table[f"{channel}p"] + shift
+            table[f"{channel}n"] = table[f"{channel}n"] + shift
+        figures, _ = wake(table, VALUES)
+        assert figures["ocm_low_v"] == pytest.approx(0.32)
+        assert figures["ocm_high_v"] == pytest.approx(0.37)
 
 
 def test_code_margin_lower_end_and_upper_end():

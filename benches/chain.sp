@@ -5,7 +5,7 @@ olarx conversion after its own wake-up and trim
 .include benches/receiver.inc
 
 * the lo edges and the tone hold the step near 2 ps from lo_start on, so the default tolerance
-* is enough for a gain read from tens of mV and keeps the run near a third of its cost at 1e-4
+* is enough for a gain read from tens of mV and costs less than half the time of 1e-4
 .options reltol=1e-3
 
 .control

@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix that is now in the design.
+Each entry gives what failed, its cause and the fix that is now in the design. Figures of a failed
+version come from trial runs of the bench that the entry names, which were not kept. Figures of the
+design as it stands come from the CI run that the README names, or from the bench given.
 
 DAC most significant bit short of current at ss_cold
 ----------------------------------------------------
@@ -86,7 +88,8 @@ Chain run over its time limit
 
 At reltol 1e-4 the chain deck had not finished after 20 minutes. With the LO running, ngspice takes
 steps near 2 ps whatever the step bound, because of the 20 ps LO edges and the switch currents.
-The chain deck alone now sets reltol to 1e-3, which at tt gives 159,422 points in 825 s. The wake
+The chain deck alone now sets reltol to 1e-3, and in the CI run it took 877 s for 158,662 points
+at tt. The wake
 benches keep 1e-4, since they resolve offsets of a fraction of a millivolt.
 
 LNA bias and match

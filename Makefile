@@ -5,15 +5,17 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := bias lna mixer tia dac comparator
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all install build netlists test pytest signoff chain review-runs plots clean
+.PHONY: all install build netlists layout test pytest signoff chain review-runs plots clean
 
 all: install build chain
 
 install:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: netlists rtl
+build: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +30,14 @@ build/cells/%.spice: cells/%.sch
 
 # the coil model is copied into the lna netlist through its symbol
 build/cells/lna.spice: cells/coil.sym spice/coil.spice
+
+layout: $(LAYOUTS)
+
+# magic writes its cell and gds into the current folder, so each script runs inside build/layout
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 
 include rtl.mk
 

@@ -1,47 +1,36 @@
-olarx tia loop gain, differential and common mode, by double injection at the output probes
-.include spice/channel.spice
+olarx tia loop gain, differential and common mode, by double injection where the feedback network joins the outputs
+.include benches/channels.inc
+
 vdd vdd 0 {vdd}
+vground vss 0 0
 ven en_source 0 {vdd}
 ren en_source en 50
-vcmp_en cmp_en 0 {vdd}
-vstrobe strobe 0 0
-vcentre centre 0 {vdd}
-vmsb b5 0 {vdd}
-vlsb b0 0 0
 
-xbias vdd 0 en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_tia_q
-+ ibp_dac_i ibp_dac_q ibp_cmp_i ibp_cmp_q bias
-xlna vdd 0 en ibn_lna ibp_lna vocm rfp rfn rf_p rf_n lna
-xi vdd 0 rf_p rf_n lo_ip lo_in en ibp_tia_i ibn_tia_i ibp_dac_i ibp_cmp_i vocm
-+ b0 b0 b0 b0 b0 b5 centre strobe cmp_en ip in decision_i channel
-xq vdd 0 rf_p rf_n lo_qp lo_qn en ibp_tia_q ibn_tia_q ibp_dac_q ibp_cmp_q vocm
-+ b0 b0 b0 b0 b0 b5 centre strobe cmp_en qp qn decision_q channel
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna
+rrf_p rfp vss 50
+rrf_n rfn vss 50
+cpad_p rfp vss 80f
+cpad_n rfn vss 80f
 
-* rf port terminated
-rrf_p rfp 0 50
-rrf_n rfn 0 50
-cpad_p rfp 0 80f
-cpad_n rfn 0 80f
+* i channel with its loop broken between the outputs and the feedback network
+xmixer_i vss mixp mixn lo_ip lo_in bbp bbn mixer
+xtia_i vdd vss bias_ok ibp_tia_i ibn_tia_i vocm bbp bbn ip in fbp fbn tia
+xdac_i vdd vss bias_ok ibp_dac_i b0 b0 b0 b0 b0 b5 centre bbp bbn dac
+xcomparator_i vdd vss cmp_en ibp_cmp_i ip in strobe decision_i decision_n_i comparator
+vprobe_p ip fbp dc 0 ac 0
+vprobe_n in fbn dc 0 ac 0
 
-* lo phases through 50 ohm, parked at vdd/2 until altered
-vlo_ip lo_ip_source 0 {vdd/2}
-vlo_in lo_in_source 0 {vdd/2}
-vlo_qp lo_qp_source 0 {vdd/2}
-vlo_qn lo_qn_source 0 {vdd/2}
-rlo_ip lo_ip_source lo_ip 50
-rlo_in lo_in_source lo_in 50
-rlo_qp lo_qp_source lo_qp 50
-rlo_qn lo_qn_source lo_qn 50
+* lo parked at vdd/2 until altered
+vlo_ip lo_ip_source vss {vdd/2}
+vlo_in lo_in_source vss {vdd/2}
+vlo_qp lo_qp_source vss {vdd/2}
+vlo_qn lo_qn_source vss {vdd/2}
 
-* loads and injection
-cload_ip ip 0 2p
-cload_in in 0 2p
-cload_qp qp 0 2p
-cload_qn qn 0 2p
-iinject_p 0 ip dc 0 ac 0
-iinject_n 0 in dc 0 ac 0
-isignal_p 0 xi.bbp dc 0 ac 0
-isignal_n 0 xi.bbn dc 0 ac 0
+* injection
+iinject_p vss fbp dc 0 ac 0
+iinject_n vss fbn dc 0 ac 0
+isignal_p vss bbp dc 0 ac 0
+isignal_n vss bbn dc 0 ac 0
 
 .control
 set num_threads=1
@@ -50,22 +39,22 @@ let supply = v(vdd)
 set supply_value = "$&supply"
 
 * source state 0: lo parked at vdd/2
-alter @v.xi.xtia.vprobep[acmag] = 1
-alter @v.xi.xtia.vproben[acmag] = 1
-alter @v.xi.xtia.vproben[acphase] = 180
+alter @vprobe_p[acmag] = 1
+alter @vprobe_n[acmag] = 1
+alter @vprobe_n[acphase] = 180
 ac dec 20 100k 10g
-let tv = -(v(xi.xtia.op) - v(xi.xtia.on)) / (v(ip) - v(in))
-alter @v.xi.xtia.vproben[acphase] = 0
+let tv = -(v(ip) - v(in)) / (v(fbp) - v(fbn))
+alter @vprobe_n[acphase] = 0
 ac dec 20 100k 10g
-let tv = -(v(xi.xtia.op) + v(xi.xtia.on)) / (v(ip) + v(in))
-alter @v.xi.xtia.vprobep[acmag] = 0
-alter @v.xi.xtia.vproben[acmag] = 0
+let tv = -(v(ip) + v(in)) / (v(fbp) + v(fbn))
+alter @vprobe_p[acmag] = 0
+alter @vprobe_n[acmag] = 0
 
 alter @iinject_p[acmag] = 1
 alter @iinject_n[acmag] = 1
 alter @iinject_n[acphase] = 180
 ac dec 20 100k 10g
-let ia = i(v.xi.xtia.vprobep) - i(v.xi.xtia.vproben)
+let ia = i(vprobe_p) - i(vprobe_n)
 let ti = -ia / (ia + 2)
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let t_db = db(t)
@@ -78,7 +67,7 @@ set dm_crossing_0 = "$&dm_crossing_0"
 print dm_low_0
 alter @iinject_n[acphase] = 0
 ac dec 20 100k 10g
-let ia = i(v.xi.xtia.vprobep) + i(v.xi.xtia.vproben)
+let ia = i(vprobe_p) + i(vprobe_n)
 let ti = -ia / (ia + 2)
 let t = (ac2.tv * ti - 1) / (ac2.tv + ti + 2)
 let t_db = db(t)
@@ -107,22 +96,22 @@ alter vlo_ip = $supply_value
 alter vlo_in = 0
 
 * source state 1: lo_ip on, lo_in off
-alter @v.xi.xtia.vprobep[acmag] = 1
-alter @v.xi.xtia.vproben[acmag] = 1
-alter @v.xi.xtia.vproben[acphase] = 180
+alter @vprobe_p[acmag] = 1
+alter @vprobe_n[acmag] = 1
+alter @vprobe_n[acphase] = 180
 ac dec 20 100k 10g
-let tv = -(v(xi.xtia.op) - v(xi.xtia.on)) / (v(ip) - v(in))
-alter @v.xi.xtia.vproben[acphase] = 0
+let tv = -(v(ip) - v(in)) / (v(fbp) - v(fbn))
+alter @vprobe_n[acphase] = 0
 ac dec 20 100k 10g
-let tv = -(v(xi.xtia.op) + v(xi.xtia.on)) / (v(ip) + v(in))
-alter @v.xi.xtia.vprobep[acmag] = 0
-alter @v.xi.xtia.vproben[acmag] = 0
+let tv = -(v(ip) + v(in)) / (v(fbp) + v(fbn))
+alter @vprobe_p[acmag] = 0
+alter @vprobe_n[acmag] = 0
 
 alter @iinject_p[acmag] = 1
 alter @iinject_n[acmag] = 1
 alter @iinject_n[acphase] = 180
 ac dec 20 100k 10g
-let ia = i(v.xi.xtia.vprobep) - i(v.xi.xtia.vproben)
+let ia = i(vprobe_p) - i(vprobe_n)
 let ti = -ia / (ia + 2)
 let t = (ac6.tv * ti - 1) / (ac6.tv + ti + 2)
 let t_db = db(t)
@@ -135,7 +124,7 @@ set dm_crossing_1 = "$&dm_crossing_1"
 print dm_low_1
 alter @iinject_n[acphase] = 0
 ac dec 20 100k 10g
-let ia = i(v.xi.xtia.vprobep) + i(v.xi.xtia.vproben)
+let ia = i(vprobe_p) + i(vprobe_n)
 let ti = -ia / (ia + 2)
 let t = (ac7.tv * ti - 1) / (ac7.tv + ti + 2)
 let t_db = db(t)
@@ -172,6 +161,10 @@ let bw_mhz = $bw_0 / 1e6
 if $bw_1 < $bw_0
   let bw_mhz = $bw_1 / 1e6
 end
-print dm_pm_deg cm_pm_deg bw_mhz
+let pm_deg = dm_pm_deg
+if cm_pm_deg < dm_pm_deg
+  let pm_deg = cm_pm_deg
+end
+print dm_pm_deg cm_pm_deg pm_deg bw_mhz
 .endc
 .end

@@ -1,37 +1,25 @@
 olarx bias start-up with its real loads, after a supply ramp with en high and after en
-.include spice/channel.spice
+.include benches/channels.inc
 .param ramp=1u en_low=2u en_high=2.5u stop=3.2u
 
 * supply ramp with en high, then en low and high again
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vground vss 0 0
 ven en_source 0 pwl(0 0 {ramp} {vdd} {en_low} {vdd} {en_low+1n} 0 {en_high} 0 {en_high+1n} {vdd})
 ren en_source en 50
-vcmp_en cmp_en 0 0
-vstrobe strobe 0 0
-vcentre centre 0 0
-vmsb b5 0 {vdd}
-vlsb b0 0 0
 
-xbias vdd 0 en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_tia_q
-+ ibp_dac_i ibp_dac_q ibp_cmp_i ibp_cmp_q bias
-xlna vdd 0 en ibn_lna ibp_lna vocm rfp rfn rf_p rf_n lna
-xi vdd 0 rf_p rf_n lo_ip lo_in bias_ok ibp_tia_i ibn_tia_i ibp_dac_i ibp_cmp_i vocm
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna
+xi vdd vss mixp mixn lo_ip lo_in bias_ok ibp_tia_i ibn_tia_i ibp_dac_i ibp_cmp_i vocm
 + b0 b0 b0 b0 b0 b5 centre strobe cmp_en ip in decision_i channel
-xq vdd 0 rf_p rf_n lo_qp lo_qn bias_ok ibp_tia_q ibn_tia_q ibp_dac_q ibp_cmp_q vocm
-+ b0 b0 b0 b0 b0 b5 centre strobe cmp_en qp qn decision_q channel
 
-rrf_p rfp 0 50
-rrf_n rfn 0 50
+rrf_p rfp vss 50
+rrf_n rfn vss 50
+
 * parked lo phases follow the supply
-elo lo_park 0 vdd 0 0.5
-rlo_ip lo_park lo_ip 50
-rlo_in lo_park lo_in 50
-rlo_qp lo_park lo_qp 50
-rlo_qn lo_park lo_qn 50
-cload_ip ip 0 2p
-cload_in in 0 2p
-cload_qp qp 0 2p
-cload_qn qn 0 2p
+elo_ip lo_ip_source vss vdd vss 0.5
+elo_in lo_in_source vss vdd vss 0.5
+elo_qp lo_qp_source vss vdd vss 0.5
+elo_qn lo_qn_source vss vdd vss 0.5
 
 .control
 set num_threads=1

@@ -148,20 +148,20 @@ C {lab_pin.sym} 1320 570 0 0 {name=l89 lab=ibp_cmp_q}
 C {lab_pin.sym} 1280 600 0 0 {name=l90 lab=ng}
 C {lab_pin.sym} 1320 630 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1320 600 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MDV l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MDV l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l94 lab=enb}
 C {lab_pin.sym} 20 830 0 0 {name=l95 lab=dtop}
 C {lab_pin.sym} 20 800 0 0 {name=l96 lab=vdd}
 T {divider off in power-down} 30 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=RDT w=0.5u l=163u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=RDT w=2u l=80.8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 770 0 0 {name=l97 lab=dtop}
 C {lab_pin.sym} 260 830 0 0 {name=l98 lab=vocm}
-T {85 kohm} 290 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=RDB w=0.5u l=67u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10.5 kohm} 290 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 800 0 0 {name=RDB w=2u l=34.6u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 770 0 0 {name=l99 lab=vocm}
 C {lab_pin.sym} 520 830 0 0 {name=l100 lab=vss}
-T {35 kohm, vocm at 0.29 vdd} 550 840 0 0 0.2 0.2 {}
+T {4.5 kohm, vocm at 0.3 vdd and stiff against the rf hold resistors} 550 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 780 800 0 0 {name=CVO model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 770 0 0 {name=l101 lab=vocm}
 C {lab_pin.sym} 780 830 0 0 {name=l102 lab=vss}

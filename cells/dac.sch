@@ -215,15 +215,3 @@ C {lab_pin.sym} 280 1170 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 240 1200 0 0 {name=l148 lab=b5}
 C {lab_pin.sym} 280 1230 0 0 {name=l149 lab=bb5}
 C {lab_pin.sym} 280 1200 0 0 {name=l150 lab=vdd}
-C {capa.sym} 520 1200 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 520 1170 0 0 {name=l151 lab=outp}
-C {lab_pin.sym} 520 1230 0 0 {name=l152 lab=vss}
-T {wire load estimate} 550 1240 0 0 0.2 0.2 {}
-C {capa.sym} 780 1200 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 780 1170 0 0 {name=l153 lab=outn}
-C {lab_pin.sym} 780 1230 0 0 {name=l154 lab=vss}
-T {wire load estimate} 810 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1040 1200 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 1040 1170 0 0 {name=l155 lab=ibp}
-C {lab_pin.sym} 1040 1230 0 0 {name=l156 lab=vss}
-T {wire load estimate} 1070 1240 0 0 0.2 0.2 {}

@@ -14,6 +14,8 @@ C {iopin.sym} -400 -280 0 0 {name=pinp lab=inp}
 C {iopin.sym} -400 -260 0 0 {name=pinn lab=inn}
 C {opin.sym} -400 -240 0 0 {name=poutp lab=outp}
 C {opin.sym} -400 -220 0 0 {name=poutn lab=outn}
+C {iopin.sym} -400 -200 0 0 {name=pfbp lab=fbp}
+C {iopin.sym} -400 -180 0 0 {name=pfbn lab=fbn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPB l=0.3u w=6.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibp}
@@ -56,13 +58,13 @@ C {lab_pin.sym} -20 200 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=xp}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=tail}
 T {bulk at the tail for headroom} 30 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M3P l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M3P l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 0 {name=l29 lab=xn}
 C {lab_pin.sym} 240 200 0 0 {name=l30 lab=cmfb}
 C {lab_pin.sym} 280 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=vss}
-T {short, so the cmfb pole sits high} 290 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M3N l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 um2 each, so mismatch moves the output cm little} 290 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M3N l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l33 lab=xp}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=cmfb}
 C {lab_pin.sym} 540 230 0 0 {name=l35 lab=vss}
@@ -93,26 +95,26 @@ C {lab_pin.sym} 280 430 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l52 lab=vss}
 T {divider off in power-down} 290 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 400 0 0 {name=M5P l=0.18u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 370 0 0 {name=l53 lab=op}
+C {lab_pin.sym} 540 370 0 0 {name=l53 lab=outp}
 C {lab_pin.sym} 500 400 0 0 {name=l54 lab=xn}
 C {lab_pin.sym} 540 430 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 540 400 0 0 {name=l56 lab=vss}
 T {300 uA, gm near 3.5 mS} 550 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 400 0 0 {name=M5N l=0.18u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 370 0 0 {name=l57 lab=on}
+C {lab_pin.sym} 800 370 0 0 {name=l57 lab=outn}
 C {lab_pin.sym} 760 400 0 0 {name=l58 lab=xp}
 C {lab_pin.sym} 800 430 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 800 400 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 400 0 0 {name=M6P l=0.3u w=204u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 370 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} 1020 400 0 0 {name=l62 lab=ibp}
-C {lab_pin.sym} 1060 430 0 0 {name=l63 lab=op}
+C {lab_pin.sym} 1060 430 0 0 {name=l63 lab=outp}
 C {lab_pin.sym} 1060 400 0 0 {name=l64 lab=vdd}
 T {300 uA load} 1070 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=M6N l=0.3u w=204u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 370 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1280 400 0 0 {name=l66 lab=ibp}
-C {lab_pin.sym} 1320 430 0 0 {name=l67 lab=on}
+C {lab_pin.sym} 1320 430 0 0 {name=l67 lab=outn}
 C {lab_pin.sym} 1320 400 0 0 {name=l68 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CCP model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l69 lab=xn}
@@ -120,69 +122,70 @@ C {lab_pin.sym} 0 630 0 0 {name=l70 lab=zp}
 T {0.8 pf miller} 30 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=RZP w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 570 0 0 {name=l71 lab=zp}
-C {lab_pin.sym} 260 630 0 0 {name=l72 lab=op}
+C {lab_pin.sym} 260 630 0 0 {name=l72 lab=outp}
 T {2.1 kohm puts the zero near 110 MHz} 290 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 600 0 0 {name=CCN model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l73 lab=xp}
 C {lab_pin.sym} 520 630 0 0 {name=l74 lab=zn}
 C {sg13g2_pr/rppd.sym} 780 600 0 0 {name=RZN w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 570 0 0 {name=l75 lab=zn}
-C {lab_pin.sym} 780 630 0 0 {name=l76 lab=on}
-C {ammeter.sym} 1040 600 0 0 {name=VPROBEP savecurrent=false spice_ignore=0 lvs_ignore=short}
-C {lab_pin.sym} 1040 570 0 0 {name=l77 lab=op}
-C {lab_pin.sym} 1040 630 0 0 {name=l78 lab=outp}
-T {loop break} 1070 640 0 0 0.2 0.2 {}
-C {ammeter.sym} 1300 600 0 0 {name=VPROBEN savecurrent=false spice_ignore=0 lvs_ignore=short}
-C {lab_pin.sym} 1300 570 0 0 {name=l79 lab=on}
-C {lab_pin.sym} 1300 630 0 0 {name=l80 lab=outn}
+C {lab_pin.sym} 780 630 0 0 {name=l76 lab=outn}
 C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RFP w=2u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 770 0 0 {name=l81 lab=inp}
-C {lab_pin.sym} 0 830 0 0 {name=l82 lab=outn}
+C {lab_pin.sym} 0 830 0 0 {name=l82 lab=fbn}
 T {2 kohm transimpedance} 30 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 800 0 0 {name=RFN w=2u l=15.1u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 770 0 0 {name=l83 lab=inn}
-C {lab_pin.sym} 260 830 0 0 {name=l84 lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=CFP model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 830 0 0 {name=l84 lab=fbp}
+C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=CFP model=cap_cmim w=25.8u l=25.8u m=4 spiceprefix=X}
 C {lab_pin.sym} 520 770 0 0 {name=l85 lab=inp}
-C {lab_pin.sym} 520 830 0 0 {name=l86 lab=outn}
+C {lab_pin.sym} 520 830 0 0 {name=l86 lab=fbn}
 T {4 pF, pole near 20 MHz} 550 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 800 0 0 {name=CFN model=cap_cmim w=51.6u l=51.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 800 0 0 {name=CFN model=cap_cmim w=25.8u l=25.8u m=4 spiceprefix=X}
 C {lab_pin.sym} 780 770 0 0 {name=l87 lab=inn}
-C {lab_pin.sym} 780 830 0 0 {name=l88 lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=CIN model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 830 0 0 {name=l88 lab=fbp}
+C {sg13g2_pr/cap_cmim.sym} 1040 800 0 0 {name=CIN model=cap_cmim w=24.3u l=24.3u m=9 spiceprefix=X}
 C {lab_pin.sym} 1040 770 0 0 {name=l89 lab=inp}
 C {lab_pin.sym} 1040 830 0 0 {name=l90 lab=inn}
 T {8 pF sinks the rf and lo currents} 1070 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=RSP w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 770 0 0 {name=l91 lab=outp}
+C {lab_pin.sym} 1300 770 0 0 {name=l91 lab=fbp}
 C {lab_pin.sym} 1300 830 0 0 {name=l92 lab=cms}
 T {50 kohm common-mode sense} 1330 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RSN w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 970 0 0 {name=l93 lab=outn}
+C {lab_pin.sym} 0 970 0 0 {name=l93 lab=fbn}
 C {lab_pin.sym} 0 1030 0 0 {name=l94 lab=cms}
+C {sg13g2_pr/cap_cmim.sym} 1560 800 0 0 {name=CSP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 770 0 0 {name=l200 lab=fbp}
+C {lab_pin.sym} 1560 830 0 0 {name=l201 lab=cms}
+T {bypass the sense pole} 1590 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 1000 0 0 {name=CSN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 970 0 0 {name=l202 lab=fbn}
+C {lab_pin.sym} 1560 1030 0 0 {name=l203 lab=cms}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1000 0 0 {name=MCT l=0.3u w=54.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 970 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 240 1000 0 0 {name=l96 lab=ibp}
 C {lab_pin.sym} 280 1030 0 0 {name=l97 lab=ctail}
 C {lab_pin.sym} 280 1000 0 0 {name=l98 lab=vdd}
 T {80 uA} 290 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MC1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MC1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 0 {name=l99 lab=ctail}
 C {lab_pin.sym} 500 1000 0 0 {name=l100 lab=cms}
 C {lab_pin.sym} 540 1030 0 0 {name=l101 lab=cmfb}
 C {lab_pin.sym} 540 1000 0 0 {name=l102 lab=ctail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1000 0 0 {name=MC2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {wide pair, gm sets the cm error} 550 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1000 0 0 {name=MC2 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l103 lab=ctail}
 C {lab_pin.sym} 760 1000 0 0 {name=l104 lab=vocm}
 C {lab_pin.sym} 800 1030 0 0 {name=l105 lab=cdump}
 C {lab_pin.sym} 800 1000 0 0 {name=l106 lab=ctail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MC3 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MC3 l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 0 {name=l107 lab=cmfb}
 C {lab_pin.sym} 1020 1000 0 0 {name=l108 lab=cmfb}
 C {lab_pin.sym} 1060 1030 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1060 1000 0 0 {name=l110 lab=vss}
-T {ratio 2.5 keeps the cmfb pole high} 1070 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MC4 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ratio 2.5, long for matching} 1070 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MC4 l=1u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 970 0 0 {name=l111 lab=cdump}
 C {lab_pin.sym} 1280 1000 0 0 {name=l112 lab=cdump}
 C {lab_pin.sym} 1320 1030 0 0 {name=l113 lab=vss}
@@ -247,28 +250,3 @@ C {lab_pin.sym} 1060 1370 0 0 {name=l155 lab=outn}
 C {lab_pin.sym} 1020 1400 0 0 {name=l156 lab=enb}
 C {lab_pin.sym} 1060 1430 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 1060 1400 0 0 {name=l158 lab=vss}
-C {capa.sym} 1300 1400 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 1300 1370 0 0 {name=l159 lab=inp}
-C {lab_pin.sym} 1300 1430 0 0 {name=l160 lab=vss}
-T {wire load estimate} 1330 1440 0 0 0.2 0.2 {}
-C {capa.sym} 0 1600 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 0 1570 0 0 {name=l161 lab=inn}
-C {lab_pin.sym} 0 1630 0 0 {name=l162 lab=vss}
-C {capa.sym} 260 1600 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 260 1570 0 0 {name=l163 lab=outp}
-C {lab_pin.sym} 260 1630 0 0 {name=l164 lab=vss}
-C {capa.sym} 520 1600 0 0 {name=CW4 m=1 value=10f}
-C {lab_pin.sym} 520 1570 0 0 {name=l165 lab=outn}
-C {lab_pin.sym} 520 1630 0 0 {name=l166 lab=vss}
-C {capa.sym} 780 1600 0 0 {name=CW5 m=1 value=3f}
-C {lab_pin.sym} 780 1570 0 0 {name=l167 lab=xp}
-C {lab_pin.sym} 780 1630 0 0 {name=l168 lab=vss}
-C {capa.sym} 1040 1600 0 0 {name=CW6 m=1 value=3f}
-C {lab_pin.sym} 1040 1570 0 0 {name=l169 lab=xn}
-C {lab_pin.sym} 1040 1630 0 0 {name=l170 lab=vss}
-C {capa.sym} 1300 1600 0 0 {name=CW7 m=1 value=3f}
-C {lab_pin.sym} 1300 1570 0 0 {name=l171 lab=cms}
-C {lab_pin.sym} 1300 1630 0 0 {name=l172 lab=vss}
-C {capa.sym} 0 1800 0 0 {name=CW8 m=1 value=3f}
-C {lab_pin.sym} 0 1770 0 0 {name=l173 lab=cmfb}
-C {lab_pin.sym} 0 1830 0 0 {name=l174 lab=vss}

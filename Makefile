@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all install build netlists layout test pytest signoff chain review-runs plots clean
+.PHONY: all install build netlists layout test pytest signoff chain review-runs crossings plots clean
 
 all: install build chain
 
@@ -48,6 +48,19 @@ chain: build
 review-runs: build
 	signoff sim benches/review/review.toml en_pulse --corner ss_cold --out build/review/en_pulse
 	signoff sim benches/review/review.toml tia_high --corner ss_cold --out build/review/tia_high
+
+# each block's shortest bench once at the crossings of the specification's ranges, kept out of ci
+CROSSINGS := ss_cold ff_hot ss_cold_bcs ff_hot_wcs
+CROSSING_BENCHES := olarx:startup olarx:sparam olarx:noise olarx:stability olarx:wake olarx:ramp \
+	dac:steps comparator:offset
+crossings: build
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for item in $(CROSSING_BENCHES); do \
+		config=$${item%%:*}; bench=$${item##*:}; \
+		samples=$$([ $$config = olarx ] && echo "--samples 0"); \
+		signoff sim benches/crossings/$$config.toml $$bench --corner $$corner $$samples -j 4 \
+			--out build/crossings/$$bench.$$corner 2>&1 | grep -E '^row |^SIGNOFF|rror' | sed "s/^/$$bench $$corner: /"; \
+	done; done | tee build/crossings/results.txt
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/olarx/spec

@@ -4,9 +4,9 @@ olarx conversion after its own wake-up and trim
 .param settle=100n record=200n
 .include benches/receiver.inc
 
-* the lo edges and the tone hold the step near 2 ps from lo_start on, so the default tolerance
-* is enough for a gain read from tens of mV and costs less than half the time of 1e-4
-.options reltol=1e-3
+* the default tolerance is enough for a gain read from tens of mV, and trapezoidal integration
+* needs about a third of gear's steps once the lo runs
+.options reltol=1e-3 method=trap
 
 .control
 set num_threads=1

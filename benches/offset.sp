@@ -10,15 +10,15 @@ xbias vdd vss en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_
 
 * inputs driven as the tia outputs drive them, with their 2 pF
 * the overdrive steps from below the threshold to above it before the second strobe
-vinp inp_source vss pwl(0 {cm + diff/2 - overdrive/4} 60n {cm + diff/2 - overdrive/4} 61n {cm + diff/2 + overdrive/4})
-vinn inn_source vss pwl(0 {cm - diff/2 + overdrive/4} 60n {cm - diff/2 + overdrive/4} 61n {cm - diff/2 - overdrive/4})
+vinp inp_source vss pwl(0 {cm + diff/2 - overdrive/4} 94n {cm + diff/2 - overdrive/4} 95n {cm + diff/2 + overdrive/4})
+vinn inn_source vss pwl(0 {cm - diff/2 + overdrive/4} 94n {cm - diff/2 + overdrive/4} 95n {cm - diff/2 - overdrive/4})
 rinp inp_source inp 100
 rinn inn_source inn 100
 cinp inp vss 2p
 cinn inn vss 2p
 
-* strobes from a kit buffer's edge through 50 ohm
-vclk clk_source vss pulse(0 {vdd} 20n 50p 50p 20n 100n)
+* strobes of 50 ns, as the logic gives them, from a kit buffer's edge through 50 ohm
+vclk clk_source vss pulse(0 {vdd} 20n 50p 50p 50n 100n)
 rclk clk_source clk 50
 
 xdut vdd vss en ibp_cmp_i inp inn clk outp outn comparator
@@ -38,7 +38,7 @@ foreach level 0.25 0.45
     let middle = (low + high) / 2
     alterparam diff = $&middle
     reset
-    tran 50p 40n
+    tran 50p 69n
     let outputs = v(outp) - v(outn)
     let last = length(outputs) - 1
     if outputs[last] > 0
@@ -62,9 +62,9 @@ foreach level 0.25 0.45
   alterparam diff = $&threshold
   alterparam overdrive = 2m
   reset
-  tran 50p 160n
+  tran 50p 169n
   let outputs = v(outp) - v(outn)
-  meas tran first find outputs at=38n
+  meas tran first find outputs at=68n
   meas tran flipped when outputs=0 rise=1 from=120n
   if first > 0
     echo the decision 1 mV below the threshold came out high

@@ -20,17 +20,64 @@ Comparator repeated its previous decision
 The first comparator drove a NAND set-reset latch straight from the StrongARM outputs. The NAND
 stack that held the stored state loaded one latch output with a channel and the other without, so
 for a 0.5 mV input the latch resolved towards its previous decision. Two inverters now isolate the
-StrongARM outputs, and a NOR set-reset latch follows them. Both outputs see the same load in every
-state.
+StrongARM outputs, and the set-reset latch follows them. Both outputs see the same load in every
+state. The PMOS-input latch that replaced this one keeps the two inverters, followed by a NAND
+set-reset latch, since its outputs rest low.
 
 Comparator preamplifier in triode
 ---------------------------------
 
 With 32 kohm loads the preamplifier outputs sat near 0.76 V at tt, which left the PMOS pair with
 about 0.1 V across it, and the gain fell to 1.6. The loads are now 24 kohm and the pair is 16 um by
-0.5 um. The comparator bench (`signoff sim signoff/olarx.toml comparator`) now gives a gain of 5.6
-to 6.9 over the four corners, the latch inputs at 0.52 to 0.59 V and a decision within 0.73 ns at
-1 mV.
+0.5 um. The comparator bench of that version gave a gain of 5.6 to 6.9 over the four corners at
+0.35 V input common mode, with the latch inputs at 0.52 to 0.59 V. The same fault came back at a
+lower input common mode, which the next two entries describe.
+
+Comparator threshold tens of millivolts off at fast, hot and low supply
+----------------------------------------------------------------------
+
+At ff, 1.08 V and 85 C the wake bench's 16 mismatch samples left residuals of 7.8 to 97 mV, while
+the same corner without mismatch left 0.003 mV. The comparator's threshold sat as far as 58 mV
+from zero. The TIA outputs, which are the comparator's inputs, sat at 0.25 to 0.28 V there, and
+the preamplifier's 24 kohm loads held its outputs near 0.52 V, which the NMOS latch pair needed.
+With its drain 0.27 V above its gate, the PMOS input pair left saturation, the preamplifier's gain
+fell below one, and the latch's own offset reached the input. The latch is now a PMOS-input
+StrongARM, whose inputs work near 0.3 V, and the preamplifier's 10 kohm loads hold its outputs
+there, below its gates at every corner. The input pair is 64 um by 0.5 um in weak inversion for a
+gain near 5. The offset bench gives the same threshold at 0.25 and 0.45 V input common mode.
+
+Comparator latch offset at the fast corners
+-------------------------------------------
+
+The first PMOS-input latch had a 4 um by 0.13 um tail. Its own offset, measured with the
+preamplifier removed, was 5.8 mV rms at tt and 10.4 mV rms at ff_cold over 12 samples, and the
+comparator reached 7.1 mV at ff_cold. Most of it came from the cross-coupled NMOS pair, which
+regenerates before the input pair has built up a difference when the tail is strong. The tail is
+now 0.5 um by 0.5 um, which lengthens the integration, and the latch pairs are 16 um by 1.2 um
+and 8 um by 1 um. The latch's own offset fell to 1.0 mV rms at ff_cold, and the comparator's
+worst over 16 samples is below 1.6 mV at every corner on the schematic. A decision at 1 mV now
+takes about 13 ns at ss_cold, well inside the 50 ns of the strobe.
+
+TIA output common mode below vocm at fast, hot and low supply
+-------------------------------------------------------------
+
+At ff, 1.08 V and 85 C the TIA outputs settled at 0.278 V against a vocm of 0.296 V, and at 0.245
+to 0.327 V over 16 mismatch samples. vocm came from a divider of 25 kohm source resistance, and
+the LNA's rf hold resistors, 15 kohm to the mixer nodes at the TIA input common mode, pulled it
+towards that common mode. This closed a second loop around the common-mode feedback that
+multiplied the feedback's own offset by about 2.7. The divider now has 3.1 kohm of source
+resistance and sits at 0.3 of vdd. The common-mode amplifier's pair is three times wider, and the
+first-stage loads and their mirrors are 8 um by 1 um and 3.2 um by 1 um, so that a given current
+mismatch moves the output less. Over the same 16 samples the outputs now sit within 10 mV of
+vocm, at 0.314 to 0.329 V.
+
+Common-mode margin lost with the wider error pair
+-------------------------------------------------
+
+With the common-mode amplifier three times wider, the common-mode phase margin fell to 16 to 34
+degrees. The 50 kohm sense resistors and the wider pair's gate capacitance put a pole near 100
+MHz at the sense node. A 200 fF cap_cmim now bypasses each sense resistor, and the common-mode
+margin is 72 to 79 degrees on the schematic.
 
 TIA latched with its inputs above the pair's range
 --------------------------------------------------
@@ -49,21 +96,22 @@ TIA tail out of saturation at ss_cold
 With a 20 um input pair and a 48 um tail, the tail kept only 0.09 V at ss_cold and 1.08 V, its
 current fell, and the output common mode sat 36 mV above vocm. The pair is now 60 um by 0.25 um in
 weak inversion and the tail 136 um, each with a reference diode of its own current density. The
-tail keeps 0.17 V at ss_cold and the input common mode is 0.376 V.
+tail then kept 0.17 V at ss_cold with the input common mode at 0.376 V.
 
 Common-mode loop of the TIA unstable
 ------------------------------------
 
 The first stability run gave a differential phase margin of 54 degrees but a common-mode margin
 of -2 degrees at 71 MHz. The 8 um by 1 um first-stage loads put a pole near 80 MHz at the node
-that the common-mode amplifier drives. The loads are now 4 um by 0.5 um, the common-mode amplifier
-runs at 40 uA into diodes of one fifth of the loads, and the margin is 46 to 49 degrees over the
-corners. A wake run at ff_cold with that TIA showed the same fault as a common-mode oscillation of
+that the common-mode amplifier drives. The loads were made 4 um by 0.5 um, the common-mode
+amplifier ran at 40 uA into diodes of one fifth of the loads, and the margin became 46 to 49
+degrees over the corners. A wake run at ff_cold with that TIA showed the same fault as a common-mode oscillation of
 0.4 V at 78 MHz on both outputs, which the differential offset alone did not reveal. The margin
 was then raised further: the common-mode amplifier now runs at 80 uA into diodes of 1/2.5 of the
 loads, and the Miller nulling resistor went from 300 ohm to 2.1 kohm, which puts a left-half-plane
-zero near 110 MHz. The stability bench then gives 70 to 75 degrees in the differential loop and 67
-to 73 degrees in the common-mode loop.
+zero near 110 MHz. The stability bench then gave 70 to 75 degrees in the differential loop and 67
+to 73 degrees in the common-mode loop. The loads and the amplifier changed again for the output
+common mode, as described above.
 
 Trim residual up to a whole DAC step
 ------------------------------------

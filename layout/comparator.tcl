@@ -1,0 +1,472 @@
+# start from an empty cell, not from the last run's comparator.mag
+file delete -force comparator.mag
+load comparator
+drc off
+snap internal
+
+proc num {v} { return [format %.3fum $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [num $x1] [num $y1] [num $x2] [num $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc cut {layer x y} { square $layer $x $y 0.1 }
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [num $x1] [num $y1] [num $x2] [num $y2]
+    label $name c $layer
+    port make
+}
+
+# tap strip with contacts and metal1
+proc tap {kind x1 y1 x2 y2} {
+    rect ${kind}d $x1 $y1 $x2 $y2
+    rect ${kind}c [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect metal1 $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
+    } else {
+        rect metal1 [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] $y2
+    }
+}
+
+proc ring {kind x1 y1 x2 y2} {
+    tap $kind $x1 $y1 $x2 [expr {$y1 + 0.6}]
+    tap $kind $x1 [expr {$y2 - 0.6}] $x2 $y2
+    tap $kind $x1 $y1 [expr {$x1 + 0.6}] $y2
+    tap $kind [expr {$x2 - 0.6}] $y1 $x2 $y2
+}
+
+# ring metal1 up to a metal3 track
+proc tie {x y h} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - $h - 0.1}] [expr {$x + 0.1}] [expr {$y + $h + 0.1}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - $h - 0.2}] [expr {$x + 0.2}] [expr {$y + $h + 0.2}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - $h - 0.1}] [expr {$x + 0.1}] [expr {$y + $h + 0.1}]
+}
+
+# Nothing else is placed while the device cells are drawn, so the scratch
+# instance is the only child of comparator.
+proc generate {device args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device scratch {*}$args
+    set def [lindex [cellname list children comparator] 0]
+    select cell scratch
+    delete
+    return $def
+}
+
+proc place {def name x y} {
+    getcell $def child 0 0 parent [num $x] [num $y]
+    identify $name
+}
+
+proc track_width {net} {
+    if {$net in {vdd vss}} { return 2.0 }
+    return 0.3
+}
+
+proc riser_width {net} {
+    if {$net in {vdd vss}} { return 1.0 }
+    return 0.3
+}
+
+proc track {group net y width x1 x2} {
+    lappend ::tracks($group) [list $net $y $width $x1 $x2]
+}
+
+# Track order nests each pair about the middle of the row, so that every
+# track of a pair has the mirror image of its partner's neighbours. The
+# buffer outputs stay off the tracks of qn qp and outn outp, which swing the
+# other way while the latch decides.
+set rank {vss vdd ts clkb clk ibp en xn outn qn d1 setn inp lp tail lm inn setp d2 qp outp xp}
+set mirror {outn outp setn setp qn qp xn xp d1 d2 inp inn lp lm}
+proc by_rank {a b} { return [expr {[lsearch $::rank $a] - [lsearch $::rank $b]}] }
+
+# Each drain strip serves the fingers on both sides of it, so a drain list such
+# as A B B A gives a common-centroid pair, with a dummy finger at each end.
+proc fingers {body drains gate_of} {
+    set strips [list $body $body]
+    set gates [list $body]
+    foreach drain $drains {
+        lappend strips $drain $body
+        lappend gates [dict get $gate_of $drain] [dict get $gate_of $drain]
+    }
+    lappend strips $body
+    lappend gates $body
+    return [list $strips $gates]
+}
+
+proc repeat {count items} {
+    set out {}
+    for {set i 0} {$i < $count} {incr i} { lappend out {*}$items }
+    return $out
+}
+
+# Segments sit side by side in list order. The first $paired of them are
+# mirror images in pairs, and their middle goes on the axis.
+proc arrange {xc segments {paired 0}} {
+    set gap 1.0
+    if {$paired == 0} { set paired [llength $segments] }
+    set x 0.0
+    set centres {}
+    foreach seg $segments {
+        lassign $seg name device w l strips gates
+        set half [expr {[llength $gates] * ($l + 0.38) / 2.0 + 0.2}]
+        lappend centres [expr {$x + $half}]
+        set x [expr {$x + 2 * $half + $gap}]
+        if {[llength $centres] == $paired} { set middle [expr {($x - $gap) / 2.0}] }
+    }
+    set shift [expr {$xc - $middle}]
+    set centres [lmap c $centres {expr {$c + $shift}}]
+    return [list $centres [expr {$shift - 1.8}] [expr {$x - $gap + $shift + 1.8}]]
+}
+
+# device row: drain and source tracks below, gate tracks above, tap ring round
+proc row {group xc base kind body segments paired} {
+    global defs
+    lassign [arrange $xc $segments $paired] centres rx1 rx2
+
+    set lower [list $body]
+    set upper {}
+    set wmax 0
+    foreach seg $segments {
+        lassign $seg name device w l strips gates
+        foreach net $strips { if {$net ni $lower} { lappend lower $net } }
+        foreach net $gates { if {$net ni $upper && $net ne $body} { lappend upper $net } }
+        if {$body in $gates} { set has_body_gate 1 }
+        set wmax [expr {max($wmax, $w)}]
+    }
+    if {[info exists has_body_gate]} { lappend upper $body }
+    set lower [lsort -command by_rank $lower]
+    set upper [lsort -command by_rank $upper]
+
+    set cursor [expr {$base + 1.1}]
+    foreach net $lower {
+        set tw [track_width $net]
+        set ty($net) [expr {$cursor + $tw / 2.0}]
+        set cursor [expr {$cursor + $tw + ($net eq $body ? 1.0 : 0.4)}]
+        track $group $net $ty($net) $tw $rx1 $rx2
+    }
+    set y0 [expr {$cursor + 0.5}]
+    set cursor [expr {$y0 + $wmax + 1.3}]
+    foreach net $upper {
+        set gy($net) [expr {$cursor + 0.2}]
+        set cursor [expr {$cursor + 0.8}]
+        track $group $net $gy($net) [track_width $net] $rx1 $rx2
+    }
+    set top [expr {$cursor + 0.8}]
+
+    foreach seg $segments cx $centres {
+        lassign $seg name device w l strips gates
+        set nf [llength $gates]
+        set pitch [expr {$l + 0.38}]
+        # the generator's origin sits 0.095 um above the centre of the channel
+        place [dict get $defs [list $device $w $l $nf]] $name $cx [expr {$y0 + $w / 2.0 + 0.095}]
+
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+            set yt $ty([lindex $strips $k])
+            lappend ::span($group,[lindex $strips $k]) $sx
+            rect metal2 [expr {$sx - 0.1}] [expr {$yt - 0.15}] [expr {$sx + 0.1}] [expr {$y0 + 0.2}]
+            cut via2 $sx $yt
+        }
+        # The generator's gate vias break metal1 spacing below l = 0.25, so each
+        # gate gets a narrow metal1 riser and a via of its own above the contact.
+        set yp [expr {$y0 + $w + 0.22}]
+        for {set k 0} {$k < $nf} {incr k} {
+            set gx [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}]
+            set yt $gy([lindex $gates $k])
+            lappend ::span($group,[lindex $gates $k]) $gx
+            rect metal1 [expr {$gx - 0.105}] $yp [expr {$gx + 0.105}] [expr {$yp + 0.57}]
+            cut via1 $gx [expr {$yp + 0.42}]
+            rect metal2 [expr {$gx - 0.1}] [expr {$yp + 0.27}] [expr {$gx + 0.1}] [expr {$yt + 0.15}]
+            cut via2 $gx $yt
+        }
+    }
+
+    if {$kind eq "n"} {
+        rect nwell [expr {$rx1 - 0.5}] [expr {$base - 0.5}] [expr {$rx2 + 0.5}] [expr {$top + 0.5}]
+        ring ns $rx1 $base $rx2 $top
+    } else {
+        ring ps $rx1 $base $rx2 $top
+    }
+    set h [expr {max([track_width $body] / 2.0 - 0.3, 0.0)}]
+    foreach xs [list [expr {$rx1 + 0.3}] [expr {$rx2 - 0.3}]] {
+        tie $xs $ty($body) $h
+        if {[info exists gy($body)]} { tie $xs $gy($body) 0.0 }
+    }
+    lappend ::span($group,$body) $rx1 $rx2
+    return [list $top $rx1 $rx2]
+}
+
+proc gds_record {type data} {
+    return [binary format SuSu [expr {[string length $data] + 4}] $type]$data
+}
+
+proc gds_string {type text} {
+    if {[string length $text] % 2} { append text "\0" }
+    return [gds_record $type $text]
+}
+
+# one cell of bare rectangles on a layer that Magic cannot draw
+proc marker_gds {file cell layer boxes} {
+    set stamp [binary format Su12 {2025 1 1 0 0 0 2025 1 1 0 0 0}]
+    set data [gds_record 0x0002 [binary format Su 600]]
+    append data [gds_record 0x0102 $stamp] [gds_string 0x0206 $cell]
+    append data [gds_record 0x0305 [binary format H* 3E4189374BC6A7EF3944B82FA09B5A51]]
+    append data [gds_record 0x0502 $stamp] [gds_string 0x0606 $cell]
+    foreach b $boxes {
+        lassign [lmap v $b {expr {round($v * 1000)}}] x1 y1 x2 y2
+        append data [gds_record 0x0800 ""]
+        append data [gds_record 0x0D02 [binary format S $layer]] [gds_record 0x0E02 [binary format S 0]]
+        append data [gds_record 0x1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
+        append data [gds_record 0x1100 ""]
+    }
+    append data [gds_record 0x0700 ""] [gds_record 0x0400 ""]
+    set f [open $file wb]
+    puts -nonewline $f $data
+    close $f
+}
+
+# The latch is drawn about x = 0. Every segment on the left has its mirror on
+# the right with the nets of each pair exchanged (qn qp, d1 d2, setn setp,
+# outn outp, xn xp), so both sides of every node pair see the same wiring.
+set xc 0.0
+
+set row_m1 [fingers tail [repeat 4 {lm lp lp lm}] {lm inp lp inn}]
+set row_mi {{ts d1 ts d2 ts} {lp lp lm lm}}
+
+# rows: tap ring, body net, segments, how many of them are mirrored pairs
+set rows [dict create]
+dict set rows latch_n [list p vss {
+    {MLN34 sg13_lv_nmos 1 0.13 {vss xn outn} {outp setn}}
+    {MBN2 sg13_lv_nmos 0.5 0.13 {setn vss} {qn}}
+    {MR13 sg13_lv_nmos 1 0.26 {qn vss d1} {clkb clkb}}
+    {MY sg13_lv_nmos 4 1 {vss qn vss qp vss} {qp qp qn qn}}
+    {MR42 sg13_lv_nmos 1 0.26 {d2 vss qp} {clkb clkb}}
+    {MBN1 sg13_lv_nmos 0.5 0.13 {vss setp} {qp}}
+    {MLN12 sg13_lv_nmos 1 0.13 {outp xp vss} {setp outn}}
+    {MCKN sg13_lv_nmos 0.5 0.13 {vss clkb} {clk}}
+} 7]
+dict set rows latch_p [list n vdd [list \
+    {MLP34 sg13_lv_pmos 1 0.13 {vdd outn vdd} {setn outp}} \
+    [list MIL sg13_lv_pmos 4 1.2 {*}$row_mi] \
+    {MBP2 sg13_lv_pmos 1 0.13 {setn vdd} {qn}} \
+    {MX1 sg13_lv_pmos 4 1 {d1 qn d1} {qp qp}} \
+    {MX2 sg13_lv_pmos 4 1 {d2 qp d2} {qn qn}} \
+    {MBP1 sg13_lv_pmos 1 0.13 {vdd setp} {qp}} \
+    [list MIR sg13_lv_pmos 4 1.2 {*}$row_mi] \
+    {MLP12 sg13_lv_pmos 1 0.13 {vdd outp vdd} {outn setp}} \
+    {MC sg13_lv_pmos 0.5 0.5 {vdd ts} {clkb}} \
+    {MCKP sg13_lv_pmos 1 0.13 {vdd clkb} {clk}}] 8]
+dict set rows input [list n tail [list [list M12 sg13_lv_pmos 4 0.5 {*}$row_m1]] 0]
+dict set rows bias [list n vdd {
+    {MOFF sg13_lv_pmos 0.5 0.13 {vdd ibp} {en}}
+    {MBT sg13_lv_pmos 2 0.5 {ibp vdd tail vdd tail vdd tail} {ibp ibp ibp ibp ibp ibp}}
+} 0]
+
+# device cells, each drawn once
+set defs [dict create]
+dict for {group r} $rows {
+    foreach seg [lindex $r 2] {
+        lassign $seg name device w l strips gates
+        set key [list $device $w $l [llength $gates]]
+        if {![dict exists $defs $key]} {
+            dict set defs $key [generate $device w $w l $l nf [llength $gates] topc 1 botc 0 viagate 0]
+        }
+    }
+}
+set resistor [generate rppd w 1 l 38 bar 0 guard 0]
+
+proc extent {group} {
+    lassign [dict get $::rows $group] kind body segments paired
+    lassign [arrange 0.0 $segments $paired] centres left right
+    return [list $left $right]
+}
+proc place_row {group xc base} {
+    lassign [dict get $::rows $group] kind body segments paired
+    set ::row_box($group) [row $group $xc $base $kind $body $segments $paired]
+    return [lindex $::row_box($group) 0]
+}
+
+# latch rows
+set top [place_row latch_n $xc 0.0]
+set top [place_row latch_p $xc [expr {$top + 3.0}]]
+set latch_right [expr {max([lindex $row_box(latch_n) 2], [lindex $row_box(latch_p) 2])}]
+set latch_left [expr {min([lindex $row_box(latch_n) 1], [lindex $row_box(latch_p) 1])}]
+
+# channel, one track per net
+set order {outn outp vss vdd en ibp clk tail inp inn lm lp}
+set cursor [expr {$top + 1.5}]
+foreach net $order {
+    set tw [track_width $net]
+    set channel($net) [expr {$cursor + $tw / 2.0}]
+    set cursor [expr {$cursor + $tw + 0.4}]
+}
+
+# preamplifier rows above the channel
+set base [expr {$cursor + 1.5}]
+set top [place_row input $xc $base]
+lassign [extent bias] left right
+set x_bias [expr {[lindex $row_box(input) 2] + 3.5 - $left}]
+set top [expr {max($top, [place_row bias $x_bias $base])}]
+
+# Load resistors side by side right of the latch, lm and lp ends at the top,
+# one 38 um piece each so that no extra head resistance enters the load.
+set guard_low -3.0
+set x_r1 [expr {$latch_right + 3.0}]
+set x_r2 [expr {$x_r1 + 2.5}]
+set ytop [expr {$channel(vss) - 2.0}]
+set cy [expr {$ytop - 19.0 - 0.43}]
+if {$cy - 19.43 < $guard_low + 2.0} { error "load resistors reach the guard ring" }
+set head [expr {19.0 + 0.24}]
+set extblock {}
+foreach name {R1 R2} x [list $x_r1 $x_r2] net {lm lp} {
+    place $resistor $name $x $cy
+    lappend extblock [list [expr {$x - 0.68}] [expr {$cy - 19.61}] [expr {$x + 0.68}] [expr {$cy + 19.61}]]
+    set yt $channel($net)
+    rect metal2 [expr {$x - 0.15}] [expr {$cy + $head - 0.1}] [expr {$x + 0.15}] [expr {$yt + 0.15}]
+    cut via2 $x $yt
+    lappend reach($net) $x
+    rect metal2 [expr {$x - 0.15}] [expr {$guard_low + 0.1}] [expr {$x + 0.15}] [expr {$cy - $head + 0.1}]
+    cut via1 $x [expr {$guard_low + 0.3}]
+}
+
+# metal4 risers, each joining one net's tracks in the rows it serves
+set blocked {}
+proc clear {net x half y1 y2} {
+    foreach b $::blocked {
+        lassign $b bnet bx1 by1 bx2 by2
+        if {$bnet ne $net && $x + $half + 0.3 > $bx1 && $x - $half - 0.3 < $bx2 && $y2 + 0.3 > $by1 && $y1 - 0.3 < $by2} { return 0 }
+    }
+    return 1
+}
+proc riser {net x_pref groups} {
+    global tracks channel row_box
+    set levels {}
+    set touched {}
+    set x1 -1e9
+    set x2 1e9
+    foreach group $groups {
+        foreach t $tracks($group) {
+            lassign $t tnet y tw
+            if {$tnet eq $net} {
+                lappend levels [list $y $tw]
+                lappend touched $group
+            }
+        }
+        set x1 [expr {max($x1, [lindex $row_box($group) 1] + 0.8)}]
+        set x2 [expr {min($x2, [lindex $row_box($group) 2] - 0.8)}]
+    }
+    if {[info exists channel($net)]} { lappend levels [list $channel($net) [track_width $net]] }
+    set half [expr {[riser_width $net] / 2.0}]
+    set low [expr {[tcl::mathfunc::min {*}[lmap v $levels {expr {[lindex $v 0] - [lindex $v 1] / 2.0}}]]}]
+    set high [expr {[tcl::mathfunc::max {*}[lmap v $levels {expr {[lindex $v 0] + [lindex $v 1] / 2.0}}]]}]
+    set step [expr {$x_pref < $::xc ? -0.25 : 0.25}]
+    for {set j 0} {$j < 80} {incr j} {
+        set x [expr {$x_pref + ($j % 2 ? -1 : 1) * (($j + 1) / 2) * $step}]
+        if {$x - $half < $x1 || $x + $half > $x2} { continue }
+        if {[clear $net $x $half $low $high]} { break }
+    }
+    if {$j == 80} { error "no room for the $net riser in $groups" }
+    rect metal4 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    lappend ::blocked [list $net [expr {$x - $half}] $low [expr {$x + $half}] $high]
+    set vx [expr {max($half - 0.1, 0.1)}]
+    foreach v $levels {
+        lassign $v y tw
+        set vy [expr {max($tw / 2.0 - 0.1, 0.1)}]
+        rect via3 [expr {$x - $vx}] [expr {$y - $vy}] [expr {$x + $vx}] [expr {$y + $vy}]
+    }
+    lappend ::reach($net) $x
+    foreach group $touched { lappend ::span($group,$net) $x }
+}
+
+# latch risers in mirrored pairs, then the single nets on the clock side
+foreach {left right offset} {lp lm 1 qn qp 2 d1 d2 3 setn setp 4 outn outp 5} {
+    riser $left [expr {$xc - $offset}] {latch_n latch_p}
+    riser $right [expr {$xc + $offset}] {latch_n latch_p}
+}
+foreach net {vss vdd} offset {7.0 8.5} {
+    riser $net [expr {$xc - $offset}] {latch_n latch_p}
+    riser $net [expr {$xc + $offset}] {latch_n latch_p}
+}
+riser clkb [expr {$xc + 10.0}] {latch_n latch_p}
+riser clk [expr {$xc + 11.0}] {latch_n latch_p}
+
+# preamplifier risers down to the channel
+foreach {left right offset} {lp lm 1 tail tail 2 inp inn 3} {
+    riser $left [expr {$xc - $offset}] input
+    riser $right [expr {$xc + $offset}] input
+}
+foreach net {vdd ibp en tail} offset {0.0 -1.5 1.5 3.0} {
+    riser $net [expr {$x_bias + $offset}] bias
+}
+
+# Row tracks run only as far as their contacts and risers, and each track of a
+# pair also covers its partner's mirror image.
+foreach group {latch_n latch_p input} {
+    foreach {a b} $mirror {
+        if {![info exists span($group,$a)] || ![info exists span($group,$b)]} { continue }
+        set reflected_a [lmap x $span($group,$a) {expr {2 * $xc - $x}}]
+        set reflected_b [lmap x $span($group,$b) {expr {2 * $xc - $x}}]
+        lappend span($group,$a) {*}$reflected_b
+        lappend span($group,$b) {*}$reflected_a
+    }
+}
+foreach group [dict keys $rows] {
+    foreach t $tracks($group) {
+        lassign $t net y tw
+        set x1 [expr {[tcl::mathfunc::min {*}$span($group,$net)] - 0.25}]
+        set x2 [expr {[tcl::mathfunc::max {*}$span($group,$net)] + 0.25}]
+        rect metal3 $x1 [expr {$y - $tw / 2.0}] $x2 [expr {$y + $tw / 2.0}]
+    }
+}
+
+# guard ring round the whole cell
+set guard_left [expr {[tcl::mathfunc::min $latch_left [lindex $row_box(input) 1]] - 3.0}]
+set guard_right [expr {[tcl::mathfunc::max [expr {$x_r2 + 0.7}] [lindex $row_box(bias) 2]] + 3.0}]
+set guard_high [expr {$top + 3.0}]
+ring ps $guard_left $guard_low $guard_right $guard_high
+
+# channel tracks, most ports out to the left edge
+# The outputs end in short stubs at the latch, since a run to the edge would
+# load the set-reset latch and slow the decision.
+set ports {vdd vss en ibp inp inn clk outp outn}
+set edge [expr {$guard_left - 1.0}]
+foreach net $order {
+    set tw [track_width $net]
+    set x1 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
+    set x2 [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
+    if {$net in {outn outp}} {
+        set x1 [expr {$x1 - 0.6}]
+        set x2 [expr {$x2 + 0.6}]
+        set pin_x($net) $x1
+    } elseif {$net in $ports} {
+        set x1 $edge
+        set pin_x($net) $edge
+    }
+    rect metal3 $x1 [expr {$channel($net) - $tw / 2.0}] $x2 [expr {$channel($net) + $tw / 2.0}]
+}
+tie [expr {$guard_left + 0.3}] $channel(vss) 0.7
+
+# Magic writes rppd without EXTBlock, so the blocks come from a small GDS cell
+# that Magic reads and writes back as it stands.
+marker_gds comparator_extblock.gds comparator_extblock 111 $extblock
+gds readonly true
+gds read comparator_extblock.gds
+load comparator
+box 0 0 0 0
+getcell comparator_extblock child 0 0 parent 0 0
+
+foreach net $ports {
+    set h [expr {[track_width $net] / 2.0}]
+    pin $net metal3 $pin_x($net) [expr {$channel($net) - $h}] [expr {$pin_x($net) + 0.6}] [expr {$channel($net) + $h}]
+}
+
+save comparator
+gds write comparator
+quit -noprompt

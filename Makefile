@@ -57,7 +57,7 @@ crossings: build
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for item in $(CROSSING_BENCHES); do \
 		config=$${item%%:*}; bench=$${item##*:}; \
-		samples=$$([ $$config = olarx ] && echo "--samples 0"); \
+		samples=$$([ $$config = olarx ] && echo "--samples 0" || echo "--samples 4"); \
 		signoff sim benches/crossings/$$config.toml $$bench --corner $$corner $$samples -j 4 \
 			--out build/crossings/$$bench.$$corner 2>&1 | grep -E '^row |^SIGNOFF|rror' | sed "s/^/$$bench $$corner: /"; \
 	done; done | tee build/crossings/results.txt
@@ -68,8 +68,14 @@ plots:
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, the receiver's on six cores, since its chain runs are the
+# longest and start first
 signoff: build
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target \
+		$(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+
+signoff-%:
+	signoff run -j $(if $(filter olarx,$*),6,2) signoff/$*.toml
 
 test: install build pytest signoff
 	@echo "signoff/pending:"

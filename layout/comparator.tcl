@@ -82,7 +82,7 @@ proc track {group net y width x1 x2} {
 # track of a pair has the mirror image of its partner's neighbours. The
 # buffer outputs stay off the tracks of qn qp and outn outp, which swing the
 # other way while the latch decides.
-set rank {vss vdd ts clkb clk ibp en xn outn qn d1 setn inp lp tail lm inn setp d2 qp outp xp}
+set rank {vss vdd ts clkb clk ref ibp en enb xn outn qn d1 setn inp lp tail lm inn setp d2 qp outp xp}
 set mirror {outn outp setn setp qn qp xn xp d1 d2 inp inn lp lm}
 proc by_rank {a b} { return [expr {[lsearch $::rank $a] - [lsearch $::rank $b]}] }
 
@@ -261,12 +261,17 @@ dict set rows latch_p [list n vdd [list \
     {MBP1 sg13_lv_pmos 1 0.13 {vdd setp} {qp}} \
     [list MIR sg13_lv_pmos 4 1.2 {*}$row_mi] \
     {MLP12 sg13_lv_pmos 1 0.13 {vdd outp vdd} {outn setp}} \
-    {MC sg13_lv_pmos 0.5 0.5 {vdd ts} {clkb}} \
+    {MC sg13_lv_pmos 1 0.3 {vdd ts} {clkb}} \
     {MCKP sg13_lv_pmos 1 0.13 {vdd clkb} {clk}}] 8]
 dict set rows input [list n tail [list [list M12 sg13_lv_pmos 4 0.5 {*}$row_m1]] 0]
 dict set rows bias [list n vdd {
-    {MOFF sg13_lv_pmos 0.5 0.13 {vdd ibp} {en}}
-    {MBT sg13_lv_pmos 2 0.5 {ibp vdd tail vdd tail vdd tail} {ibp ibp ibp ibp ibp ibp}}
+    {MOFF sg13_lv_pmos 0.5 0.13 {vdd ref} {en}}
+    {MBT sg13_lv_pmos 2 0.5 {ref vdd tail vdd tail vdd tail} {ref ref ref ref ref ref}}
+    {MS sg13_lv_pmos 2 0.13 {ibp ref} {enb}}
+    {MENP sg13_lv_pmos 1 0.13 {vdd enb} {en}}
+} 0]
+dict set rows enable [list p vss {
+    {MENN sg13_lv_nmos 0.5 0.13 {vss enb} {en}}
 } 0]
 
 # device cells, each drawn once
@@ -300,7 +305,7 @@ set latch_right [expr {max([lindex $row_box(latch_n) 2], [lindex $row_box(latch_
 set latch_left [expr {min([lindex $row_box(latch_n) 1], [lindex $row_box(latch_p) 1])}]
 
 # channel, one track per net
-set order {outn outp vss vdd en ibp clk tail inp inn lm lp}
+set order {outn outp vss vdd en enb ibp clk tail inp inn lm lp}
 set cursor [expr {$top + 1.5}]
 foreach net $order {
     set tw [track_width $net]
@@ -335,6 +340,11 @@ foreach name {R1 R2} x [list $x_r1 $x_r2] net {lm lp} {
     rect metal2 [expr {$x - 0.15}] [expr {$guard_low + 0.1}] [expr {$x + 0.15}] [expr {$cy - $head + 0.1}]
     cut via1 $x [expr {$guard_low + 0.3}]
 }
+
+# enable nmos right of the loads, level with the latch's pmos row
+lassign [extent enable] left right
+set x_enable [expr {$x_r2 + 3.7 - $left}]
+place_row enable $x_enable [expr {[lindex $row_box(latch_n) 0] + 3.0}]
 
 # metal4 risers, each joining one net's tracks in the rows it serves
 set blocked {}
@@ -402,8 +412,11 @@ foreach {left right offset} {lp lm 1 tail tail 2 inp inn 3} {
     riser $left [expr {$xc - $offset}] input
     riser $right [expr {$xc + $offset}] input
 }
-foreach net {vdd ibp en tail} offset {0.0 -1.5 1.5 3.0} {
+foreach net {vdd ibp en tail ref enb} offset {0.0 -1.5 1.5 3.0 -3.0 4.5} {
     riser $net [expr {$x_bias + $offset}] bias
+}
+foreach net {vss en enb} offset {0.0 -1.1 1.1} {
+    riser $net [expr {$x_enable + $offset}] enable
 }
 
 # Row tracks run only as far as their contacts and risers, and each track of a
@@ -428,7 +441,7 @@ foreach group [dict keys $rows] {
 
 # guard ring round the whole cell
 set guard_left [expr {[tcl::mathfunc::min $latch_left [lindex $row_box(input) 1]] - 3.0}]
-set guard_right [expr {[tcl::mathfunc::max [expr {$x_r2 + 0.7}] [lindex $row_box(bias) 2]] + 3.0}]
+set guard_right [expr {[tcl::mathfunc::max [expr {$x_r2 + 0.7}] [lindex $row_box(bias) 2] [lindex $row_box(enable) 2]] + 3.0}]
 set guard_high [expr {$top + 3.0}]
 ring ps $guard_left $guard_low $guard_right $guard_high
 

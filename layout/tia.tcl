@@ -246,9 +246,9 @@ set pitch 29.0
 set xc [expr {15.0 + 2 * $pitch}]
 
 # finger plans of the matched rows
-set row_m6 [fingers vdd [concat [repeat 6 outp] [repeat 4 tail] [repeat 6 outn]] {outp ibp tail ibp outn ibp}]
+set row_m6 [fingers vdd [concat [repeat 12 outp] [repeat 8 tail] [repeat 12 outn]] {outp ibp tail ibp outn ibp}]
 set row_mct [fingers vdd {ctail ctail} {ctail ibp}]
-set row_m1 [fingers tail [repeat 2 {xn xp xp xn}] {xn inp xp inn}]
+set row_m1 [fingers tail [repeat 3 {xn xp xp xn}] {xn inp xp inn}]
 set row_mc [fingers ctail {cmfb cdump cdump cmfb} {cmfb cms cdump vocm}]
 set row_m3 [fingers vss {inp xn xp inn} {inp ibn xn cmfb xp cmfb inn ibn}]
 set row_m5 [fingers vss {outp outn outn outp} {outp xn outn xp}]
@@ -270,12 +270,12 @@ dict set rows mirror [list p vss [list \
 dict set rows sense [list n ctail [list [list MC sg13_lv_pmos 6 0.5 {*}$row_mc]]]
 dict set rows input [list n tail [list \
     {MH1 sg13_lv_pmos 6 0.25 {tail xn tail} {vclamp vclamp}} \
-    [list M1 sg13_lv_pmos 7.5 0.25 {*}$row_m1] \
+    [list M1 sg13_lv_pmos 5 0.25 {*}$row_m1] \
     {MH2 sg13_lv_pmos 6 0.25 {tail xp tail} {vclamp vclamp}}]]
 dict set rows load [list n vdd [list \
     {MPB sg13_lv_pmos 6.8 0.3 {ibp vdd} {ibp}} \
     [list MCT1 sg13_lv_pmos 6.8 0.3 {*}$row_mct] \
-    [list M6 sg13_lv_pmos 17 0.3 {*}$row_m6] \
+    [list M6 sg13_lv_pmos 8.5 0.3 {*}$row_m6] \
     [list MCT2 sg13_lv_pmos 6.8 0.3 {*}$row_mct] \
     {MENP sg13_lv_pmos 1 0.13 {enb vdd ibp} {en en}}]]
 

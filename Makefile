@@ -58,7 +58,7 @@ crossings: build
 	@for corner in $(CROSSINGS); do for item in $(CROSSING_BENCHES); do \
 		config=$${item%%:*}; bench=$${item##*:}; \
 		samples=$$([ $$config = olarx ] && echo "--samples 0" || echo "--samples 4"); \
-		signoff sim benches/crossings/$$config.toml $$bench --corner $$corner $$samples -j 4 \
+		signoff sim benches/crossings/$$config.toml $$bench --corner $$corner $$samples -j 3 \
 			--out build/crossings/$$bench.$$corner 2>&1 | grep -E '^row |^SIGNOFF|rror' | sed "s/^/$$bench $$corner: /"; \
 	done; done | tee build/crossings/results.txt
 

@@ -79,6 +79,53 @@ degrees. The 50 kohm sense resistors and the wider pair's gate capacitance put a
 MHz at the sense node. A 200 fF cap_cmim now bypasses each sense resistor, and the common-mode
 margin is 72 to 79 degrees on the schematic.
 
+Comparator offset bench read undecided outputs
+----------------------------------------------
+
+The first offset bench strobed the comparator 20 ns after the start of each run, for 20 ns. The
+drawn comparator, then with a 0.5 um by 0.5 um latch tail, needed 19 to 22 ns to decide 1 mV at
+ff, 1.08 V and 85 C, so the bench read undecided outputs and stopped on 12 of its 80 runs. With
+50 ns strobes, as the logic gives them, two runs at ss_cold still failed: their decisions were not
+monotonic in the input. Each run starts from an operating point that ngspice reaches only
+through gmin stepping, and the bias was still settling when the first strobe came. The strobes
+now start at 300 ns, the latch tail is 1 um by 0.3 um, and the drawn comparator decides 1 mV in
+the times that the README lists.
+
+TIA output common mode moved with the finger width
+--------------------------------------------------
+
+To shorten the chain runs, the TIA's second-stage loads and tail were drawn with 17 um fingers
+instead of 8.5 um, and the input pair with 7.5 um fingers instead of 5 um, which took 40
+transistors out of each extracted TIA. The extracted TIA's output common mode then sat at 0.358 V
+at ss_cold against a vocm of 0.318 V, where the 8.5 um layout and the schematic give 0.328 V. The
+probable cause is the tail's narrow-width effect, since the tail no longer matched the 6.8 um
+fingers of its reference and of the common-mode amplifier's tail, and the common-mode amplifier
+had to carry the difference. The layout is back to its 8.5 um and 5 um fingers.
+
+Chain run time with the drawn cells
+-----------------------------------
+
+Magic extracts every finger as a transistor of its own, so the drawn TIAs, DACs and comparators
+brought the receiver from about 320 to about 860 transistors, and each time point cost about
+four times as much. The chain at tt with pulse sources on the LO had not finished after 40
+minutes. Each pulse edge is a breakpoint, after which ngspice holds the step near 2 ps. The LO
+phases are now tanh pulses, which set no breakpoints, and the chain deck integrates with the
+trapezoidal rule. The chain at tt then took 37 minutes, with 27.9 dB of gain against 27.7 dB with
+the pulse sources on the schematics.
+
+Layout traps in Magic on IHP
+----------------------------
+
+The kit's device generator centres a device's bounding box on its origin, so with the gate
+contact on one side the channel sits 0.095 um off it, and it gives every terminal a via and a
+metal2 pad unless they are turned off, which blocks metal2 routing. Magic writes rppd without
+its EXTBlock layer, so each script writes a small GDS cell of EXTBlock rectangles and reads it back
+with `gds readonly true`. Long resistors split into 24 um pieces made the operating point of the
+loop bench fall back to a transient one at ss_cold, so they stay in 48 um pieces. In the first
+drawn comparator the tracks were ordered by first use, and the uneven coupling between the latch's
+pairs gave a systematic offset of 2 to 4 mV. Each pair's tracks now nest about the middle of the
+row and end at their last contact, and the offset without mismatch is below 0.8 mV.
+
 TIA latched with its inputs above the pair's range
 --------------------------------------------------
 

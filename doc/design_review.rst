@@ -4,9 +4,11 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the
 plan. They worked concrete cases through it by hand and reported each fault with its failing case.
 The plan carries every fix below, with the changes that the design made to it listed after the
-table. A second reading of the plan and the specification added P1. The state column says what
-has been run. Figures marked CI come from `make test` on the circuit of commit 061dc5d, and the
-review runs are `make review-runs`, two whole-circuit wake runs at ss_cold on the same circuit.
+table. A second reading of the plan and the specification added P1. Runs of the first cut at the
+crossings of the specification's ranges and a reading of its netlists found R8 to R13, and a reviewer who had no part in the fix
+for R8 and R9 found R14 and R15 in it. The state column says what has been run. Figures marked CI
+come from the CI run that the README names, and the review runs are `make review-runs`, two
+whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +29,7 @@ review runs are `make review-runs`, two whole-circuit wake runs at ss_cold on th
      - The sleep bench with the routed netlist, once with clk running and once with clk held, the
        two currents within 0.5 uA.
      - Open. The logic has not been through the flow, so there is no routed netlist. The sleep
-       bench with d_cosim gives 2.66 uA at ff_cold and 85 C (CI), which leaves the logic's own current out.
+       bench with d_cosim gives 2.57 uA at ff_cold and 85 C (CI), which leaves the logic's own current out.
    * - R2
      - A supply ramp with en high leaves the flops at their power-up values, and ready can come up
        high with code 000000.
@@ -36,7 +38,7 @@ review runs are `make review-runs`, two whole-circuit wake runs at ss_cold on th
        Unused sequencer states return to idle.
      - The Icarus case power_up, with every flop and both gate latches randomised at time zero.
        The ramp bench at ss_cold.
-     - power_up passes all its checks. The ramp bench meets its rows in CI: ready 1.00 us after the end of the ramp, residual 0.010 mV.
+     - power_up passes all its checks. The ramp bench meets its rows in CI: ready 1.00 us after the end of the ramp, residual 4.10 mV.
    * - R3
      - An en pulse of 60 ns between two clk edges restarts the bias but not the search, and the
        code can end 14 LSB off.
@@ -75,7 +77,7 @@ review runs are `make review-runs`, two whole-circuit wake runs at ss_cold on th
      - The tone starts with the LO at 2.0 us and the run ends at 2.3 us. The LO edges hold the
        step near 2 ps from then on, and the chain deck alone runs at reltol 1e-3.
      - The chain deck prints ngspice's analysis time and point count.
-     - In CI the chain took 877 s of analysis time at tt for 158,662 points, and 799 to 913 s at the other corners. This is above the plan's 10 minutes, and it is what the 300 ns with the LO
+     - With the schematic cells the chain took 877 s of analysis time at tt for 158,662 points in the CI run of commit 061dc5d, and with the drawn cells it takes longer, as the departures below list. This is above the plan's 10 minutes, and it is what the 300 ns with the LO
        running costs. The wake runs take 16 to 18 s.
    * - R7
      - The mixer's rf nodes start near 0 V and charge to V_ICM through weakly-on parked switches
@@ -83,7 +85,7 @@ review runs are `make review-runs`, two whole-circuit wake runs at ss_cold on th
      - medium
      - The rf nodes are held at V_ICM through rppd from vocm inside the LNA.
      - The wake bench prints the rf nodes' common mode at the first decision.
-     - At the first decision the rf nodes sit at 0.300 to 0.399 V, within 0.037 V of the TIA output common mode at each corner (CI). The drift between the first and the last decision has not been measured.
+     - At the first decision the rf nodes sit at 0.300 to 0.399 V, within 0.037 V of the TIA output common mode at each corner, in the CI run of commit 061dc5d. The drift between the first and the last decision has not been measured.
    * - P1
      - A supply ramp with en high can leave the TIA latched at the rail, because its pull-downs
        act only while en is low. The logic still raises ready.
@@ -92,7 +94,75 @@ review runs are `make review-runs`, two whole-circuit wake runs at ss_cold on th
        until the bias is up. The helper devices of R4 remove the latched state.
      - The ramp bench at ss_cold, with rows on the offset, the ready time and both output common
        modes.
-     - Met in CI: both output common modes at 0.335 V after the ramp at ss_cold.
+     - Met in CI: both output common modes at 0.328 V after the ramp at ss_cold.
+   * - R8
+     - At ff, 1.08 V and 85 C the residual after trim reached 97 mV over 16 mismatch samples. The
+       comparator's threshold sat up to 58 mV from zero, because at the TIA's low output common
+       mode its preamplifier pair left saturation and lost its gain.
+     - high
+     - A PMOS-input StrongARM latch whose inputs work near 0.3 V, behind a preamplifier whose
+       10 kohm loads hold its outputs there, below its gates. The input pair is 64 um by 0.5 um in
+       weak inversion.
+     - The row offset_residual_mc_fast_hot, 16 samples of the wake bench at ff, 1.08 V and 85 C.
+       The drawn comparator's row comparator_offset at five corners and 16 samples each.
+     - Met in CI: residual 0.07 to 4.07 mV over the 16 samples at ff, 1.08 V and 85 C. The drawn comparator's worst offset is 4.45 mV (ss_cold) against 6 mV.
+   * - R9
+     - The TIA outputs settled at 0.278 V at ff, 1.08 V and 85 C, and at 0.249 to 0.307 V with
+       mismatch, below the project's 0.3 V row.
+     - high
+     - vocm comes from a 3.1 kohm divider at 0.3 of vdd, stiff against the LNA's rf hold resistors.
+       The common-mode amplifier is three times wider, and the first-stage loads and their mirrors
+       are 8 um by 1 um and 3.2 um by 1 um.
+     - The ramp rows at ss_cold and the row ramp_output_cm_fast_hot at ff, 1.08 V and 85 C.
+     - Met in CI: 0.328 V after the ramp at ss_cold and 0.321 V at ff, 1.08 V and 85 C, against a vocm of 0.318 V at ss_cold.
+   * - R10
+     - At ss_hot the trim left up to 11.0 mV, more than it found, because the comparator's
+       offset exceeded the TIA's.
+     - medium
+     - As R8. The comparator's offset on the schematic is below 1.8 mV at every corner and sample.
+     - The rows offset_residual_mc_corners and ready_time_mc_corners, 16 samples of the wake bench
+       at ss_hot, ss_cold and ff_cold.
+     - Met in CI: residual at most 5.42 mV at ss_hot, 5.63 mV at ss_cold and 3.44 mV at ff_cold, ready at 1.29 us.
+   * - R11
+     - Two zero-volt loop probes inside the TIA cell, which LVS refuses.
+     - high, for the layout
+     - The feedback network's far ends, the feedback resistors and capacitors and the common-mode
+       sense, are the pins fbp and fbn. The channel joins them to the outputs, and the stability
+       bench breaks the loop there.
+     - LVS of the drawn TIA. The stability bench and the TIA's row tia_loop_margin through the pins.
+     - Met in CI: the drawn TIA matches its schematic, and its loop margin is 65.7 to 70.2 degrees.
+   * - R12
+     - The comparator's block bench fed an ideal 10 uA, held its inputs at 0.35 V and judged one
+       1 mV decision of each sign, so it missed R8.
+     - medium
+     - The offset bench biases the comparator from the receiver's bias cell, strobes it as the
+       logic does and finds its threshold by a binary search at 0.25 and 0.45 V input common mode.
+     - The drawn comparator's row comparator_offset.
+     - Met in CI on the drawn comparator at five corners, 16 samples each.
+   * - R13
+     - The calibration clock keeps running in the logic after ready, and its edges fall in the
+       baseband.
+     - low
+     - The clock gate closes once ready is high.
+     - An Icarus case that counts gated-clock edges after ready, and the routed logic in the sleep
+       and chain runs.
+     - Open. It comes with the logic's flow.
+   * - R14
+     - With a 0.5 um by 0.5 um latch tail the drawn comparator took 19 to 22 ns to decide 1 mV at
+       ff, 1.08 V and 85 C, longer than the 20 ns strobe of the first offset bench, which then read
+       undecided outputs.
+     - medium
+     - The latch tail is 1 um by 0.3 um. The offset bench strobes for 50 ns as the logic does, and
+       its first strobe comes at 300 ns, once the bias has settled.
+     - The offset bench prints decision_ns, the time to decide 1 mV beyond the threshold.
+     - Met in CI: 5.5 to 12.7 ns over the corners and samples.
+   * - R15
+     - After ready the comparators' preamplifiers are off, but the bias still sank their 10 uA
+       reference through the power-down switch, 15 to 31 uA for both at ff, 1.08 V and 85 C.
+     - low
+     - A series switch opens the reference leg while the comparator is disabled.
+     - None yet. No bench reads the supply current before and after ready.
+     - Fixed in the schematic and the layout, not measured.
 
 Departures from the plan
 ------------------------
@@ -110,15 +180,26 @@ Departures from the plan
        27 mS of G_m.
    * - vocm
      - A 0.35 V reference.
-     - 0.29 of vdd from an rppd divider, 0.31 V at 1.08 V and 0.38 V at 1.32 V. It tracks the
-       headroom of the TIA's PMOS input pair, which follows vdd.
+     - 0.3 of vdd from an rppd divider of 3.1 kohm source resistance, 0.32 V at 1.08 V and
+       0.39 V at 1.32 V. It tracks the headroom of the TIA's PMOS input pair, which follows vdd,
+       and stays put against the rf hold resistors, as in R9.
    * - DAC fixed unit
      - Steered to one input for good.
      - Joined with ready, as in R5.
    * - TIA loop probes
      - Not named.
-     - Two zero-volt probes at the TIA outputs break the loops for the stability bench. They are
-       shorted for LVS.
+     - The feedback network's far ends are pins, joined to the outputs in the channel, as in R11.
+   * - Comparator
+     - A preamplifier gain of about 8 and a decision in 5 ns at 1 mV.
+     - A gain near 5, since the preamplifier's outputs must stay near 0.3 V, and a PMOS-input
+       latch behind it, as in R8. The drawn comparator decides 1 mV in 5.5 to 12.7 ns, well
+       inside the 50 ns strobe.
+   * - LO in the benches
+     - 0 to vdd with 20 ps edges.
+     - 25% pulses with tanh edges that rise from 10 to 90% in 16 ps, the 10 to 90% time of a
+       20 ps ramp. Pulse sources set a breakpoint at every edge, which held the step near 2 ps.
    * - Chain run time
      - At most 10 CPU minutes.
-     - 799 to 913 s of analysis time, as in R6.
+     - 2,826 to 3,078 s of analysis time per corner in CI on a loaded machine, and 37 minutes at tt alone, as in R6. Every drawn finger is a transistor of its own in the extracted
+       netlist, so the two TIAs, DACs and comparators hold about 1.6 times as many transistors
+       as all the schematics did.

@@ -52,11 +52,11 @@ Comparator latch offset at the fast corners
 The first PMOS-input latch had a 4 um by 0.13 um tail. Its own offset, measured with the
 preamplifier removed, was 5.8 mV rms at tt and 10.4 mV rms at ff_cold over 12 samples, and the
 comparator reached 7.1 mV at ff_cold. Most of it came from the cross-coupled NMOS pair, which
-regenerates before the input pair has built up a difference when the tail is strong. The tail is
-now 0.5 um by 0.5 um, which lengthens the integration, and the latch pairs are 16 um by 1.2 um
-and 8 um by 1 um. The latch's own offset fell to 1.0 mV rms at ff_cold, and the comparator's
-worst over 16 samples is below 1.6 mV at every corner on the schematic. A decision at 1 mV now
-takes about 13 ns at ss_cold, well inside the 50 ns of the strobe.
+regenerates before the input pair has built up a difference when the tail is strong. The tail
+was made 0.5 um by 0.5 um, which lengthens the integration, and the latch pairs 16 um by 1.2 um
+and 8 um by 1 um. The latch's own offset fell to 1.0 mV rms at ff_cold. The tail later became
+1 um by 0.3 um for speed, as the entry on the offset bench describes, and the comparator's worst
+over 16 samples on the schematic is then below 1.8 mV at every corner.
 
 TIA output common mode below vocm at fast, hot and low supply
 -------------------------------------------------------------

@@ -7,8 +7,10 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+DRAWN := tia dac comparator
+MERGED := $(DRAWN:%=build/extracted/merged/%.spice)
 
-.PHONY: all install build netlists layout test pytest signoff chain review-runs crossings plots clean
+.PHONY: all install build netlists layout merged test pytest signoff chain review-runs crossings plots channel-header clean
 
 all: install build chain
 
@@ -31,13 +33,29 @@ build/cells/%.spice: cells/%.sch
 # the coil model is copied into the lna netlist through its symbol
 build/cells/lna.spice: cells/coil.sym spice/coil.spice
 
-layout: $(LAYOUTS)
-
 # magic writes its cell and gds into the current folder, so each script runs inside build/layout
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
+
+# the merged netlists belong to the layout, so that every build of it, a fault's too, renews them
+layout: $(LAYOUTS) merged
+
+merged: $(MERGED)
+
+# signoff extract hands back the netlist that a configuration names, so Magic's own comes from a
+# copy of the receiver's configuration without its extracted entries
+build/extracted/magic.toml: signoff/olarx.toml
+	@mkdir -p build/extracted
+	grep -v '^extracted = ' $< > $@
+
+# a layout that does not match its schematic gets no merged netlist, which leaves lvs to report it
+# and keeps a stale one out of every simulation
+build/extracted/merged/%.spice: build/layout/%.gds build/cells/%.spice build/extracted/magic.toml olarx/fingers.py
+	@rm -f $@
+	@if signoff extract build/extracted/magic.toml $*; then $(PYTHON) -m olarx.fingers build/extracted/$*.spice $@; \
+	else echo "no merged netlist of $*, since its layout does not match its schematic"; fi
 
 include rtl.mk
 
@@ -62,20 +80,34 @@ crossings: build
 			--out build/crossings/$$bench.$$corner 2>&1 | grep -E '^row |^SIGNOFF|rror' | sed "s/^/$$bench $$corner: /"; \
 	done; done | tee build/crossings/results.txt
 
+# curves and layouts of the datasheet, from the folders of the last signoff run and build
+PYTHON_EXE ?= python3
+LAYOUT_WIDTH := tia:700 dac:1000 comparator:700
 plots:
 	$(PYTHON) doc/plots.py build/signoff/olarx/spec
+	@for item in $(LAYOUT_WIDTH); do cell=$${item%%:*}; \
+		$(PYTHON_EXE) doc/layout_png.py build/layout/$$cell.gds doc/layout_$$cell.png $${item##*:} || exit 1; \
+	done
+	$(PYTHON) doc/characteristics.py build/signoff $(shell git rev-parse --short HEAD)
+
+# the logic's channel model takes its step and offsets from the python model at tt
+channel-header: build
+	signoff sim signoff/olarx.toml model --corner tt --out build/model
+	$(PYTHON) -m olarx.channel_header build/model/spec/model/tt/model.json \
+		"the model bench at tt of commit $(shell git rev-parse --short HEAD)" tests/logic/channel_model.svh
 
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, the receiver's on six cores, since its chain runs are the
-# longest and start first
+# the configurations run side by side, the receiver's on all eight cores, since its chain runs are
+# the longest and start first and it keeps every core busy once the others are done, the
+# comparator's offset searches on two more, and the tia's and the dac's short runs on one each
 signoff: build
 	@$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target \
 		$(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
 
 signoff-%:
-	signoff run -j $(if $(filter olarx,$*),6,2) signoff/$*.toml
+	signoff run -j $(if $(filter olarx,$*),8,$(if $(filter comparator,$*),2,1)) signoff/$*.toml
 
 test: install build pytest signoff
 	@echo "signoff/pending:"

@@ -2,16 +2,24 @@ PDK_ROOT ?= /opt/pdk
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 IVERILOG ?= iverilog
 VVP ?= vvp
+PYTHON ?= python3
+export PDK_ROOT
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
 CLOCK_GATE_MODEL := build/rtl/sg13g2_lgcp_1.v
 CELL_MODELS := $(CLOCK_GATE_MODEL) $(STDCELL_VERILOG)/sg13g2_udp.v
-LOGIC_CASES := power_up en_pulse residual reset
-LOGIC_SUPPORT := tests/logic/channel.sv tests/logic/scoreboard.sv tests/logic/harness.svh
+LOGIC_CASES := power_up en_pulse residual after_ready reset
+LOGIC_SUPPORT := tests/logic/channel.sv tests/logic/scoreboard.sv tests/logic/harness.svh \
+	tests/logic/channel_model.svh tests/logic/draws.svh
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/trim_logic/base
+FLOW_SOURCES := flow/config.mk flow/constraint.sdc flow/tracks.tcl flow/fastroute.tcl
+ROUTED_SPICE := $(FLOW_WORK)/trim_logic.spice
 
 .PHONY: rtl logic-cases
 
-rtl: build/rtl/trim_logic.vvp
+rtl: build/rtl/trim_logic.vvp $(ROUTED_SPICE)
 
 # Icarus stops at timing constructs of other cells in the kit's library, so only the clock gate is
 # taken from it.
@@ -38,7 +46,7 @@ logic-cases: $(LOGIC_CASES:%=build/logic/%.vvp)
 	done; exit $$status
 
 # command benches of the sign-off; each log goes to the run folder that signoff gives
-BENCH_CASES := power_up en_pulse residual
+BENCH_CASES := power_up en_pulse residual after_ready
 RUN_FOLDER ?= $(or $(SIGNOFF_DIR),build/logic)
 
 .PHONY: logic-bench reset-bench
@@ -55,3 +63,25 @@ logic-bench: $(BENCH_CASES:%=build/logic/%.vvp)
 reset-bench: build/logic/reset.vvp
 	@$(VVP) -n $< > $(RUN_FOLDER)/reset.log 2>&1 || { echo "reset did not finish"; exit 1; }
 	@grep -E '^unknowns = [0-9]+$$' $(RUN_FOLDER)/reset.log || { echo "reset printed no unknowns line"; exit 1; }
+
+# place and route through the kit's stock OpenROAD flow, which runs from synthesis again whenever
+# the logic or its settings change
+$(FLOW_RESULTS)/6_final.odb: $(RTL_SOURCES) $(FLOW_SOURCES)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
+	@mkdir -p $(FLOW_WORK)
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+		WORK_HOME=$(abspath $(FLOW_WORK)) PDK_ROOT=$(PDK_ROOT) finish > $(FLOW_WORK)/flow.log 2>&1 \
+		|| { tail -n 30 $(FLOW_WORK)/flow.log; echo "the flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
+
+$(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef: $(FLOW_RESULTS)/6_final.odb
+	@test -s $@ || { echo "the flow wrote no $@"; exit 1; }
+
+# the routed logic as a subcircuit of the kit's cells, for the sleep bench
+$(ROUTED_SPICE): $(FLOW_RESULTS)/6_final.v flow/spice.py
+	$(PYTHON) flow/spice.py $< $(STDCELL_SPICE) $@
+
+.PHONY: flow-bench
+
+flow-bench: $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef
+	@$(PYTHON) flow/bench.py $(FLOW_WORK) $(RUN_FOLDER)

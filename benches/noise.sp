@@ -38,15 +38,20 @@ vloqn lo_qn_source vss 0
 
 .control
 set num_threads=1
-noise v(differential) vinput lin 2 5.2g 5.3g
-setplot noise1
-let density = inoise_spectrum[0]^2
-if length(inoise_spectrum) < 2 or density <= 0
+* 5.0 to 5.5 ghz in 25 mhz steps, so that 5.2 ghz is the ninth point
+noise v(differential) vinput lin 21 5.0g 5.5g
+setplot previous
+let density = inoise_spectrum^2
+if length(density) < 21 or vecmin(density) <= 0
   echo noise analysis gave no input-referred density
   quit 1
 end
-let nf_db = 10*log10(1 + density/(4*1.380649e-23*290*100))
+let figure_db = 10*log10(1 + density/(4*1.380649e-23*290*100))
+let nf_db = figure_db[8]
 print nf_db
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt figure_db
 .endc
 
 .end

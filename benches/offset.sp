@@ -32,11 +32,14 @@ set num_threads=1
 save v(outp) v(outn)
 let offset_mv = 0
 let decision_ns = 0
+
+* a search of 8 mV either side in six steps reads the threshold to 0.25 mV, and every whole
+* millivolt is a step boundary, so no threshold is rounded across a limit in whole millivolts
 foreach level 0.25 0.45
   alterparam cm = $level
-  let low = -0.02
-  let high = 0.02
-  repeat 8
+  let low = -0.008
+  let high = 0.008
+  repeat 6
     let middle = (low + high) / 2
     alterparam diff = $&middle
     reset
@@ -55,7 +58,7 @@ foreach level 0.25 0.45
   if abs(threshold_mv) > offset_mv
     let offset_mv = abs(threshold_mv)
   end
-  if abs(threshold_mv) > 19.9
+  if abs(threshold_mv) > 7.8
     echo the threshold lies outside the search range
     quit 1
   end

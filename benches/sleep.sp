@@ -1,14 +1,24 @@
-olarx power-down current with the clock running
+olarx power-down current with the routed trim logic, clock running and held
 .param supply_start=1 supply_ramp=1n en_edge=1n
 .param en_start=10u lo_start=10u incident=0 f_rf=5.205g f_lo=5.2g
-.include benches/receiver.inc
+.include benches/receiver_routed.inc
 
 .control
 set num_threads=1
 save i(vdd)
 tran 1n 1u 0 5n
-meas tran supply_current avg i(vdd) from=0.8u to=1u
-let idd_ua = -supply_current * 1e6
-print idd_ua
+meas tran running_current avg i(vdd) from=0.8u to=1u
+let running_ua = -running_current * 1e6
+set running = "$&running_ua"
+
+* clk held low
+alter @vclk[pulse] = [ 0 0 0 1n 1n 49n 100n ]
+tran 1n 1u 0 5n
+meas tran held_current avg i(vdd) from=0.8u to=1u
+let held_ua = -held_current * 1e6
+
+let idd_ua = $running
+let clock_ua = $running - held_ua
+print idd_ua clock_ua
 .endc
 .end

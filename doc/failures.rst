@@ -209,3 +209,16 @@ With the coil model only in the simulator's include list, the LNA netlist referr
 subcircuit that the sign-off did not find, and xschem wrote an empty coil subcircuit of its own.
 The coil symbol now copies spice/coil.spice into the netlist. ngspice has no pi in parameter
 expressions, so the model writes the number.
+
+Gain model with square switching read 1.4 dB high
+-------------------------------------------------
+
+The first gain model multiplied the LNA's current into the mixers, found by an AC run with one LO
+phase held on, by the square-wave factor sqrt(2)/pi and the TIA's transimpedance. At tt it gave
+29.3 dB against 27.9 dB from the chain. The static run sees the TIA's baseband capacitance as the
+mixer's load, while the switching mixer also loses current to the harmonics of the LO, where the
+LNA's output and the rf nodes' capacitance shunt it, and its switches conduct fully for only part
+of each 48 ps pulse. The mixers' share now comes from a transient of both mixers alone between the
+LNA's output impedance and the TIA's input impedance, which gives 0.372 of the LNA current at tt
+against 0.434 from the static run, and the model reads 28.0 dB (model bench, tt, merged
+extraction, outside CI).

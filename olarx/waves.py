@@ -15,24 +15,24 @@ def run_folder():
     return folder
 
 
-def read_table(path):
+def read_table(path, axis="time", least=2):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path} is missing")
     with open(path) as handle:
         header = handle.readline().split()
-        if not header or header[0] != "time":
-            raise MeasurementError(f"{path} has no vector names in its first line")
+        if not header or header[0] != axis:
+            raise MeasurementError(f"{path} does not start with the vector names and {axis}")
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise MeasurementError(f"{path} holds a line that is not numbers: {error}")
-    if data.shape[0] < 2 or data.shape[1] != len(header):
+    if data.shape[0] < least or data.shape[1] != len(header):
         raise MeasurementError(f"{path} has {data.shape} values for {len(header)} names")
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds a value that is not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasurementError(f"{path} has a time axis that runs backwards")
+        raise MeasurementError(f"{path} has a {axis} axis that runs backwards")
     return {name: data[:, i] for i, name in enumerate(header)}
 
 

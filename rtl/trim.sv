@@ -21,6 +21,9 @@ module trim (
   logic       reset_n_async;
   logic [1:0] sync;
   logic       reset_n;
+  logic       sync_enable;
+  logic       sync_clock;
+  logic       clock_enable;
   logic       gclk;
   logic       gclk_n;
   logic       strobe_clock;
@@ -30,10 +33,25 @@ module trim (
   logic [2:0] bit_index;
   logic [5:0] trial;
 
-  // reset synchroniser on the free clock
+  // reset synchroniser
   assign reset_n_async = en & bias_ok;
 
-  always_ff @(posedge clk or negedge reset_n_async)
+  // The synchroniser's clock is gated too, since two flops and a gate pin on the free clock would
+  // take more than the clock's share of the power-down current, and it stops once ready is high in
+  // the final step, so that no edge runs inside the logic while the radio receives. Its gate also
+  // stays open while reset_n is not low. In silicon the flops' asynchronous reset pulls reset_n low
+  // as soon as en or bias_ok falls, so the clock stops all the same, but a model whose flops start
+  // unknown with the reset already low is cleared by the first clock edge instead of entering its
+  // first search with an unknown reset_n.
+  assign sync_enable = (reset_n_async | reset_n) & ~(ready & (step == DONE));
+
+  sg13g2_lgcp_1 sync_gate (
+    .GCLK(sync_clock),
+    .CLK (clk),
+    .GATE(sync_enable)
+  );
+
+  always_ff @(posedge sync_clock or negedge reset_n_async)
     if (!reset_n_async)
       sync <= 2'b00;
     else
@@ -41,11 +59,16 @@ module trim (
 
   assign reset_n = sync[1];
 
+  // The main gate shuts once ready is high in the final step, so that no clock edge reaches the
+  // sequencer or the comparators while the radio receives. Ready alone does not shut it, so that
+  // flops that power up with ready high in an unused step still return to idle.
+  assign clock_enable = reset_n & ~(ready & (step == DONE));
+
   // clock gates
   sg13g2_lgcp_1 clock_gate (
     .GCLK(gclk),
-    .CLK (clk),
-    .GATE(reset_n)
+    .CLK (sync_clock),
+    .GATE(clock_enable)
   );
 
   // The strobe gate runs on the inverted gated clock, so it is open for the low half of a decision

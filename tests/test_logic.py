@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ["power_up", "en_pulse", "residual", "reset"]
+CASES = ["power_up", "en_pulse", "residual", "after_ready", "reset"]
 CLOSING = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 

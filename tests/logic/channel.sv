@@ -6,9 +6,11 @@ module channel (
   output logic       cmp
 );
 
-  real offset_mv = 0.0;
-  real step_mv = 5.0;
-  real comparator_offset_mv = 0.0;
+  `include "channel_model.svh"
+
+  real offset_mv = MODEL_OFFSET_MV;
+  real step_mv = MODEL_STEP_MV;
+  real comparator_offset_mv = MODEL_COMPARATOR_OFFSET_MV;
 
   initial cmp = 1'bx;
 

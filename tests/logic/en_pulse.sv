@@ -8,15 +8,18 @@ module en_pulse;
   integer seed = 30;
   int     pulses = 0;
 
-  `include "harness.svh"
+  `include "draws.svh"
 
-  function automatic real uniform(input real low, input real high);
-    return low + (high - low) * ($unsigned($random(seed)) % 100001) / 100000.0;
+  // half the searches meet the model's three-sigma offset with either sign
+  function automatic real new_offset();
+    if ($random(seed) & 1)
+      return ($random(seed) & 1) ? MODEL_OFFSET_MV : -MODEL_OFFSET_MV;
+    return uniform(-SPREAD_MV, SPREAD_MV);
   endfunction
 
   task automatic new_offsets();
-    channel_i.offset_mv = uniform(-120.0, 120.0);
-    channel_q.offset_mv = uniform(-120.0, 120.0);
+    channel_i.offset_mv = new_offset();
+    channel_q.offset_mv = new_offset();
   endtask
 
   task automatic check_reset(input string cause);
@@ -40,8 +43,10 @@ module en_pulse;
                 $sformatf("code_q %0d, expected %0d", code_q, channel_q.expected_code()));
   endtask
 
-  // an input low for a while in decision cycle 1 to 6, at a chosen phase of the clock
-  task automatic pulse_trial(input bit on_bias, input real width, input int cycle, input real phase);
+  // An input low for a while after clock edge 1 to 12 of a search, at a chosen phase of the clock.
+  // Edges 1 and 2 release the synchroniser, 3 to 6 settle, 7 to 12 decide.
+  task automatic pulse_trial(input bit on_bias, input real width, input int clock_edge,
+                            input real phase);
     realtime released_at;
     @(posedge clk);
     #(200.3);
@@ -49,7 +54,7 @@ module en_pulse;
     bias_ok = 1'b1;
     new_offsets();
     released_at = $realtime;
-    wait (board.edges == 5 + cycle);
+    wait (board.edges == clock_edge);
     #(phase);
     if (on_bias)
       bias_ok = 1'b0;
@@ -69,16 +74,17 @@ module en_pulse;
     bias_ok = 1'b0;
   endtask
 
-  real widths [3] = '{20.0, 60.0, 150.0};
+  real widths [4] = '{1.0, 20.0, 60.0, 150.0};
 
   initial begin
-    for (int w = 0; w < 3; w++)
-      for (int cycle = 1; cycle <= 6; cycle++)
+    foreach (widths[w])
+      for (int clock_edge = 1; clock_edge <= 12; clock_edge++)
         for (int phase = 0; phase < 8; phase++)
-          pulse_trial(1'b0, widths[w], cycle, 0.3 + 12.5 * phase);
-    for (int w = 0; w < 3; w++)
-      for (int cycle = 1; cycle <= 6; cycle += 2)
-        pulse_trial(1'b1, widths[w], cycle, 37.3);
+          pulse_trial(1'b0, widths[w], clock_edge, 0.3 + 12.5 * phase);
+    foreach (widths[w])
+      for (int clock_edge = 1; clock_edge <= 12; clock_edge++)
+        for (int phase = 0; phase < 2; phase++)
+          pulse_trial(1'b1, widths[w], clock_edge, 37.3 + 50.0 * phase);
     board.check(board.searches == pulses, $sformatf("%0d searches for %0d pulses", board.searches, pulses));
     board.close();
     $finish;

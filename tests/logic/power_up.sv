@@ -8,26 +8,27 @@ module power_up;
   integer seed = 20;
   int     early_ready = 0;
 
-  `include "harness.svh"
+  `include "draws.svh"
 
-  function automatic real uniform(input real low, input real high);
-    return low + (high - low) * ($unsigned($random(seed)) % 100001) / 100000.0;
-  endfunction
-
-  function automatic int pick(input int low, input int high);
-    return low + $unsigned($random(seed)) % (high - low + 1);
-  endfunction
-
-  // Power-up state of every flop and of both clock gate latches. The synchroniser is written last
-  // and through a high level, so that a low reset_n resets the other flops as it would in silicon.
+  // Power-up state of every flop and of the three clock gate latches. The synchroniser is written
+  // last and through a high level, so that a low reset_n resets the other flops as it would in
+  // silicon.
+  // The latches are forced before the flops are written: a latch forced open while clk is high
+  // passes an edge that a power-up would not, and that edge must act on the old state.
   task scramble(input logic [3:0] step, input logic [1:0] sync);
+    logic       ready_bit;
+    logic [5:0] code_i_bits;
+    logic [5:0] code_q_bits;
     board.armed = 1'b0;
     dut.sync = 2'b11;
     #0.01;
-    dut.step = step;
-    dut.ready = 1'($random(seed));
-    dut.code_i = 6'($random(seed));
-    dut.code_q = 6'($random(seed));
+    ready_bit = 1'($random(seed));
+    code_i_bits = 6'($random(seed));
+    code_q_bits = 6'($random(seed));
+    if ($random(seed) & 1)
+      force dut.sync_gate.int_fwire_int_GATE = 1'b1;
+    else
+      force dut.sync_gate.int_fwire_int_GATE = 1'b0;
     if ($random(seed) & 1)
       force dut.clock_gate.int_fwire_int_GATE = 1'b1;
     else
@@ -39,6 +40,10 @@ module power_up;
     fork
       begin
         wait (clk === 1'b0);
+        #0.01 release dut.sync_gate.int_fwire_int_GATE;
+      end
+      begin
+        wait (dut.sync_clock === 1'b0);
         #0.01 release dut.clock_gate.int_fwire_int_GATE;
       end
       begin
@@ -46,13 +51,25 @@ module power_up;
         #0.01 release dut.strobe_gate.int_fwire_int_GATE;
       end
     join_none
+    #0.01;
+    dut.step = step;
+    dut.ready = ready_bit;
+    dut.code_i = code_i_bits;
+    dut.code_q = code_q_bits;
     #0.01 dut.sync = sync;
     #0.01;
   endtask
 
+  // half the searches meet the model's three-sigma offset with either sign
+  function automatic real new_offset();
+    if ($random(seed) & 1)
+      return ($random(seed) & 1) ? MODEL_OFFSET_MV : -MODEL_OFFSET_MV;
+    return uniform(-SPREAD_MV, SPREAD_MV);
+  endfunction
+
   task automatic new_offsets();
-    channel_i.offset_mv = uniform(-120.0, 120.0);
-    channel_q.offset_mv = uniform(-120.0, 120.0);
+    channel_i.offset_mv = new_offset();
+    channel_q.offset_mv = new_offset();
   endtask
 
   task automatic check_codes();

@@ -7,6 +7,7 @@ module reset;
 
   int unknowns = 0;
 
+  `include "channel_model.svh"
   `include "harness.svh"
 
   wire [14:0] outputs = {code_i, code_q, strobe, cmp_en, ready};
@@ -52,7 +53,7 @@ module reset;
     bias_ok = 1'b0;
     hold_reset("with en and bias_ok low from power-up");
 
-    #(20.3) run_search(12.0, -33.0);
+    #(20.3) run_search(MODEL_OFFSET_MV, -MODEL_OFFSET_MV);
     en = 1'b0;
     hold_reset("with en low after ready");
 

@@ -1,0 +1,34 @@
+* transistor conversion of the receiver without its trim logic: both channels at mid-scale with
+* the centring unit joined, en high from the operating point, the lo and the tone from lo_start
+.include benches/channels.inc
+.include benches/lo.inc
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+venable enable 0 {vdd}
+renable enable en 1k
+
+.include benches/rf_source.inc
+
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna
+xi vdd vss mixp mixn lo_ip lo_in bias_ok ibp_tia_i ibn_tia_i ibp_dac_i ibp_cmp_i vocm
++ b0 b0 b0 b0 b0 b5 centre strobe cmp_en ip in decision_i channel
+
+.options reltol=1e-3 method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ip) v(in) v(qp) v(qn)
+tran 0.2n 301n 0 2n
+rusage time
+let points = length(time)
+print points
+let ip = v(ip)
+let in = v(in)
+let qp = v(qp)
+let qn = v(qn)
+wrdata conversion.txt ip in qp qn
+.endc
+.end

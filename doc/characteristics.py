@@ -1,0 +1,122 @@
+"""Write the datasheet's electrical characteristics from the folders of one signoff run."""
+import csv
+import re
+import sys
+from pathlib import Path
+
+# label, conditions, configuration, rows or model figure, unit, limit, source
+ENTRIES = [
+    ("Conversion gain, lower of I and Q", "5.205 GHz tone, LO 5.2 GHz, after wake-up and trim",
+     "olarx", ["conversion_gain"], "dB", "20 min", "extracted"),
+    ("Conversion gain", "same tone, block runs at the same corner", "olarx", "model.gain_db", "dB", "20 min",
+     "model"),
+    ("Model less transistor gain, magnitude", "same tone, settling and window", "olarx", ["model_agreement"],
+     "dB", "1 max", "model and extracted"),
+    ("Active power", "receiving, tt only", "olarx", ["active_power"], "mW", "16 max", "extracted"),
+    ("LNA noise figure", "5.2 GHz, with its mixer load", "olarx", ["lna_nf"], "dB", "5 max", "extracted"),
+    ("Receiver noise figure, double sideband", "LNA and TIA noise at a 5 MHz IF", "olarx", "model.nf_db", "dB",
+     "", "model"),
+    ("Input reflection S11, differential", "worst from 5.15 to 5.35 GHz", "olarx", ["s11"], "dB", "-8 max",
+     "extracted"),
+    ("Baseband bandwidth", "-3 dB, 2 pF on each pin", "olarx", ["baseband_bandwidth"], "MHz", "10 min",
+     "extracted"),
+    ("TIA differential phase margin", "mixer parked and one phase on", "olarx", ["tia_stability"], "deg",
+     "45 min", "extracted"),
+    ("TIA common-mode phase margin", "mixer parked and one phase on", "olarx", ["cmfb_stability"], "deg",
+     "45 min", "extracted"),
+    ("Offset before trim, magnitude", "LO parked, corners and 16 samples at tt", "olarx",
+     ["offset_before_trim", "offset_before_trim_mc"], "mV", "", "extracted"),
+    ("Residual offset after trim, magnitude", "LO parked, corners, and 16 samples at every corner", "olarx",
+     ["offset_residual", "offset_residual_mc", "offset_residual_mc_corners", "offset_residual_mc_fast_hot",
+      "ramp_offset"], "mV", "12 max", "extracted"),
+    ("Residual offset sigma", "1000 draws at tt", "olarx", "model.residual_sigma_mv", "mV", "", "model"),
+    ("Draws within the residual offset limit", "1000 draws at tt", "olarx", "model.offset_yield", "", "0.99 min",
+     "model"),
+    ("Final code from the end of its range", "corners and samples", "olarx", ["trim_range", "trim_range_mc"],
+     "LSB", "1 min", "extracted"),
+    ("DAC step at the output", "one LSB", "olarx", "model.step_mv", "mV", "", "model"),
+    ("Enable to ready", "outputs settled inside 12 mV", "olarx",
+     ["ready_time", "ready_time_mc_corners", "ready_time_mc_fast_hot", "ramp_ready_time"], "us", "2 max",
+     "extracted"),
+    ("Output common mode after a supply ramp", "en high through the ramp", "olarx",
+     ["ramp_output_cm", "ramp_output_cm_high", "ramp_output_cm_fast_hot"], "V", "0.3 to 0.4", "extracted"),
+    ("Bias start-up to 2 %", "after en and after a supply ramp", "olarx", ["bias_startup"], "ns", "300 max",
+     "extracted"),
+    ("Power-down current", "en low, clk running, ff at 85 C", "olarx", ["powerdown_current"], "uA", "10 max",
+     "extracted"),
+    ("TIA loop margin, drawn cell alone", "five corners", "tia", ["tia_loop_margin"], "deg", "45 min",
+     "drawn cell"),
+    ("DAC smallest step, drawn cell alone", "five corners, 16 samples", "dac", ["dac_monotonic"], "LSB",
+     "0.5 min", "drawn cell"),
+    ("Comparator offset, drawn cell alone", "five corners, 16 samples", "comparator", ["comparator_offset"], "mV",
+     "6 max", "drawn cell"),
+]
+
+
+def row_values(run, config, rows):
+    path = run / config / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    values = []
+    seen = set()
+    with open(path) as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] in rows and record["value"]:
+                values.append((record["where"], abs(float(record["value"]))))
+                seen.add(record["row"])
+    missing = set(rows) - seen
+    if missing:
+        raise SystemExit(f"{path} holds no value of {', '.join(sorted(missing))}")
+    return values
+
+
+def model_values(run, config, figure):
+    bench, name = figure.split(".")
+    values = []
+    for log in sorted((run / config / "spec" / bench).glob("*/command.log")):
+        found = re.findall(rf"^{name} = (\S+)$", log.read_text(), re.MULTILINE)
+        if found:
+            values.append((log.parent.name, float(found[-1])))
+    if not values:
+        raise SystemExit(f"no {figure} in {run / config / 'spec' / bench}")
+    return values
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 1000 else f"{value:,.0f}"
+
+
+def table(run):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Parameter",
+        "     - Conditions",
+        "     - Min",
+        "     - Typ",
+        "     - Max",
+        "     - Unit",
+        "     - Limit",
+        "     - From",
+    ]
+    for label, conditions, config, source, unit, limit, kind in ENTRIES:
+        if isinstance(source, str):
+            values = model_values(run, config, source)
+        else:
+            values = row_values(run, config, source)
+        numbers = [value for _, value in values]
+        typical = [value for where, value in values if where == "tt"]
+        cells = [label, conditions, number(min(numbers)), number(typical[0]) if typical else "",
+                 number(max(numbers)), unit, limit, kind]
+        lines.append(f"   * - {cells[0]}")
+        lines.extend(f"     - {cell}" for cell in cells[1:])
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    commit = sys.argv[2] if len(sys.argv) > 2 else "the working tree"
+    text = (f".. generated by doc/characteristics.py from the signoff run of {commit}; do not edit\n\n"
+            + table(run))
+    Path("doc/characteristics.rst").write_text(text)

@@ -1,0 +1,203 @@
+olarx 5.2 GHz receiver front end
+================================
+
+olarx is a direct-conversion receiver front end for 5.15 to 5.35 GHz in IHP SG13G2. A folded-cascode
+LNA drives two double-balanced passive current-mode mixers, I and Q, whose baseband currents flow
+into two-stage Miller transimpedance amplifiers (TIA) with 2 pF on each output. A 6-bit
+sign-steered current DAC at each TIA input nulls the channel's DC offset at every enable, under a
+successive-approximation search in the trim logic that reads a preamplified StrongARM comparator
+on each output. A constant-gm reference biases every block. The supply is 1.08 to 1.32 V.
+
+.. code-block:: text
+
+                                     clk       en
+                                      |         |
+                 +------------------ trim logic ------------------------- ready
+                 |  code_i   strobe   |   code_q     ^ cmp_i     ^ cmp_q
+                 v                    v     v        |           |
+    rfp --+-----+  dac_i         comparator_i dac_q     |      comparator_q
+          | LNA |   |                 ^        |        |           ^
+    rfn --+-----+   v                 |        v        |           |
+             +--> mixer_i -- bb_i --> tia_i ---+--------------------+--> ip, in
+             +--> mixer_q -- bb_q --> tia_q ---------------------------> qp, qn
+                   ^ lo_ip lo_in       ^ lo_qp lo_qn
+                   bias (constant-gm reference, vocm, bias_ok) feeds every block
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - rfp, rfn
+     - input
+     - RF, 100 ohm differential, AC-coupled inside
+   * - lo_ip, lo_qp, lo_in, lo_qn
+     - input
+     - LO at 0, 90, 180 and 270 degrees, 25 % duty, 0 to vdd
+   * - clk
+     - input
+     - 10 MHz calibration clock
+   * - en
+     - input
+     - high to receive, low powers every block down and resets the trim
+   * - ip, in, qp, qn
+     - output
+     - differential I and Q baseband
+   * - ready
+     - output
+     - high once both channels are trimmed, codes frozen while high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 85
+     - C
+   * - RF input frequency
+     - 5.15
+     - 5.35
+     - GHz
+   * - LO source impedance, each phase, and edge time
+     - 50 ohm
+     - 20 ps
+     -
+   * - Calibration clock, through 50 ohm with 1 ns edges
+     - 10
+     - 10
+     - MHz
+   * - Load on each baseband pin
+     -
+     - 2
+     - pF
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold
+(1.32 V, -20 C), with the worst-case resistor and capacitor models at ss and the best-case ones at
+ff. Rows that name samples add the fixed-seed mismatch samples of those runs. Min and max are
+taken over every corner and sample of the row, and typ is the tt value without mismatch where the
+row has one. Offsets, margins and gains are given as magnitudes.
+
+The source column says which netlist made each figure. *Extracted* means the receiver with the
+TIA, DAC and comparator of both channels from their drawn layout, extracted with wiring
+capacitance, and the LNA, the mixers, the bias and the logic's buffers as schematics, which are
+never drawn. *Drawn cell* is the cell alone in its own configuration. *Model* is the Python model,
+whose parameters come from block runs of the same netlist at the same corner.
+
+.. include:: characteristics.rst
+
+Gain and the model
+------------------
+
+The model in ``olarx/model.py`` takes the conversion gain as the product of three block figures.
+The LNA's loop current into a short, per volt of the incident wave, comes from an AC run of the
+LNA alone. The switching mixers' share of that current at the intermediate frequency comes from a
+transient of both mixers alone, between the LNA's output impedance (a parallel RLC that meets the
+simulated impedance at the tone and at the LO's third harmonic) and the TIA's simulated input
+impedance at the intermediate frequency. The TIA's transimpedance at the intermediate frequency
+comes from an AC run of the channel with its 2 pF loads. A static current division with square
+25 % switching overstates the mixers' share by about 1.2 dB, which the switching transient
+recovers.
+
+The agreement bench compares the model with a transistor conversion of the whole receiver without
+its trim logic, both channels at mid-scale code. The two share the tone (5.205 GHz at an incident
+2 mV, LO at 5.2 GHz with the benches' tanh edges), the 100 ns of settling after the LO starts and
+the 200 ns window of one IF period.
+
+The offset model draws the TIA input pair and loads, the common-mode return pair, every DAC unit
+and the comparator's preamplifier pair and latch from the kit's Pelgrom coefficients, with each
+device's gm over Id from a run of that device alone at its current in the block. It runs the same
+successive-approximation search as the trim logic, with the centring unit, on the DAC levels of the
+block run. The model leaves out the preamplifier's load resistor mismatch, comparator noise and
+kickback.
+
+Wake-up and trim
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clock cycles of 100 ns
+     - Action
+   * - reset release
+     - 2
+     - en and bias_ok high, released through the two-flop synchroniser
+   * - settling
+     - 4
+     - the bias, the LNA and the TIAs settle at mid-scale code
+   * - decisions
+     - 6
+     - the DAC changes on the rising edge, the comparators are strobed on the falling edge, the
+       bit is taken on the next rising edge
+   * - final code
+     - 1
+     - the centring unit joins, ready rises
+
+Ready rises 13 cycles after the first clock edge with en high, so within 1.4 us at any clock phase.
+Once ready is high the clock gate of the trim logic closes, the comparators power down and the
+codes hold until en falls. en low, or bias_ok low after a supply dip, resets the logic at once and
+powers every block down.
+
+Curves
+------
+
+.. figure:: front_end.png
+
+   Differential S11 and LNA noise figure at the four corners, from the sparam and noise benches.
+
+.. figure:: model_gain.png
+
+   Model conversion gain across the band with a 5 MHz IF, and against the IF, at the four corners.
+
+.. figure:: wake_tt.png
+
+   Wake-up and trim at tt: both differential outputs through the six decisions, with the 12 mV
+   band shaded, and the strobes and ready.
+
+.. figure:: chain_tt.png
+
+   Conversion at tt: the 5 MHz outputs after the LO and the tone start at 2.0 us, with the
+   200 ns gain window shaded.
+
+.. figure:: residual_model.png
+
+   Offset before and after trim of the model's 1000 draws at tt.
+
+Layout
+------
+
+The I channel's TIA, DAC and comparator are drawn in Magic, each by one script in ``layout/``. The
+Q channel uses the same cells.
+
+.. figure:: layout_tia.png
+
+   TIA: the capacitor array above the device rows, with common-centroid input pairs.
+
+.. figure:: layout_dac.png
+
+   DAC: 72 interdigitated units with their dummy ring, beside the steering switches.
+
+.. figure:: layout_comparator.png
+
+   Comparator: the preamplifier pair below the latch, mirrored about the cell's axis.

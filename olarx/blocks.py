@@ -1,0 +1,265 @@
+import os
+import re
+import subprocess
+
+import numpy as np
+
+from olarx.model import Device
+from olarx.spectrum import tone_amplitude
+from olarx.waves import MeasurementError, column, read_table
+
+TONE = 5.205e9
+LO = 5.2e9
+INCIDENT = 2e-3
+SETTLE = 100e-9
+RECORD = 200e-9
+LO_START = 1e-9
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# matched devices: role, cell and instance
+MATCHED = [
+    ("tia_pair", "tia", "XM1P"),
+    ("tia_load", "tia", "XM3P"),
+    ("tia_return", "tia", "XMRP"),
+    ("dac_unit", "dac", "XMU0"),
+    ("comparator_pair", "comparator", "XM1"),
+    ("comparator_latch", "comparator", "XMI1"),
+]
+
+
+def number(text):
+    text = text.lower()
+    for suffix in sorted(SCALE, key=len, reverse=True):
+        if text.endswith(suffix):
+            return float(text[: -len(suffix)]) * SCALE[suffix]
+    return float(text)
+
+
+def schematic_devices(path):
+    """Kit transistors of a netlisted schematic: instance, model and sizes in um."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path} is missing")
+    devices = {}
+    for line in open(path):
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X") or not words[5].startswith("sg13_lv_"):
+            continue
+        sizes = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            devices[words[0].upper()] = {
+                "kind": words[5][len("sg13_lv_"):],
+                "w": number(sizes["w"]) * 1e6,
+                "l": number(sizes["l"]) * 1e6,
+                "ng": int(number(sizes.get("ng", "1"))),
+                "m": int(number(sizes.get("m", "1"))),
+            }
+        except (KeyError, ValueError) as error:
+            raise MeasurementError(f"{path}: {words[0]} has no readable size ({error})")
+    return devices
+
+
+def device(devices, name):
+    if name not in devices:
+        raise MeasurementError(f"no device {name} in the schematic")
+    return devices[name]
+
+
+def mirror_ratio(devices, output, reference):
+    out, ref = device(devices, output), device(devices, reference)
+    if abs(out["l"] - ref["l"]) > 1e-9:
+        raise MeasurementError(f"{output} and {reference} differ in length, so they are no mirror")
+    return out["w"] * out["m"] / (ref["w"] * ref["m"])
+
+
+def printed(log, name):
+    """A value that ngspice printed as 'name = number'; a missing one fails."""
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)", re.MULTILINE)
+    found = pattern.findall(open(log, errors="replace").read()) if os.path.isfile(log) else []
+    if not found:
+        raise MeasurementError(f"{log} printed no {name}")
+    return float(found[-1])
+
+
+class Runner:
+    """Runs the model's block decks at the corner that signoff gives, in its run folder."""
+
+    def __init__(self, root="."):
+        self.root = os.path.abspath(root)
+        self.folder = os.environ.get("SIGNOFF_DIR")
+        self.header = os.environ.get("SIGNOFF_HEADER")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        for name, value in (("SIGNOFF_DIR", self.folder), ("SIGNOFF_HEADER", self.header),
+                            ("SIGNOFF_NETLIST", self.netlist)):
+            if not value:
+                raise MeasurementError(f"{name} is not set")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not np.isfinite(self.vdd):
+            raise MeasurementError("SIGNOFF_VDD is not set")
+
+    def path(self, name):
+        return os.path.join(self.folder, name)
+
+    def run(self, name, body, parameters=None, netlist=True):
+        """Write a deck around one block deck or body, run it, and return its log."""
+        lines = [f"olarx model block {name}", f".include {self.header}"]
+        if netlist:
+            lines.append(f".include {self.netlist}")
+        for key, value in (parameters or {}).items():
+            lines.append(f".param {key}={value:.9g}")
+        if os.path.isfile(os.path.join(self.root, body)):
+            lines.append(f".include {os.path.join(self.root, body)}")
+        else:
+            lines.append(body)
+        lines.append(".end")
+        deck = self.path(f"{name}.sp")
+        with open(deck, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        log = self.path(f"{name}.log")
+        with open(log, "w") as output:
+            status = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=output,
+                                    stderr=subprocess.STDOUT).returncode
+        text = open(log, errors="replace").read()
+        if status != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "simulation(s) aborted" in text:
+            raise MeasurementError(f"the {name} deck failed, see {log}")
+        return log
+
+    def table(self, name, axis, least=2):
+        return read_table(self.path(name), axis, least)
+
+
+def complex_column(table, name):
+    return column(table, f"{name}_re") + 1j * column(table, f"{name}_im")
+
+
+def rf_block(runner, blocks):
+    log = runner.run("rf", "benches/model/rf.sp")
+    short = runner.table("rf_short.txt", "frequency")
+    output = runner.table("rf_output.txt", "frequency")
+    noise = runner.table("rf_noise.txt", "frequency")
+    harmonic = runner.table("rf_harmonic.txt", "frequency", 1)
+    blocks["rf_frequency"] = column(short, "frequency")
+    blocks["short_circuit"] = complex_column(short, "short")
+    blocks["mixer_impedance"] = complex_column(short, "mixer")
+    blocks["output_impedance"] = complex_column(output, "output")
+    blocks["lna_noise"] = column(noise, "lna_noise")
+    blocks["harmonic_frequency"] = column(harmonic, "frequency")[0]
+    blocks["harmonic_impedance"] = complex_column(harmonic, "output")[0]
+    blocks["switch_ohm"] = printed(log, "switch_ohm")
+
+
+def baseband_block(runner, blocks):
+    log = runner.run("baseband", "benches/model/baseband.sp")
+    ac = runner.table("baseband_ac.txt", "frequency")
+    rf = runner.table("baseband_rf.txt", "frequency", 1)
+    noise = runner.table("baseband_noise.txt", "frequency")
+    base = printed(log, "output_mv_0")
+    weights = [printed(log, f"output_mv_{2**bit}") - base for bit in range(6)]
+    blocks["dac_output_mv"] = np.array([base + sum(weights[bit] for bit in range(6) if code >> bit & 1)
+                                        for code in range(64)])
+    swing = printed(log, "output_mv_33") - printed(log, "output_mv_31")
+    if abs(swing) < 1e-6:
+        raise MeasurementError("the dac does not move the output about mid-scale")
+    blocks["preamplifier_gain"] = abs((printed(log, "preamp_mv_33") - printed(log, "preamp_mv_31")) / swing)
+    blocks["baseband_frequency"] = column(ac, "frequency")
+    blocks["transimpedance"] = complex_column(ac, "transimpedance")
+    blocks["input_impedance"] = complex_column(ac, "input")
+    blocks["park_ohm"] = abs(complex_column(ac, "park")[0])
+    blocks["rf_input_frequency"] = column(rf, "frequency")[0]
+    blocks["rf_input_impedance"] = complex_column(rf, "input")[0]
+    blocks["noise_frequency"] = column(noise, "frequency")
+    blocks["tia_noise"] = column(noise, "tia_noise")
+    for name in ("tia_reference_ua", "tia_return_ua", "dac_reference_ua", "comparator_reference_ua", "input_cm_v"):
+        blocks[name] = abs(printed(log, name))
+
+
+def parallel_network(impedance_1, frequency_1, impedance_3, frequency_3):
+    """A parallel r, l and c that meets one impedance exactly and the susceptance of the other."""
+    w1, w3 = 2 * np.pi * frequency_1, 2 * np.pi * frequency_3
+    y1, y3 = 1 / impedance_1, 1 / impedance_3
+    # b = w c - 1 / (w l) at both frequencies
+    capacitance, inverse_inductance = np.linalg.solve([[w1, -1 / w1], [w3, -1 / w3]], [y1.imag, y3.imag])
+    if y1.real <= 0 or capacitance <= 0 or inverse_inductance <= 0:
+        raise MeasurementError(f"no parallel rlc meets {impedance_1:.4g} and {impedance_3:.4g} ohm")
+    return 1 / y1.real, 1 / inverse_inductance, capacitance
+
+
+def mixer_block(runner, blocks):
+    """Both mixers switching between the lna's norton network and the tias' input impedance."""
+    from olarx.model import interpolate
+
+    intermediate = abs(TONE - LO)
+    source_r, source_l, source_c = parallel_network(
+        interpolate(blocks["rf_frequency"], blocks["output_impedance"], TONE), TONE,
+        blocks["harmonic_impedance"], blocks["harmonic_frequency"])
+    side = interpolate(blocks["baseband_frequency"], blocks["input_impedance"], intermediate) / 2
+    if side.real <= 0 or side.imag < 0:
+        raise MeasurementError(f"the tia input impedance {2 * side:.4g} ohm is no series r and l")
+    bypass = -1 / (2 * np.pi * blocks["rf_input_frequency"] * (blocks["rf_input_impedance"] / 2).imag)
+    if bypass <= 0:
+        raise MeasurementError("the tia inputs are not capacitive at the lo frequency")
+    source_current = abs(2 * interpolate(blocks["rf_frequency"], blocks["short_circuit"], TONE)) * INCIDENT
+    parameters = {
+        "f_rf": TONE, "f_lo": LO, "lo_start": LO_START, "source_current": source_current,
+        "source_r": source_r, "source_l": source_l, "source_c": source_c, "hold_r": 1e6,
+        "baseband_r": side.real, "baseband_l": max(side.imag / (2 * np.pi * intermediate), 1e-12),
+        "baseband_c": bypass, "input_cm": blocks["input_cm_v"],
+    }
+    runner.run("mixer", "benches/model/mixer.sp", parameters)
+    table = runner.table("mixer.txt", "time")
+    start = LO_START + SETTLE
+    shares = [tone_amplitude(column(table, "time"), column(table, name), intermediate, start, start + RECORD)
+              / source_current for name in ("baseband_i", "baseband_q")]
+    blocks["mixer_conversion"] = min(shares)
+    blocks["mixer_network"] = parameters
+
+
+def device_block(runner, blocks, cells="build/cells"):
+    """gm over Id of each matched device, alone and diode-connected at its current in the block."""
+    tia = schematic_devices(os.path.join(cells, "tia.spice"))
+    dac = schematic_devices(os.path.join(cells, "dac.spice"))
+    comparator = schematic_devices(os.path.join(cells, "comparator.spice"))
+    schematics = {"tia": tia, "dac": dac, "comparator": comparator}
+    pair = blocks["tia_reference_ua"] * 1e-6 * mirror_ratio(tia, "XMT", "XMPB") / 2
+    currents = {
+        "tia_pair": pair,
+        "tia_load": pair,
+        "tia_return": blocks["tia_return_ua"] * 1e-6 * mirror_ratio(tia, "XMRP", "XMNB"),
+        "dac_unit": blocks["dac_reference_ua"] * 1e-6 * mirror_ratio(dac, "XMU0", "XMD"),
+        "comparator_pair": blocks["comparator_reference_ua"] * 1e-6 * mirror_ratio(comparator, "XMT", "XMB") / 2,
+        "comparator_latch": 10e-6,
+    }
+    elements = ["vdd vdd 0 {vdd}"]
+    control = [".control", "op"]
+    for role, cell, name in MATCHED:
+        size = device(schematics[cell], name)
+        node = f"d_{role}"
+        sizes = f"w={size['w'] * size['m']:.6g}u l={size['l']:.6g}u ng={size['ng'] * size['m']}"
+        if size["kind"] == "nmos":
+            elements.append(f"x{role} {node} {node} 0 0 sg13_lv_nmos {sizes}")
+            elements.append(f"i{role} vdd {node} {currents[role]:.6g}")
+        else:
+            elements.append(f"x{role} {node} {node} vdd vdd sg13_lv_pmos {sizes}")
+            elements.append(f"i{role} {node} 0 {currents[role]:.6g}")
+        control.append(f"let gm_{role} = @n.x{role}.nsg13_lv_{size['kind']}[gm]")
+        control.append(f"print gm_{role}")
+    control.append(".endc")
+    log = runner.run("devices", "\n".join(elements + control), netlist=False)
+    blocks["devices"] = {}
+    for role, cell, name in MATCHED:
+        size = device(schematics[cell], name)
+        gm = printed(log, f"gm_{role}")
+        blocks["devices"][role] = Device(size["kind"], size["w"] * size["m"], size["l"], gm / currents[role])
+    blocks["pair_current"] = currents["tia_pair"]
+    blocks["load_current"] = currents["tia_load"]
+    blocks["return_current"] = currents["tia_return"]
+
+
+def simulate_blocks(root="."):
+    runner = Runner(root)
+    blocks = {}
+    rf_block(runner, blocks)
+    baseband_block(runner, blocks)
+    mixer_block(runner, blocks)
+    device_block(runner, blocks)
+    return runner, blocks

@@ -1,0 +1,208 @@
+import numpy as np
+
+from olarx.waves import MeasurementError
+
+BOLTZMANN = 1.380649e-23
+NOISE_TEMPERATURE = 290.0
+SOURCE_OHM = 100.0
+IDEAL_CONVERSION = np.sqrt(2) / np.pi
+
+# kit mismatch of one device, over the square root of its gate area in um2
+THRESHOLD_MISMATCH_V = {"nmos": 3.9e-3, "pmos": 2.2e-3}
+CURRENT_FACTOR_MISMATCH = {"nmos": 0.005, "pmos": 0.0033}
+
+BITS = 6
+OFFSET_LIMIT_MV = 12.0
+
+
+class Device:
+    """One drawn device of a matched pair: its kind, its gate area and its gm over Id."""
+
+    def __init__(self, kind, width_um, length_um, gm_over_id):
+        if kind not in THRESHOLD_MISMATCH_V:
+            raise MeasurementError(f"no mismatch coefficients for a device of kind {kind}")
+        if width_um <= 0 or length_um <= 0:
+            raise MeasurementError(f"a device of {width_um} by {length_um} um has no gate area")
+        self.kind = kind
+        self.area = width_um * length_um
+        self.gm_over_id = gm_over_id
+
+    def threshold_sigma(self):
+        return THRESHOLD_MISMATCH_V[self.kind] / np.sqrt(self.area)
+
+    def current_sigma(self):
+        """Relative drain current sigma of one device at its own bias."""
+        beta = CURRENT_FACTOR_MISMATCH[self.kind] / np.sqrt(self.area)
+        return np.hypot(beta, self.gm_over_id * self.threshold_sigma())
+
+
+def figure(blocks, name):
+    """One figure of the block runs; a missing one fails, so the model never runs on a default."""
+    if name not in blocks:
+        raise MeasurementError(f"the block runs gave no {name}")
+    return blocks[name]
+
+
+def pair_sigma(one_device_sigma):
+    return np.sqrt(2.0) * one_device_sigma
+
+
+def interpolate(axis, values, at):
+    """Complex values at one point of a rising axis; an axis that does not reach it fails."""
+    axis = np.asarray(axis, dtype=float)
+    values = np.asarray(values)
+    if len(axis) == 0 or at < axis[0] or at > axis[-1]:
+        raise MeasurementError(f"{at:g} lies outside the simulated range")
+    return np.interp(at, axis, values.real) + 1j * np.interp(at, axis, values.imag)
+
+
+# conversion gain
+
+def lna_current(blocks, frequency):
+    """Loop current of the lna into a short, per volt of the incident wave E/2."""
+    return 2.0 * interpolate(figure(blocks, "rf_frequency"), figure(blocks, "short_circuit"), frequency)
+
+
+def load_share(blocks, frequency):
+    """Share of the lna current that enters the mixers with one phase on, from the norton source."""
+    output = interpolate(figure(blocks, "rf_frequency"), figure(blocks, "output_impedance"), frequency)
+    mixer = interpolate(figure(blocks, "rf_frequency"), figure(blocks, "mixer_impedance"), frequency)
+    return output / (output + mixer)
+
+
+def transimpedance(blocks, frequency):
+    return interpolate(figure(blocks, "baseband_frequency"), figure(blocks, "transimpedance"), frequency)
+
+
+def conversion_gain(blocks, tone, lo):
+    """Differential output over the incident wave: the lna's current, the switching mixer's share of
+    it at the intermediate frequency, and the tia's transimpedance there."""
+    intermediate = abs(tone - lo)
+    current = abs(lna_current(blocks, tone)) * figure(blocks, "mixer_conversion")
+    return current * abs(transimpedance(blocks, intermediate))
+
+
+def conversion_gain_db(blocks, tone, lo):
+    return 20 * np.log10(conversion_gain(blocks, tone, lo))
+
+
+def static_conversion(blocks, tone):
+    """The switching mixer's share with square switching and a static load, for comparison."""
+    return IDEAL_CONVERSION * abs(load_share(blocks, tone))
+
+
+# noise
+
+def noise_figure_db(blocks, tone, lo):
+    """Double-sideband noise figure: the lna's own input-referred noise, and the tia's input noise
+    current referred through the mixer to the incident wave, against the source's noise from both
+    sidebands."""
+    source = 4 * BOLTZMANN * NOISE_TEMPERATURE * SOURCE_OHM
+    lna = np.interp(tone, figure(blocks, "rf_frequency"), figure(blocks, "lna_noise"))
+    intermediate = abs(tone - lo)
+    tia = np.interp(intermediate, figure(blocks, "noise_frequency"), figure(blocks, "tia_noise"))
+    current_per_source_volt = abs(lna_current(blocks, tone)) / 2 * figure(blocks, "mixer_conversion")
+    return 10 * np.log10(1 + lna / source + tia / (2 * source * current_per_source_volt**2))
+
+
+# offset dac
+
+def dac_levels(blocks):
+    levels = np.asarray(figure(blocks, "dac_output_mv"), dtype=float)
+    if levels.shape != (2**BITS,):
+        raise MeasurementError(f"{levels.size} dac levels where {2**BITS} were expected")
+    return levels
+
+
+def dac_step_mv(blocks):
+    levels = dac_levels(blocks)
+    step = (levels[-1] - levels[0]) / (2**BITS - 1)
+    if step <= 0:
+        raise MeasurementError(f"the dac output falls with its code ({step:g} mV a step)")
+    return step
+
+
+# offsets
+
+def tia_offset_sigma_mv(blocks):
+    """Output offset sigma of the tia before trim: its input pair and loads through the noise gain,
+    and the common-mode return pair's current through the feedback resistors."""
+    pair = figure(blocks, "devices")["tia_pair"]
+    load = figure(blocks, "devices")["tia_load"]
+    ret = figure(blocks, "devices")["tia_return"]
+    load_gm = load.gm_over_id * figure(blocks, "load_current")
+    gm_ratio = load_gm / (pair.gm_over_id * figure(blocks, "pair_current"))
+    threshold = np.hypot(pair_sigma(pair.threshold_sigma()), gm_ratio * pair_sigma(load.threshold_sigma()))
+    beta = pair_sigma(np.hypot(CURRENT_FACTOR_MISMATCH[pair.kind] / np.sqrt(pair.area),
+                               CURRENT_FACTOR_MISMATCH[load.kind] / np.sqrt(load.area)))
+    input_sigma = np.hypot(threshold, beta / pair.gm_over_id)
+    dc_transimpedance = abs(figure(blocks, "transimpedance")[0])
+    noise_gain = 1 + dc_transimpedance / figure(blocks, "park_ohm")
+    return_sigma = pair_sigma(ret.current_sigma()) * figure(blocks, "return_current") * dc_transimpedance / 2
+    return 1e3 * np.hypot(input_sigma * noise_gain, return_sigma)
+
+
+def comparator_offset_sigma_mv(blocks):
+    """Input offset sigma of the comparator: its preamplifier pair, and its latch pair divided by
+    the preamplifier's gain."""
+    pair = figure(blocks, "devices")["comparator_pair"]
+    latch = figure(blocks, "devices")["comparator_latch"]
+    preamplifier = np.hypot(pair_sigma(pair.threshold_sigma()),
+                            pair_sigma(CURRENT_FACTOR_MISMATCH[pair.kind] / np.sqrt(pair.area)) / pair.gm_over_id)
+    return 1e3 * np.hypot(preamplifier, pair_sigma(latch.threshold_sigma()) / figure(blocks, "preamplifier_gain"))
+
+
+def unit_sigma(blocks):
+    return figure(blocks, "devices")["dac_unit"].current_sigma()
+
+
+# successive approximation, as the trim logic runs it
+
+def output_mv(levels, weights, code, centred, step_mv):
+    """Output at a code: the simulated level plus each bit's weight error, and the centring unit
+    once ready joins it."""
+    error = sum((1 if code >> bit & 1 else -1) * (weights[bit] - 2**bit) for bit in range(BITS))
+    return levels[code] + error * step_mv / 2 + (weights[BITS] * step_mv / 2 if centred else 0.0)
+
+
+def search(levels, weights, offset_mv, comparator_mv, step_mv):
+    """MSB first from mid-scale; a bit is cleared where the output lies above the comparator's own
+    threshold. Returns the final code and the residual with the centring unit joined."""
+    code = 1 << (BITS - 1)
+    for bit in reversed(range(BITS)):
+        above = output_mv(levels, weights, code, False, step_mv) + offset_mv > comparator_mv
+        if above:
+            code &= ~(1 << bit)
+        if bit > 0:
+            code |= 1 << (bit - 1)
+    return code, output_mv(levels, weights, code, True, step_mv) + offset_mv
+
+
+def residual_draws(blocks, count=1000, seed=1):
+    """Residual offset after trim for seeded draws of every matched pair and every dac unit."""
+    if count < 1:
+        raise MeasurementError("no draws asked for")
+    generator = np.random.default_rng(seed)
+    levels = dac_levels(blocks)
+    step = dac_step_mv(blocks)
+    tia_sigma = tia_offset_sigma_mv(blocks)
+    comparator_sigma = comparator_offset_sigma_mv(blocks)
+    sigma = unit_sigma(blocks)
+    units = [2**bit for bit in range(BITS)] + [1]
+    residuals = np.empty(count)
+    before = np.empty(count)
+    codes = np.empty(count, dtype=int)
+    for draw in range(count):
+        weights = [units[k] + sigma * np.sqrt(units[k]) * generator.standard_normal() for k in range(BITS + 1)]
+        offset = tia_sigma * generator.standard_normal()
+        comparator = comparator_sigma * generator.standard_normal()
+        before[draw] = output_mv(levels, weights, 1 << (BITS - 1), False, step) + offset
+        codes[draw], residuals[draw] = search(levels, weights, offset, comparator, step)
+    return {"residual_mv": residuals, "before_mv": before, "code": codes}
+
+
+def offset_yield(residuals, limit_mv=OFFSET_LIMIT_MV):
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.size == 0 or not np.all(np.isfinite(residuals)):
+        raise MeasurementError("no finite residuals to judge")
+    return float(np.mean(np.abs(residuals) <= limit_mv))

@@ -1,0 +1,65 @@
+import json
+import os
+
+import numpy as np
+
+from olarx import model
+from olarx.blocks import LO, TONE, simulate_blocks
+from olarx.waves import main_guard, report
+
+DRAWS = 1000
+SEED = 1
+
+
+def figures(blocks):
+    draws = model.residual_draws(blocks, DRAWS, SEED)
+    return {
+        "gain_db": model.conversion_gain_db(blocks, TONE, LO),
+        "nf_db": model.noise_figure_db(blocks, TONE, LO),
+        "step_mv": model.dac_step_mv(blocks),
+        "residual_sigma_mv": float(np.std(draws["residual_mv"])),
+        "offset_yield": model.offset_yield(draws["residual_mv"]),
+        "before_sigma_mv": float(np.std(draws["before_mv"])),
+        "tia_sigma_mv": model.tia_offset_sigma_mv(blocks),
+        "comparator_sigma_mv": model.comparator_offset_sigma_mv(blocks),
+        "unit_sigma_pct": 100 * model.unit_sigma(blocks),
+        "lna_current_ms": 1e3 * abs(model.lna_current(blocks, TONE)),
+        "mixer_conversion": blocks["mixer_conversion"],
+        "static_conversion": model.static_conversion(blocks, TONE),
+        "switch_ohm": blocks["switch_ohm"],
+        "transimpedance_ohm": abs(model.transimpedance(blocks, abs(TONE - LO))),
+        "preamplifier_gain": blocks["preamplifier_gain"],
+    }, draws
+
+
+def save(runner, blocks, values, draws):
+    """The curves that the datasheet draws and the figures of the logic's channel model."""
+    frequency = np.asarray(blocks["rf_frequency"])
+    intermediate = TONE - LO
+    gain = [model.conversion_gain_db(blocks, f, f - intermediate) for f in frequency]
+    baseband = np.asarray(blocks["baseband_frequency"])
+    response = [model.conversion_gain_db(blocks, TONE, TONE - f) for f in baseband]
+    record = {
+        "frequency_hz": frequency.tolist(),
+        "gain_db": gain,
+        "intermediate_hz": baseband.tolist(),
+        "response_db": response,
+        "residual_mv": draws["residual_mv"].tolist(),
+        "before_mv": draws["before_mv"].tolist(),
+        "step_mv": values["step_mv"],
+        "before_sigma_mv": values["before_sigma_mv"],
+        "comparator_sigma_mv": values["comparator_sigma_mv"],
+    }
+    with open(runner.path("model.json"), "w") as handle:
+        json.dump(record, handle)
+
+
+def main():
+    runner, blocks = simulate_blocks()
+    values, draws = figures(blocks)
+    save(runner, blocks, values, draws)
+    report(values)
+
+
+if __name__ == "__main__":
+    main_guard(main)

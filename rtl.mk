@@ -65,12 +65,13 @@ reset-bench: build/logic/reset.vvp
 	@grep -E '^unknowns = [0-9]+$$' $(RUN_FOLDER)/reset.log || { echo "reset printed no unknowns line"; exit 1; }
 
 # place and route through the kit's stock OpenROAD flow, which runs from synthesis again whenever
-# the logic or its settings change
+# the logic or its settings change. The flow runs its steps one at a time whatever -j the caller
+# gave, since its floorplan targets race under a parallel make.
 $(FLOW_RESULTS)/6_final.odb: $(RTL_SOURCES) $(FLOW_SOURCES)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
 	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
 	@mkdir -p $(FLOW_WORK)
-	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
+	$(MAKE) --no-print-directory -j 1 -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \
 		WORK_HOME=$(abspath $(FLOW_WORK)) PDK_ROOT=$(PDK_ROOT) finish > $(FLOW_WORK)/flow.log 2>&1 \
 		|| { tail -n 30 $(FLOW_WORK)/flow.log; echo "the flow failed, see $(FLOW_WORK)/flow.log"; exit 1; }
 

@@ -17,7 +17,7 @@ let points = length(time)
 print points
 
 * supply current while the comparators are enabled and once ready has shut them down
-meas tran trim_current avg i(vdd) from=0.5u to=0.6u
+meas tran trim_current avg i(vdd) from=1.0u to=1.2u
 meas tran receive_current avg i(vdd) from=2.6u to=3.0u
 let trim_ma = -trim_current * 1e3
 let receive_ma = -receive_current * 1e3

@@ -24,13 +24,13 @@ ENTRIES = [
      "45 min", "extracted"),
     ("TIA common-mode phase margin", "mixer parked and one phase on", "olarx", ["cmfb_stability"], "deg",
      "45 min", "extracted"),
-    ("Offset before trim, magnitude", "LO parked, corners and 16 samples at tt", "olarx",
+    ("Offset before trim, magnitude", "LO parked, corners, and 16 samples at tt", "olarx",
      ["offset_before_trim", "offset_before_trim_mc"], "mV", "", "extracted"),
     ("Residual offset after trim, magnitude", "LO parked, corners, and 16 samples at every corner", "olarx",
      ["offset_residual", "offset_residual_mc", "offset_residual_mc_corners", "offset_residual_mc_fast_hot",
       "ramp_offset"], "mV", "12 max", "extracted"),
-    ("Residual offset sigma", "1000 draws at tt", "olarx", "model.residual_sigma_mv", "mV", "", "model"),
-    ("Draws within the residual offset limit", "1000 draws at tt", "olarx", "model.offset_yield", "", "0.99 min",
+    ("Residual offset sigma", "1000 draws at each corner", "olarx", "model.residual_sigma_mv", "mV", "", "model"),
+    ("Draws within the residual offset limit", "1000 draws at each corner", "olarx", "model.offset_yield", "", "0.99 min",
      "model"),
     ("Final code from the end of its range", "corners and samples", "olarx", ["trim_range", "trim_range_mc"],
      "LSB", "1 min", "extracted"),
@@ -62,7 +62,7 @@ def row_values(run, config, rows):
     with open(path) as handle:
         for record in csv.DictReader(handle):
             if record["row"] in rows and record["value"]:
-                values.append((record["where"], abs(float(record["value"]))))
+                values.append((record["where"], float(record["value"])))
                 seen.add(record["row"])
     missing = set(rows) - seen
     if missing:
@@ -83,7 +83,7 @@ def model_values(run, config, figure):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 1000 else f"{value:,.0f}"
+    return f"{value:#.3g}".rstrip(".") if abs(value) < 1000 else f"{value:,.0f}"
 
 
 def table(run):
@@ -105,6 +105,8 @@ def table(run):
             values = model_values(run, config, source)
         else:
             values = row_values(run, config, source)
+        if "magnitude" in label:
+            values = [(where, abs(value)) for where, value in values]
         numbers = [value for _, value in values]
         typical = [value for where, value in values if where == "tt"]
         cells = [label, conditions, number(min(numbers)), number(typical[0]) if typical else "",

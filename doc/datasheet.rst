@@ -116,7 +116,7 @@ transient of both mixers alone, between the LNA's output impedance (a parallel R
 simulated impedance at the tone and at the LO's third harmonic) and the TIA's simulated input
 impedance at the intermediate frequency. The TIA's transimpedance at the intermediate frequency
 comes from an AC run of the channel with its 2 pF loads. A static current division with square
-25 % switching overstates the mixers' share by about 1.2 dB, which the switching transient
+25 % switching overstates the mixers' share by about 1.3 dB, which the switching transient
 recovers.
 
 The agreement bench compares the model with a transistor conversion of the whole receiver without

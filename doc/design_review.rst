@@ -6,7 +6,8 @@ plan. They worked concrete cases through it by hand and reported each fault with
 The plan carries every fix below, with the changes that the design made to it listed after the
 table. A second reading of the plan and the specification added P1. Runs of the first cut at the
 crossings of the specification's ranges and a reading of its netlists found R8 to R13, and a reviewer who had no part in the fix
-for R8 and R9 found R14 and R15 in it. The state column says what has been run. Figures marked CI
+for R8 and R9 found R14 and R15 in it. A reviewer who had no part in the change of the trim logic's
+clock gates for R1 and R13 worked it through in Icarus and found R16 to R19. The state column says what has been run. Figures marked CI
 come from the CI run that the README names, and the review runs are `make review-runs`, two
 whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
 
@@ -24,12 +25,13 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
      - At ff, 1.32 V and 85 C with en low and clk running, 19 reset flops on a free clock take about
        3.9 uA, and the power-down total reaches 11 uA.
      - high
-     - Only the two synchroniser flops see the free clock. Every other flop is clocked through an
-       sg13g2_lgcp_1 that the synchronised en opens.
+     - Every flop is clocked through an sg13g2_lgcp_1 that the synchronised en opens. With only
+       the synchroniser's two flops on the free clock, the routed logic still added 1.04 uA, so a
+       further gate, opened by en and bias_ok, now clocks the synchroniser and the main gate.
      - The sleep bench with the routed netlist, once with clk running and once with clk held, the
-       two currents within 0.5 uA.
-     - Open. The logic has not been through the flow, so there is no routed netlist. The sleep
-       bench with d_cosim gives 2.57 uA at ff_cold and 85 C (CI), which leaves the logic's own current out.
+       two currents within 0.5 uA (row sleep_clock_current).
+     - Met in CI: 3.86 uA at ff_cold and 85 C with clk running, of which the clock adds 0.31 uA.
+       Before the synchroniser's gate the clock added 1.04 uA, as R16 to R19 describe.
    * - R2
      - A supply ramp with en high leaves the flops at their power-up values, and ready can come up
        high with code 000000.
@@ -143,10 +145,12 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
      - The calibration clock keeps running in the logic after ready, and its edges fall in the
        baseband.
      - low
-     - The clock gate closes once ready is high.
-     - An Icarus case that counts gated-clock edges after ready, and the routed logic in the sleep
-       and chain runs.
-     - Open. It comes with the logic's flow.
+     - The main gate and the synchroniser's gate close once ready is high in the final step, so
+       no flop and no gate inside the logic sees a clock edge while the radio receives.
+     - The Icarus case after_ready counts the edges of both gates and the strobe, and the code
+       changes, for 100 to 300 cycles after each of 24 searches.
+     - after_ready passes all its 6,438 checks with no edge after ready. The routed logic runs in
+       the sleep bench only, not in the chain.
    * - R14
      - With a 0.5 um by 0.5 um latch tail the drawn comparator took 19 to 22 ns to decide 1 mV at
        ff, 1.08 V and 85 C, longer than the 20 ns strobe of the first offset bench, which then read
@@ -161,8 +165,41 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
        reference through the power-down switch, 15 to 31 uA for both at ff, 1.08 V and 85 C.
      - low
      - A series switch opens the reference leg while the comparator is disabled.
-     - None yet. No bench reads the supply current before and after ready.
-     - Fixed in the schematic and the layout, not measured.
+     - The wake bench prints the supply current while the comparators are enabled (1.0 to 1.2 us)
+       and after ready (2.6 to 3.0 us).
+     - WAKE_STATE
+   * - R16
+     - With the synchroniser's clock gated, a case that holds en low from time zero gives the
+       synchroniser flops neither a clock edge nor a reset event in Icarus. They enter the first
+       search unknown, and ready rises on the 12th clock edge, one early.
+     - medium
+     - The synchroniser's gate also stays open while reset_n is not low. In silicon the flops'
+       asynchronous reset pulls reset_n low as soon as en or bias_ok falls, so this changes nothing
+       there.
+     - The Icarus cases residual and after_ready, whose first search starts from time zero.
+     - Both pass, ready on the 13th edge.
+   * - R17
+     - The power_up case scrambled the two old gate latches but not the synchroniser's gate.
+     - low
+     - power_up sets all three latches at random before each power-up.
+     - power_up.
+     - Passes all its 16,276 checks.
+   * - R18
+     - Opened by en and bias_ok alone, the synchroniser's gate keeps the 10 MHz clock on the two
+       synchroniser flops and the main gate's clock pin after ready.
+     - low
+     - The gate's enable also takes ready in the final step, as the main gate's does.
+     - after_ready counts the synchroniser gate's edges with the main gate's.
+     - No edge after ready. With the enable of en and bias_ok alone the case fails 24 checks.
+   * - R19
+     - OpenSTA found the synchroniser gate's enable an unconstrained endpoint, since en and
+       bias_ok are false paths.
+     - low
+     - With ready in the enable, the pin has timed paths from the sequencer's flops, and en and
+       bias_ok stay false paths.
+     - The flow bench's timing reports, with check_setup.
+     - No unconstrained endpoint at either corner. In CI the routed logic has no violation, a worst
+       setup slack of 7.615 ns and a worst hold slack of 0.133 ns with the 5 % derate.
 
 Departures from the plan
 ------------------------
@@ -200,6 +237,13 @@ Departures from the plan
        20 ps ramp. Pulse sources set a breakpoint at every edge, which held the step near 2 ps.
    * - Chain run time
      - At most 10 CPU minutes.
-     - 2,826 to 3,078 s of analysis time per corner in CI on a loaded machine, and 37 minutes at tt alone, as in R6. Every drawn finger is a transistor of its own in the extracted
-       netlist, so the two TIAs, DACs and comparators hold about 1.6 times as many transistors
-       as all the schematics did.
+     - 1,245 to 1,309 s of analysis time per corner in the CI run of commit 8501791, with all
+       eight cores loaded, and 949 s at tt alone, as in R6. Magic extracts every drawn finger as
+       a transistor of its own. The receiver's benches simulate each drawn cell from signoff's
+       extraction with its parallel fingers written back as m copies of one finger
+       (olarx/fingers.py), which keeps every figure of the extraction and took the chain at tt
+       from 2,552 s to 949 s. The drawn cells' own configurations simulate the same netlists.
+   * - Trim logic clocks
+     - Only the two synchroniser flops on the free clock.
+     - A further clock gate, opened by en and bias_ok, clocks the synchroniser and the main gate,
+       and both gates close once ready is high, as in R1, R13 and R16 to R19.

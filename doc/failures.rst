@@ -222,3 +222,29 @@ of each 48 ps pulse. The mixers' share now comes from a transient of both mixers
 LNA's output impedance and the TIA's input impedance, which gives 0.372 of the LNA current at tt
 against 0.434 from the static run, and the model reads 28.0 dB (model bench, tt, merged
 extraction, outside CI).
+
+Free clock in power-down with the routed logic
+----------------------------------------------
+
+With the routed netlist in the sleep bench at ff_cold and 85 C, the running clock added 1.04 uA to
+the power-down current, against the project's 0.5 uA, although only the two synchroniser flops and
+the main gate's clock pin saw it. A further sg13g2_lgcp_1, opened by en and bias_ok and closed at
+ready, now clocks the synchroniser and the main gate, and the clock adds 0.31 uA (sleep bench,
+CI). The design review lists the change as R1 and R16 to R19.
+
+Fingers merged as one device of ng fingers
+------------------------------------------
+
+The first merge of the extracted fingers wrote each device with ng fingers. The kit's model gives
+such a device about a quarter less gate overlap capacitance than the same fingers apart, and the
+TIA's loop margins at tt moved from 70.10 to 70.70 degrees (differential) and from 70.82 to 72.21
+degrees (common mode). The merge now writes m copies of one finger, which gives 70.097 and 70.822
+degrees, the figures of the extraction finger by finger (stability bench, tt).
+
+Flow raced under a parallel make
+--------------------------------
+
+The planted SAR fault rebuilds the logic inside signoff, which passes on the -j of the make that
+started it. The stock flow then ran two floorplan targets at once and stopped for a missing
+2_1_floorplan.sdc, and a fault whose build fails counts as not caught. The flow's make now runs
+with -j 1 whatever its caller gave.

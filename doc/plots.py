@@ -90,6 +90,7 @@ def model_gain_plot(run, target):
     left.set_ylabel("conversion gain (dB)")
     left.legend(loc="lower center", fontsize=8, ncol=2)
     right.set_xlabel("intermediate frequency (MHz)")
+    right.set_ylabel("conversion gain at 5.2 GHz (dB)")
     right.set_ylim(0, 35)
     for axis in (left, right):
         axis.axhline(20, color="0.5", linewidth=0.8, linestyle="--")

@@ -96,7 +96,7 @@ The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C)
 (1.32 V, -20 C), with the worst-case resistor and capacitor models at ss and the best-case ones at
 ff. Rows that name samples add the fixed-seed mismatch samples of those runs. Min and max are
 taken over every corner and sample of the row, and typ is the tt value without mismatch where the
-row has one. Offsets, margins and gains are given as magnitudes.
+row has one. Offsets are given as magnitudes.
 
 The source column says which netlist made each figure. *Extracted* means the receiver with the
 TIA, DAC and comparator of both channels from their drawn layout, extracted with wiring
@@ -116,8 +116,8 @@ transient of both mixers alone, between the LNA's output impedance (a parallel R
 simulated impedance at the tone and at the LO's third harmonic) and the TIA's simulated input
 impedance at the intermediate frequency. The TIA's transimpedance at the intermediate frequency
 comes from an AC run of the channel with its 2 pF loads. A static current division with square
-25 % switching overstates the mixers' share by about 1.3 dB, which the switching transient
-recovers.
+25 % switching overstates the mixers' share by about 1.3 dB at tt (model bench, outside CI), which
+the switching transient recovers.
 
 The agreement bench compares the model with a transistor conversion of the whole receiver without
 its trim logic, both channels at mid-scale code. The two share the tone (5.205 GHz at an incident
@@ -128,8 +128,7 @@ The offset model draws the TIA input pair and loads, the common-mode return pair
 and the comparator's preamplifier pair and latch from the kit's Pelgrom coefficients, with each
 device's gm over Id from a run of that device alone at its current in the block. It runs the same
 successive-approximation search as the trim logic, with the centring unit, on the DAC levels of the
-block run. The model leaves out the preamplifier's load resistor mismatch, comparator noise and
-kickback.
+block run. The model leaves out resistor mismatch, comparator noise and kickback.
 
 Wake-up and trim
 ----------------
@@ -156,11 +155,14 @@ Wake-up and trim
 
 Ready rises 13 cycles after the first clock edge with en high, so within 1.4 us at any clock phase.
 Once ready is high the clock gate of the trim logic closes, the comparators power down and the
-codes hold until en falls. en low, or bias_ok low after a supply dip, resets the logic at once and
-powers every block down.
+codes hold until en falls. en low powers every block down and resets the logic at once, and
+bias_ok low after a supply dip resets the logic too.
 
 Curves
 ------
+
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 1599911, and
+the layouts from the GDS of the same build.
 
 .. figure:: front_end.png
 

@@ -167,7 +167,8 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
      - A series switch opens the reference leg while the comparator is disabled.
      - The wake bench prints the supply current while the comparators are enabled (1.0 to 1.2 us)
        and after ready (2.6 to 3.0 us).
-     - WAKE_STATE
+     - In CI the supply current falls from 9.93 to 9.80 mA at tt once ready is high, from 8.97 to
+       8.91 mA at ss_hot, from 6.48 to 6.45 mA at ss_cold and from 11.05 to 10.87 mA at ff_cold.
    * - R16
      - With the synchroniser's clock gated, a case that holds en low from time zero gives the
        synchroniser flops neither a clock edge nor a reset event in Icarus. They enter the first
@@ -237,7 +238,7 @@ Departures from the plan
        20 ps ramp. Pulse sources set a breakpoint at every edge, which held the step near 2 ps.
    * - Chain run time
      - At most 10 CPU minutes.
-     - 1,245 to 1,309 s of analysis time per corner in the CI run of commit 8501791, with all
+     - 1,226 to 1,285 s of analysis time per corner in the CI run of commit 1599911, with all
        eight cores loaded, and 949 s at tt alone, as in R6. Magic extracts every drawn finger as
        a transistor of its own. The receiver's benches simulate each drawn cell from signoff's
        extraction with its parallel fingers written back as m copies of one finger

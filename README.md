@@ -33,7 +33,7 @@ datasheet is `doc/datasheet.rst`.
 ## Results
 
 Every figure below comes from one CI run, `bash .ci/run` in a fresh clone with an empty HOME,
-which runs `make test` on commit 8501791. The I and Q channels' TIA, DAC and comparator are drawn
+which runs `make test` on commit 1599911, and ends SIGNOFF PASS on all four configurations. The I and Q channels' TIA, DAC and comparator are drawn
 in Magic and simulated from their extraction with wiring capacitance. The LNA, the mixers, the
 bias and the logic's buffers stay schematics. "Transistors" marks a transient of the whole
 receiver with the trim logic in d_cosim, "small-signal" an AC or noise analysis of the LNA, the
@@ -109,9 +109,9 @@ once with clk held. The running clock adds 0.31 uA to the power-down current (th
 allows 0.5 uA), since every flop and the synchroniser's own gate sit behind clock gates that en
 opens and ready closes.
 
-In the same run the chain deck took 1,245 to 1,309 s of ngspice analysis time per corner, 1,272 s
-at tt for 95,787 time points, on a machine that ran eight ngspice processes on its 8 cores for most
-of the run. On its own the chain at tt took 949 s. The whole of `.ci/run` took 1,489 s.
+In the same run the chain deck took 1,226 to 1,285 s of ngspice analysis time per corner, 1,226 s
+at tt for 95,759 time points, on a machine that ran eight ngspice processes on its 8 cores for most
+of the run. On its own the chain at tt took 949 s. The whole of `.ci/run` took 1,450 s.
 
 ![wake-up and trim at tt](doc/wake_tt.png)
 

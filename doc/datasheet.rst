@@ -116,8 +116,9 @@ transient of both mixers alone, between the LNA's output impedance (a parallel R
 simulated impedance at the tone and at the LO's third harmonic) and the TIA's simulated input
 impedance at the intermediate frequency. The TIA's transimpedance at the intermediate frequency
 comes from an AC run of the channel with its 2 pF loads. A static current division with square
-25 % switching overstates the mixers' share by about 1.3 dB at tt (model bench, outside CI), which
-the switching transient recovers.
+25 % switching overstates the mixers' share by 1.0 to 2.1 dB over the corners (model bench, the
+same CI run), most at the slow corners, where the switches are weakest. The switching transient
+recovers that loss.
 
 The agreement bench compares the model with a transistor conversion of the whole receiver without
 its trim logic, both channels at mid-scale code. The two share the tone (5.205 GHz at an incident

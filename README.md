@@ -95,7 +95,7 @@ receiver without its trim logic, both channels at mid-scale code. The model and 
 share the tone (5.205 GHz at an incident 2 mV, LO at 5.2 GHz with the benches' tanh edges), the
 100 ns of settling after the LO starts and the 200 ns window of one IF period. The planted
 feedback resistors at a third of their length fail the model's gain row, which then reads 17.7 to
-20.0 dB over the corners, and the run caught it. The planted swap of the DAC's bit 4 steering pair
+19.96 dB over the corners, and the run caught it. The planted swap of the DAC's bit 4 steering pair
 leaves a residual of 65 to 100 mV, and the planted SAR that keeps a bit fails 1,778 checks of the
 logic bench.
 

@@ -239,11 +239,11 @@ Departures from the plan
    * - Chain run time
      - At most 10 CPU minutes.
      - 1,226 to 1,285 s of analysis time per corner in the CI run of commit 1599911, with all
-       eight cores loaded, and 949 s at tt alone, as in R6. Magic extracts every drawn finger as
+       eight cores loaded, and 949 s at tt alone outside CI, as in R6. Magic extracts every drawn finger as
        a transistor of its own. The receiver's benches simulate each drawn cell from signoff's
        extraction with its parallel fingers written back as m copies of one finger
        (olarx/fingers.py), which keeps every figure of the extraction and took the chain at tt
-       from 2,552 s to 949 s. The drawn cells' own configurations simulate the same netlists.
+       from 2,552 s to 949 s in runs outside CI. The drawn cells' own configurations simulate the same netlists.
    * - Trim logic clocks
      - Only the two synchroniser flops on the free clock.
      - A further clock gate, opened by en and bias_ok, clocks the synchroniser and the main gate,

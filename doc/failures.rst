@@ -239,7 +239,8 @@ The first merge of the extracted fingers wrote each device with ng fingers. The 
 such a device about a quarter less gate overlap capacitance than the same fingers apart, and the
 TIA's loop margins at tt moved from 70.10 to 70.70 degrees (differential) and from 70.82 to 72.21
 degrees (common mode). The merge now writes m copies of one finger, which gives 70.097 and 70.822
-degrees, the figures of the extraction finger by finger (stability bench, tt).
+degrees, the figures of the extraction finger by finger (stability bench at tt outside CI, and
+the same in the CI run of commit 1599911).
 
 Flow raced under a parallel make
 --------------------------------

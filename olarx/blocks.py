@@ -4,7 +4,8 @@ import subprocess
 
 import numpy as np
 
-from olarx.model import Device
+from olarx.fingers import NetlistError, number
+from olarx.model import Device, interpolate, lna_current
 from olarx.spectrum import tone_amplitude
 from olarx.waves import MeasurementError, column, read_table
 
@@ -15,9 +16,8 @@ SETTLE = 100e-9
 RECORD = 200e-9
 LO_START = 1e-9
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-# matched devices: role, cell and instance
+# matched devices: role, cell and instance; the latch pair is referred through the preamplifier by
+# its threshold alone, so it needs no bias run
 MATCHED = [
     ("tia_pair", "tia", "XM1P"),
     ("tia_load", "tia", "XM3P"),
@@ -26,14 +26,6 @@ MATCHED = [
     ("comparator_pair", "comparator", "XM1"),
     ("comparator_latch", "comparator", "XMI1"),
 ]
-
-
-def number(text):
-    text = text.lower()
-    for suffix in sorted(SCALE, key=len, reverse=True):
-        if text.endswith(suffix):
-            return float(text[: -len(suffix)]) * SCALE[suffix]
-    return float(text)
 
 
 def schematic_devices(path):
@@ -54,7 +46,7 @@ def schematic_devices(path):
                 "ng": int(number(sizes.get("ng", "1"))),
                 "m": int(number(sizes.get("m", "1"))),
             }
-        except (KeyError, ValueError) as error:
+        except (KeyError, NetlistError) as error:
             raise MeasurementError(f"{path}: {words[0]} has no readable size ({error})")
     return devices
 
@@ -186,8 +178,6 @@ def parallel_network(impedance_1, frequency_1, impedance_3, frequency_3):
 
 def mixer_block(runner, blocks):
     """Both mixers switching between the lna's norton network and the tias' input impedance."""
-    from olarx.model import interpolate
-
     intermediate = abs(TONE - LO)
     source_r, source_l, source_c = parallel_network(
         interpolate(blocks["rf_frequency"], blocks["output_impedance"], TONE), TONE,
@@ -198,7 +188,7 @@ def mixer_block(runner, blocks):
     bypass = -1 / (2 * np.pi * blocks["rf_input_frequency"] * (blocks["rf_input_impedance"] / 2).imag)
     if bypass <= 0:
         raise MeasurementError("the tia inputs are not capacitive at the lo frequency")
-    source_current = abs(2 * interpolate(blocks["rf_frequency"], blocks["short_circuit"], TONE)) * INCIDENT
+    source_current = abs(lna_current(blocks, TONE)) * INCIDENT
     parameters = {
         "f_rf": TONE, "f_lo": LO, "lo_start": LO_START, "source_current": source_current,
         "source_r": source_r, "source_l": source_l, "source_c": source_c, "hold_r": 1e6,
@@ -227,11 +217,12 @@ def device_block(runner, blocks, cells="build/cells"):
         "tia_return": blocks["tia_return_ua"] * 1e-6 * mirror_ratio(tia, "XMRP", "XMNB"),
         "dac_unit": blocks["dac_reference_ua"] * 1e-6 * mirror_ratio(dac, "XMU0", "XMD"),
         "comparator_pair": blocks["comparator_reference_ua"] * 1e-6 * mirror_ratio(comparator, "XMT", "XMB") / 2,
-        "comparator_latch": 10e-6,
     }
     elements = ["vdd vdd 0 {vdd}"]
     control = [".control", "op"]
     for role, cell, name in MATCHED:
+        if role not in currents:
+            continue
         size = device(schematics[cell], name)
         node = f"d_{role}"
         sizes = f"w={size['w'] * size['m']:.6g}u l={size['l']:.6g}u ng={size['ng'] * size['m']}"
@@ -248,8 +239,8 @@ def device_block(runner, blocks, cells="build/cells"):
     blocks["devices"] = {}
     for role, cell, name in MATCHED:
         size = device(schematics[cell], name)
-        gm = printed(log, f"gm_{role}")
-        blocks["devices"][role] = Device(size["kind"], size["w"] * size["m"], size["l"], gm / currents[role])
+        gm_over_id = printed(log, f"gm_{role}") / currents[role] if role in currents else None
+        blocks["devices"][role] = Device(size["kind"], size["w"] * size["m"], size["l"], gm_over_id)
     blocks["pair_current"] = currents["tia_pair"]
     blocks["load_current"] = currents["tia_load"]
     blocks["return_current"] = currents["tia_return"]

@@ -16,9 +16,9 @@ OFFSET_LIMIT_MV = 12.0
 
 
 class Device:
-    """One drawn device of a matched pair: its kind, its gate area and its gm over Id."""
+    """One drawn device of a matched pair: its kind, its gate area and its gm over Id, if it was run."""
 
-    def __init__(self, kind, width_um, length_um, gm_over_id):
+    def __init__(self, kind, width_um, length_um, gm_over_id=None):
         if kind not in THRESHOLD_MISMATCH_V:
             raise MeasurementError(f"no mismatch coefficients for a device of kind {kind}")
         if width_um <= 0 or length_um <= 0:
@@ -32,6 +32,8 @@ class Device:
 
     def current_sigma(self):
         """Relative drain current sigma of one device at its own bias."""
+        if self.gm_over_id is None:
+            raise MeasurementError("a device with no bias run has no current sigma")
         beta = CURRENT_FACTOR_MISMATCH[self.kind] / np.sqrt(self.area)
         return np.hypot(beta, self.gm_over_id * self.threshold_sigma())
 

@@ -189,3 +189,10 @@ def test_channel_header_takes_three_sigma_and_refuses_a_missing_figure():
         header({"step_mv": 6.0, "before_sigma_mv": 2.0}, "a run")
     with pytest.raises(MeasurementError):
         header({"step_mv": -6.0, "before_sigma_mv": 2.0, "comparator_sigma_mv": 0.5}, "a run")
+
+
+def test_device_without_a_bias_run_has_threshold_but_no_current_sigma():
+    latch = model.Device("pmos", 16.0, 1.2)
+    assert latch.threshold_sigma() == pytest.approx(2.2e-3 / np.sqrt(19.2))
+    with pytest.raises(MeasurementError):
+        latch.current_sigma()

@@ -114,7 +114,8 @@ opens and ready closes.
 
 In the same run the chain deck took 1,226 to 1,285 s of ngspice analysis time per corner, 1,226 s
 at tt for 95,759 time points, on a machine that ran eight ngspice processes on its 8 cores for most
-of the run. On its own the chain at tt took 949 s. The whole of `.ci/run` took 1,450 s.
+of the run. A run of the chain alone at tt on the same netlists, outside CI, took 949 s. The whole
+of `.ci/run` took 1,450 s.
 
 ![wake-up and trim at tt](doc/wake_tt.png)
 
@@ -133,8 +134,9 @@ which checks it in the kit's DRC deck and by LVS against its schematic and holds
 the extracted cell at five corners. In the same CI run each ended SIGNOFF PASS. Magic extracts
 every drawn finger as a transistor of its own. `olarx/fingers.py` writes each device's parallel
 fingers back as m copies of one finger, which LVS matches and which keeps the extraction's figures
-(the TIA's loop margins at tt are the same to 0.001 degree) while the receiver's chain runs 2.7
-times faster. Every configuration simulates these merged netlists. The kit draws width and length
+(the TIA's loop margins at tt in this CI run, 70.097 and 70.822 degrees, equal those of the
+unmerged extraction in runs outside CI) while the chain at tt ran 2.7 times faster alone, outside
+CI. Every configuration simulates these merged netlists. The kit draws width and length
 mismatch once for a device of m copies, where it drew them for each finger, which is the likely
 cause that the merged DAC's smallest step over the 16 samples reads 0.64 to 0.67 LSB, against 0.89
 to 0.91 LSB finger by finger in the CI run of commit 6eb17e7.

@@ -159,6 +159,12 @@ Once ready is high the clock gate of the trim logic closes, the comparators powe
 codes hold until en falls. en low powers every block down and resets the logic at once, and
 bias_ok low after a supply dip resets the logic too.
 
+The LO must stay parked, with all four phases at vdd/2, from the rising edge of en until ready is
+high. The search measures each channel's offset at the TIA's parked noise gain. An LO that starts
+during the search would have the early bits decided at the parked gain and the late ones at the
+running gain, and ready would still rise. The LO may start at any time after ready, and the
+offset while receiving in the electrical characteristics is measured that way.
+
 Curves
 ------
 

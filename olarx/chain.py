@@ -4,7 +4,7 @@ import numpy as np
 
 from olarx.spectrum import tone_amplitude
 from olarx.waves import (MeasurementError, analysis_seconds, column, crossing, deck_parameters, main_guard,
-                         parameter, read_table, report, run_folder)
+                         parameter, read_table, report, run_folder, window_mean)
 
 
 def conversion(table, values):
@@ -23,14 +23,20 @@ def conversion(table, values):
 
     start = lo_start + settle
     figures = {"ready_us": ready * 1e6}
-    gains = []
+    gains, offsets = [], []
     for channel, positive, negative in (("i", "ip", "in"), ("q", "qp", "qn")):
         output = column(table, positive) - column(table, negative)
         amplitude = tone_amplitude(time, output, intermediate, start, start + record)
         gain = 20 * np.log10(amplitude / incident)
         figures[f"gain_{channel}_db"] = gain
         gains.append(gain)
+
+        # the record is one if period, so the tone drops out of the mean
+        offset = window_mean(time, output, start, start + record)
+        figures[f"offset_{channel}_mv"] = offset * 1e3
+        offsets.append(abs(offset))
     figures["gain_db"] = min(gains)
+    figures["offset_mv"] = max(offsets) * 1e3
     return figures
 
 

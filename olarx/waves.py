@@ -54,6 +54,20 @@ def crossing(time, value, level, rising=True, after=None):
     return None
 
 
+def window_mean(time, value, start, stop):
+    """Time-weighted mean over a window, so that the simulator's uneven steps weigh nothing."""
+    if stop <= start:
+        raise MeasurementError(f"an empty window from {start:g} to {stop:g} s")
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"the record from {time[0]:g} to {time[-1]:g} s does not cover {start:g} to {stop:g} s")
+    inside = (time > start) & (time < stop)
+    if inside.sum() < 10:
+        raise MeasurementError(f"too few points from {start:g} to {stop:g} s")
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

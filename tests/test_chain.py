@@ -9,7 +9,7 @@ VALUES = {"lo_start": 2.0e-6, "settle": 100e-9, "record": 200e-9, "f_rf": 5.205e
           "incident": 2e-3, "vdd": 1.2}
 
 
-def record(gain_i, gain_q, ready_at=1.5e-6, phase=0.4):
+def record(gain_i, gain_q, ready_at=1.5e-6, phase=0.4, offset_i=0.0, offset_q=0.0):
     rng = np.random.default_rng(7)
     time = np.concatenate(([0.0], np.sort(rng.uniform(0, 2.3e-6, 40000)), [2.3e-6]))
     tone = 2e-3 * np.sin(2 * np.pi * 5e6 * time + phase)
@@ -17,10 +17,10 @@ def record(gain_i, gain_q, ready_at=1.5e-6, phase=0.4):
     on = time >= 2.0e-6
     table = {
         "time": time,
-        "ip": 0.35 + on * (gain_i * tone / 2 + ripple),
-        "in": 0.35 - on * (gain_i * tone / 2 - ripple),
-        "qp": 0.35 + on * gain_q * np.cos(2 * np.pi * 5e6 * time) * 1e-3,
-        "qn": 0.35 - on * gain_q * np.cos(2 * np.pi * 5e6 * time) * 1e-3,
+        "ip": 0.35 + offset_i / 2 + on * (gain_i * tone / 2 + ripple),
+        "in": 0.35 - offset_i / 2 - on * (gain_i * tone / 2 - ripple),
+        "qp": 0.35 + offset_q / 2 + on * gain_q * np.cos(2 * np.pi * 5e6 * time) * 1e-3,
+        "qn": 0.35 - offset_q / 2 - on * gain_q * np.cos(2 * np.pi * 5e6 * time) * 1e-3,
         "ready": np.where(time > ready_at, 1.2, 0.0),
     }
     return table
@@ -51,6 +51,14 @@ def test_gain_lower_channel_in_both_orders():
 def test_gain_against_incident_wave_not_emf():
     figures = conversion(record(10.0, 10.0), dict(VALUES, incident=4e-3))
     assert figures["gain_db"] == pytest.approx(20 - 20 * np.log10(2), abs=0.02)
+
+
+def test_mean_output_over_the_if_period_in_both_orders():
+    for first, second in ((3e-3, -8e-3), (-8e-3, 3e-3)):
+        figures = conversion(record(10.0, 10.0, offset_i=first, offset_q=second), VALUES)
+        assert figures["offset_i_mv"] == pytest.approx(first * 1e3, abs=0.05)
+        assert figures["offset_q_mv"] == pytest.approx(second * 1e3, abs=0.05)
+        assert figures["offset_mv"] == pytest.approx(8.0, abs=0.05)
 
 
 def test_gain_not_printed_when_ready_is_late():

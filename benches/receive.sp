@@ -1,0 +1,33 @@
+olarx offset while receiving, lo started after ready with no tone
+.param supply_start=1 supply_ramp=1n en_edge=1n
+.param en_start=10n lo_start=1.5u incident=0 f_rf=5.205g f_lo=5.2g
+.param park_start=1.4u settle=50n record=50n
+.include benches/receiver.inc
+
+* ready rises near 1.29 us at every corner, the parked window follows it by 110 ns, and the mean
+* output while receiving settles to within 0.05 mV of its final value 50 ns after the lo starts
+.options reltol=1e-3 method=trap
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* trtol 7 in place of the 1 that the logic's xspice devices impose; against trtol 1 it moved each
+* channel's mean output by less than 0.1 mV in two mismatch samples at tt, in 40% of the time
+set xtrtol=7
+
+save v(ip) v(in) v(qp) v(qn) v(ready)
+tran 0.2n 1.6u 0 2n
+rusage time
+let points = length(time)
+print points
+
+let ip = v(ip)
+let in = v(in)
+let qp = v(qp)
+let qn = v(qn)
+let ready = v(ready)
+wrdata receive.txt ip in qp qn ready
+.endc
+.end

@@ -1,0 +1,46 @@
+import os
+
+from olarx.waves import (MeasurementError, analysis_seconds, column, crossing, deck_parameters, main_guard,
+                         parameter, read_table, report, run_folder, window_mean)
+
+
+def receive(table, values):
+    supply = parameter(values, "vdd")
+    enable = parameter(values, "en_start")
+    lo_start = parameter(values, "lo_start")
+    park_start = parameter(values, "park_start")
+    start = lo_start + parameter(values, "settle")
+    stop = start + parameter(values, "record")
+
+    # a search still running when the lo starts trims at the running gain and hides the shift
+    time = column(table, "time")
+    ready = crossing(time, column(table, "ready"), supply / 2, after=enable)
+    if ready is None or ready >= park_start:
+        when = "never" if ready is None else f"at {ready * 1e6:.3f} us"
+        raise MeasurementError(f"ready rose {when}, not before the parked window at {park_start * 1e6:.3f} us")
+
+    figures = {"ready_us": (ready - enable) * 1e6}
+    running, shifts = [], []
+    for channel in ("i", "q"):
+        output = column(table, f"{channel}p") - column(table, f"{channel}n")
+        parked = window_mean(time, output, park_start, lo_start)
+        mean = window_mean(time, output, start, stop)
+        figures[f"parked_{channel}_mv"] = parked * 1e3
+        figures[f"offset_{channel}_mv"] = mean * 1e3
+        running.append(abs(mean))
+        shifts.append(abs(mean - parked))
+    figures["offset_mv"] = max(running) * 1e3
+    figures["shift_mv"] = max(shifts) * 1e3
+    return figures
+
+
+def main():
+    folder = run_folder()
+    values = deck_parameters(os.path.join(folder, "run.sp"))
+    figures = receive(read_table(os.path.join(folder, "receive.txt")), values)
+    figures["analysis_s"] = analysis_seconds(os.path.join(folder, "run.log"))
+    report(figures)
+
+
+if __name__ == "__main__":
+    main_guard(main)

@@ -22,7 +22,7 @@ def transistor_gain_db(runner):
 
 
 def main():
-    runner, blocks = simulate_blocks()
+    runner, blocks = simulate_blocks(receiving=False)
     modelled = model.conversion_gain_db(blocks, TONE, LO)
     simulated, seconds = transistor_gain_db(runner)
     report({

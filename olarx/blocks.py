@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import time
 
 import numpy as np
 
@@ -15,6 +16,20 @@ INCIDENT = 2e-3
 SETTLE = 100e-9
 RECORD = 200e-9
 LO_START = 1e-9
+
+# receive block: a differential step on one channel's held terminals at a time, each held for a
+# settling time and then averaged over whole lo periods
+RECEIVE_STEP = 10e-3
+RECEIVE_LO_START = 0.2e-9
+RECEIVE_SETTLE = 1.5e-9
+RECEIVE_PERIODS = 4
+RECEIVE_MAX_STEP = 2e-12
+
+# the lowest wlan subcarrier, where the tia's flicker noise counts
+LOW_INTERMEDIATE = 312.5e3
+
+# the comparator block's search reads thresholds within 8 mV, to 0.25 mV
+COMPARATOR_RANGE_MV = 7.8
 
 # matched devices: role, cell and instance; the latch pair is referred through the preamplifier by
 # its threshold alone, so it needs no bias run
@@ -88,6 +103,7 @@ class Runner:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         if not np.isfinite(self.vdd):
             raise MeasurementError("SIGNOFF_VDD is not set")
+        self.seconds = {}
 
     def path(self, name):
         return os.path.join(self.folder, name)
@@ -108,9 +124,11 @@ class Runner:
         with open(deck, "w") as handle:
             handle.write("\n".join(lines) + "\n")
         log = self.path(f"{name}.log")
+        start = time.monotonic()
         with open(log, "w") as output:
             status = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=output,
                                     stderr=subprocess.STDOUT).returncode
+        self.seconds[name] = time.monotonic() - start
         text = open(log, errors="replace").read()
         if status != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "simulation(s) aborted" in text:
             raise MeasurementError(f"the {name} deck failed, see {log}")
@@ -161,7 +179,8 @@ def baseband_block(runner, blocks):
     blocks["rf_input_impedance"] = complex_column(rf, "input")[0]
     blocks["noise_frequency"] = column(noise, "frequency")
     blocks["tia_noise"] = column(noise, "tia_noise")
-    for name in ("tia_reference_ua", "tia_return_ua", "dac_reference_ua", "comparator_reference_ua", "input_cm_v"):
+    for name in ("tia_reference_ua", "tia_return_ua", "dac_reference_ua", "comparator_reference_ua", "input_cm_v",
+                 "output_cm_v"):
         blocks[name] = abs(printed(log, name))
 
 
@@ -246,11 +265,78 @@ def device_block(runner, blocks, cells="build/cells"):
     blocks["return_current"] = currents["tia_return"]
 
 
-def simulate_blocks(root="."):
+def period_mean(time_axis, value, start, end):
+    """Mean of a waveform between two times, from its own points."""
+    if start < time_axis[0] or end > time_axis[-1] or end <= start:
+        raise MeasurementError(f"{start:g} to {end:g} s lies outside the simulated {time_axis[0]:g} to {time_axis[-1]:g} s")
+    area = np.concatenate([[0.0], np.cumsum(np.diff(time_axis) * (value[1:] + value[:-1]) / 2)])
+    return (np.interp(end, time_axis, area) - np.interp(start, time_axis, area)) / (end - start)
+
+
+def window_admittance(table, lo_start, window, period, periods, step):
+    """Admittance matrix from the receive block's four windows: +step and -step on i, then on q.
+    Each channel's current is the mean over the last whole lo periods of a window, p less n."""
+    time_axis = column(table, "time")
+    currents = np.empty((4, 2))
+    for window_index in range(4):
+        end = lo_start + (window_index + 1) * window
+        start = end - periods * period
+        for channel, (positive, negative) in enumerate((("bbip", "bbin"), ("bbqp", "bbqn"))):
+            currents[window_index, channel] = (period_mean(time_axis, column(table, positive), start, end)
+                                               - period_mean(time_axis, column(table, negative), start, end))
+    # each pair of windows moves the driven channel by two steps
+    return np.column_stack([currents[0] - currents[1], currents[2] - currents[3]]) / (2 * step)
+
+
+def receive_block(runner, blocks):
+    """The lna and both mixers with the lo running and the baseband terminals held."""
+    period = 1 / LO
+    parameters = {
+        "f_lo": LO, "lo_start": RECEIVE_LO_START, "input_cm": blocks["input_cm_v"], "step": RECEIVE_STEP,
+        "settle": RECEIVE_SETTLE, "periods": RECEIVE_PERIODS, "max_step": RECEIVE_MAX_STEP,
+    }
+    runner.run("receive", "benches/model/receive.sp", parameters)
+    table = runner.table("receive.txt", "time")
+    window = RECEIVE_SETTLE + RECEIVE_PERIODS * period
+    blocks["receive_admittance"] = window_admittance(table, RECEIVE_LO_START, window, period,
+                                                     RECEIVE_PERIODS, RECEIVE_STEP)
+
+
+def receive_noise_block(runner, blocks):
+    """The i channel's input noise with the running mixers' admittance in place of the mixers."""
+    matrix = np.asarray(blocks["receive_admittance"], dtype=float)
+    parameters = {"g_ii": matrix[0, 0], "g_iq": matrix[0, 1], "g_qi": matrix[1, 0], "g_qq": matrix[1, 1]}
+    runner.run("receive_noise", "benches/model/receive_noise.sp", parameters)
+    noise = runner.table("receive_noise.txt", "frequency")
+    blocks["receive_noise_frequency"] = column(noise, "frequency")
+    blocks["receive_noise"] = column(noise, "receive_noise")
+
+
+def comparator_threshold_mv(log):
+    """The comparator block's threshold; one at the edge of the search range or beyond is no reading."""
+    threshold = printed(log, "comparator_offset_mv")
+    if not abs(threshold) < COMPARATOR_RANGE_MV:
+        raise MeasurementError(f"the comparator's threshold {threshold:g} mV lies outside its search range")
+    return threshold
+
+
+def comparator_block(runner, blocks):
+    """The drawn comparator's threshold without mismatch, at the tia's output common mode."""
+    log = runner.run("comparator", "benches/model/comparator.sp", {"cm": blocks["output_cm_v"]})
+    blocks["comparator_offset_mv"] = comparator_threshold_mv(log)
+
+
+def simulate_blocks(root=".", receiving=True):
+    """The block runs; those of the receiving state and the comparator's threshold feed only the
+    offset and noise figures, so the gain alone can do without them."""
     runner = Runner(root)
     blocks = {}
     rf_block(runner, blocks)
     baseband_block(runner, blocks)
     mixer_block(runner, blocks)
     device_block(runner, blocks)
+    if receiving:
+        receive_block(runner, blocks)
+        receive_noise_block(runner, blocks)
+        comparator_block(runner, blocks)
     return runner, blocks

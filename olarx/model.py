@@ -95,14 +95,16 @@ def static_conversion(blocks, tone):
 
 # noise
 
-def noise_figure_db(blocks, tone, lo):
+def noise_figure_db(blocks, tone, lo, noise="tia_noise", axis="noise_frequency"):
     """Double-sideband noise figure: the lna's own input-referred noise, and the tia's input noise
     current referred through the mixer to the incident wave, against the source's noise from both
-    sidebands."""
+    sidebands. The tia's noise is one of the block runs' curves, parked or receiving."""
     source = 4 * BOLTZMANN * NOISE_TEMPERATURE * SOURCE_OHM
     lna = np.interp(tone, figure(blocks, "rf_frequency"), figure(blocks, "lna_noise"))
     intermediate = abs(tone - lo)
-    tia = np.interp(intermediate, figure(blocks, "noise_frequency"), figure(blocks, "tia_noise"))
+    tia = interpolate(figure(blocks, axis), figure(blocks, noise), intermediate).real
+    if not tia >= 0:
+        raise MeasurementError(f"the {noise} curve gives no noise at {intermediate:g} Hz")
     current_per_source_volt = abs(lna_current(blocks, tone)) / 2 * figure(blocks, "mixer_conversion")
     return 10 * np.log10(1 + lna / source + tia / (2 * source * current_per_source_volt**2))
 
@@ -126,9 +128,18 @@ def dac_step_mv(blocks):
 
 # offsets
 
-def tia_offset_sigma_mv(blocks):
-    """Output offset sigma of the tia before trim: its input pair and loads through the noise gain,
-    and the common-mode return pair's current through the feedback resistors."""
+def feedback_ohm(blocks):
+    """One feedback resistor of the tia, from its dc transimpedance across both."""
+    return abs(figure(blocks, "transimpedance")[0]) / 2
+
+
+def park_noise_gain(blocks):
+    return 1 + abs(figure(blocks, "transimpedance")[0]) / figure(blocks, "park_ohm")
+
+
+def tia_offset_parts(blocks):
+    """Sigmas of the tia's offset before trim, in volts: its input pair and loads referred to the
+    input, and the common-mode return pair's current through the feedback resistors at the output."""
     pair = figure(blocks, "devices")["tia_pair"]
     load = figure(blocks, "devices")["tia_load"]
     ret = figure(blocks, "devices")["tia_return"]
@@ -139,9 +150,14 @@ def tia_offset_sigma_mv(blocks):
                                CURRENT_FACTOR_MISMATCH[load.kind] / np.sqrt(load.area)))
     input_sigma = np.hypot(threshold, beta / pair.gm_over_id)
     dc_transimpedance = abs(figure(blocks, "transimpedance")[0])
-    noise_gain = 1 + dc_transimpedance / figure(blocks, "park_ohm")
     return_sigma = pair_sigma(ret.current_sigma()) * figure(blocks, "return_current") * dc_transimpedance / 2
-    return 1e3 * np.hypot(input_sigma * noise_gain, return_sigma)
+    return input_sigma, return_sigma
+
+
+def tia_offset_sigma_mv(blocks):
+    """Output offset sigma of the tia before trim, with the mixer parked."""
+    input_sigma, return_sigma = tia_offset_parts(blocks)
+    return 1e3 * np.hypot(input_sigma * park_noise_gain(blocks), return_sigma)
 
 
 def comparator_offset_sigma_mv(blocks):
@@ -180,27 +196,36 @@ def search(levels, weights, offset_mv, comparator_mv, step_mv):
     return code, output_mv(levels, weights, code, True, step_mv) + offset_mv
 
 
-def residual_draws(blocks, count=1000, seed=1):
-    """Residual offset after trim for seeded draws of every matched pair and every dac unit."""
+def channel_draws(blocks, count, generator):
+    """Residual offset after trim of one channel, for draws of every matched pair and every dac
+    unit. The comparator's threshold is its systematic offset from the drawn cell plus its draw."""
     if count < 1:
         raise MeasurementError("no draws asked for")
-    generator = np.random.default_rng(seed)
     levels = dac_levels(blocks)
     step = dac_step_mv(blocks)
     tia_sigma = tia_offset_sigma_mv(blocks)
+    comparator_mean = figure(blocks, "comparator_offset_mv")
+    if not np.isfinite(comparator_mean):
+        raise MeasurementError("the comparator's systematic offset is not a number")
     comparator_sigma = comparator_offset_sigma_mv(blocks)
     sigma = unit_sigma(blocks)
     units = [2**bit for bit in range(BITS)] + [1]
     residuals = np.empty(count)
     before = np.empty(count)
+    offsets = np.empty(count)
     codes = np.empty(count, dtype=int)
     for draw in range(count):
         weights = [units[k] + sigma * np.sqrt(units[k]) * generator.standard_normal() for k in range(BITS + 1)]
-        offset = tia_sigma * generator.standard_normal()
-        comparator = comparator_sigma * generator.standard_normal()
-        before[draw] = output_mv(levels, weights, 1 << (BITS - 1), False, step) + offset
-        codes[draw], residuals[draw] = search(levels, weights, offset, comparator, step)
-    return {"residual_mv": residuals, "before_mv": before, "code": codes}
+        offsets[draw] = tia_sigma * generator.standard_normal()
+        comparator = comparator_mean + comparator_sigma * generator.standard_normal()
+        before[draw] = output_mv(levels, weights, 1 << (BITS - 1), False, step) + offsets[draw]
+        codes[draw], residuals[draw] = search(levels, weights, offsets[draw], comparator, step)
+    return {"residual_mv": residuals, "before_mv": before, "code": codes, "tia_mv": offsets}
+
+
+def residual_draws(blocks, count=1000, seed=1):
+    """Residual offset after trim for seeded draws of one channel."""
+    return channel_draws(blocks, count, np.random.default_rng(seed))
 
 
 def offset_yield(residuals, limit_mv=OFFSET_LIMIT_MV):
@@ -208,3 +233,86 @@ def offset_yield(residuals, limit_mv=OFFSET_LIMIT_MV):
     if residuals.size == 0 or not np.all(np.isfinite(residuals)):
         raise MeasurementError("no finite residuals to judge")
     return float(np.mean(np.abs(residuals) <= limit_mv))
+
+
+# receiving
+
+def receive_admittance(blocks):
+    """The running mixers' dc admittance between the channels' differential baseband terminals:
+    row is the channel whose current (p less n, out of its tia's inputs) is read, column the
+    channel whose differential voltage drives it."""
+    matrix = np.asarray(figure(blocks, "receive_admittance"), dtype=float)
+    if matrix.shape != (2, 2) or not np.all(np.isfinite(matrix)):
+        raise MeasurementError(f"the receive admittance is no 2 by 2 matrix of numbers: {matrix}")
+    if not (matrix[0, 0] > 0 and matrix[1, 1] > 0):
+        raise MeasurementError(f"the running mixers draw no current from their own channel: {matrix}")
+    return matrix
+
+
+def park_admittance(blocks):
+    return np.eye(2) * 2 / figure(blocks, "park_ohm")
+
+
+def receive_shift_mv(blocks, input_mv):
+    """Change of both channels' mean outputs when the lo starts, for the tias' input offsets of
+    both channels (last axis i and q). An input offset carries the sign of the output that it gives
+    with open inputs, so each tia holds its inputs at minus that offset, and the current that the
+    mixers then draw from them flows through the feedback resistors."""
+    change = receive_admittance(blocks) - park_admittance(blocks)
+    return feedback_ohm(blocks) * np.asarray(input_mv, dtype=float) @ change.T
+
+
+def input_offset_mv(tia_mv, spare, blocks):
+    """The input pair's and loads' share of drawn tia output offsets, referred to the input.
+
+    A drawn output offset is the sum of two independent parts; the input part is drawn from its
+    distribution given that sum, with one spare normal each, so that the parked draws stay as
+    they were."""
+    input_sigma, return_sigma = tia_offset_parts(blocks)
+    gain = park_noise_gain(blocks)
+    referred = 1e3 * input_sigma * gain
+    returned = 1e3 * return_sigma
+    total = np.hypot(referred, returned)
+    share = referred**2 / total**2 * np.asarray(tia_mv) + referred * returned / total * np.asarray(spare)
+    return share / gain
+
+
+def receive_draws(blocks, count=1000, seed=1):
+    """Both channels' residuals with the lo parked, and their mean outputs while receiving. The i
+    channel repeats residual_draws with the same seed; the q channel and the split of each tia's
+    offset take a generator of their own."""
+    first = channel_draws(blocks, count, np.random.default_rng(seed))
+    other = np.random.default_rng((seed, 1))
+    second = channel_draws(blocks, count, other)
+    spare = other.standard_normal((count, 2))
+    tia = np.column_stack([first["tia_mv"], second["tia_mv"]])
+    inputs = input_offset_mv(tia, spare, blocks)
+    residual = np.column_stack([first["residual_mv"], second["residual_mv"]])
+    return {"residual_mv": residual, "input_mv": inputs, "receive_mv": residual + receive_shift_mv(blocks, inputs)}
+
+
+def receive_yield(receive_mv, limit_mv=OFFSET_LIMIT_MV):
+    """Share of draws whose channels are all within the limit while receiving."""
+    receive_mv = np.asarray(receive_mv, dtype=float)
+    if receive_mv.ndim != 2 or receive_mv.shape[0] == 0 or not np.all(np.isfinite(receive_mv)):
+        raise MeasurementError("no finite outputs while receiving to judge")
+    return float(np.mean(np.all(np.abs(receive_mv) <= limit_mv, axis=1)))
+
+
+def worse_channel(receive_mv):
+    """Index of the channel whose outputs while receiving spread the most."""
+    receive_mv = np.asarray(receive_mv, dtype=float)
+    if receive_mv.ndim != 2 or receive_mv.shape[0] < 2:
+        raise MeasurementError("too few outputs while receiving for a spread")
+    return int(np.argmax(np.std(receive_mv, axis=0)))
+
+
+def group_spread_mv(values, size=16):
+    """Median lowest and highest value of consecutive groups of draws, as a run of that many
+    samples would show them."""
+    values = np.asarray(values, dtype=float)
+    groups = values.size // size
+    if groups < 1:
+        raise MeasurementError(f"{values.size} draws make no group of {size}")
+    grouped = values[:groups * size].reshape(groups, size)
+    return float(np.median(grouped.min(axis=1))), float(np.median(grouped.max(axis=1)))

@@ -4,7 +4,7 @@ import os
 import numpy as np
 
 from olarx import model
-from olarx.blocks import LO, TONE, simulate_blocks
+from olarx.blocks import LO, LOW_INTERMEDIATE, TONE, simulate_blocks
 from olarx.waves import main_guard, report
 
 DRAWS = 1000
@@ -13,9 +13,14 @@ SEED = 1
 
 def figures(blocks):
     draws = model.residual_draws(blocks, DRAWS, SEED)
+    receiving = model.receive_draws(blocks, DRAWS, SEED)
+    worse = model.worse_channel(receiving["receive_mv"])
+    low, high = model.group_spread_mv(receiving["receive_mv"][:, worse])
     return {
         "gain_db": model.conversion_gain_db(blocks, TONE, LO),
-        "nf_db": model.noise_figure_db(blocks, TONE, LO),
+        "nf_db": model.noise_figure_db(blocks, TONE, LO, "receive_noise", "receive_noise_frequency"),
+        "nf_low_db": model.noise_figure_db(blocks, LO + LOW_INTERMEDIATE, LO, "receive_noise", "receive_noise_frequency"),
+        "nf_parked_db": model.noise_figure_db(blocks, TONE, LO),
         "step_mv": model.dac_step_mv(blocks),
         "residual_sigma_mv": float(np.std(draws["residual_mv"])),
         "offset_yield": model.offset_yield(draws["residual_mv"]),
@@ -29,10 +34,17 @@ def figures(blocks):
         "switch_ohm": blocks["switch_ohm"],
         "transimpedance_ohm": abs(model.transimpedance(blocks, abs(TONE - LO))),
         "preamplifier_gain": blocks["preamplifier_gain"],
-    }, draws
+        "comparator_offset_mv": blocks["comparator_offset_mv"],
+        "receive_yield": model.receive_yield(receiving["receive_mv"]),
+        "receive_sigma_mv": float(np.std(receiving["receive_mv"][:, worse])),
+        "receive_low16_mv": low,
+        "receive_high16_mv": high,
+        "receive_noise_gain": 1 + model.feedback_ohm(blocks) * model.receive_admittance(blocks)[0, 0],
+        "receive_coupling": model.feedback_ohm(blocks) * abs(model.receive_admittance(blocks)[0, 1]),
+    }, draws, receiving
 
 
-def save(runner, blocks, values, draws):
+def save(runner, blocks, values, draws, receiving):
     """The curves that the datasheet draws and the figures of the logic's channel model."""
     frequency = np.asarray(blocks["rf_frequency"])
     intermediate = TONE - LO
@@ -49,6 +61,9 @@ def save(runner, blocks, values, draws):
         "step_mv": values["step_mv"],
         "before_sigma_mv": values["before_sigma_mv"],
         "comparator_sigma_mv": values["comparator_sigma_mv"],
+        "receive_mv": receiving["receive_mv"].tolist(),
+        "receive_admittance_s": np.asarray(blocks["receive_admittance"]).tolist(),
+        "block_seconds": runner.seconds,
     }
     with open(runner.path("model.json"), "w") as handle:
         json.dump(record, handle)
@@ -56,8 +71,9 @@ def save(runner, blocks, values, draws):
 
 def main():
     runner, blocks = simulate_blocks()
-    values, draws = figures(blocks)
-    save(runner, blocks, values, draws)
+    values, draws, receiving = figures(blocks)
+    values["blocks_s"] = sum(runner.seconds.values())
+    save(runner, blocks, values, draws, receiving)
     report(values)
 
 

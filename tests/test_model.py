@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from olarx import model
-from olarx.blocks import mirror_ratio, parallel_network, printed, schematic_devices
+from olarx.blocks import (comparator_threshold_mv, mirror_ratio, parallel_network, period_mean, printed,
+                          schematic_devices, window_admittance)
 from olarx.channel_header import header
 from olarx.waves import MeasurementError
 
@@ -125,7 +126,7 @@ def test_pelgrom_sigma_of_one_device():
         model.Device("nokit_fet", 1.0, 1.0, 10.0)
 
 
-def test_draws_are_seeded_and_fail_on_none():
+def drawn_blocks(comparator_mv=0.0):
     blocks = flat_blocks()
     blocks.update({
         "devices": {
@@ -137,13 +138,205 @@ def test_draws_are_seeded_and_fail_on_none():
             "comparator_latch": model.Device("pmos", 16, 1.2, 10),
         },
         "load_current": 1e-4, "pair_current": 1e-4, "return_current": 4e-5,
-        "park_ohm": 3e5, "preamplifier_gain": 5.0,
+        "park_ohm": 3e5, "preamplifier_gain": 5.0, "comparator_offset_mv": comparator_mv,
     })
+    return blocks
+
+
+def test_draws_are_seeded_and_fail_on_none():
+    blocks = drawn_blocks()
     first = model.residual_draws(blocks, 50, seed=3)["residual_mv"]
     again = model.residual_draws(blocks, 50, seed=3)["residual_mv"]
     assert np.array_equal(first, again)
     with pytest.raises(MeasurementError):
         model.residual_draws(blocks, 0)
+
+
+def test_comparator_mean_moves_the_residuals_with_its_sign():
+    centred = np.mean(model.residual_draws(drawn_blocks(0.0), 400, seed=2)["residual_mv"])
+    for mean in (3.0, -3.0):
+        shifted = np.mean(model.residual_draws(drawn_blocks(mean), 400, seed=2)["residual_mv"])
+        assert shifted - centred == pytest.approx(mean, abs=0.6)
+
+
+def test_comparator_mean_missing_or_garbled_fails():
+    blocks = drawn_blocks()
+    del blocks["comparator_offset_mv"]
+    with pytest.raises(MeasurementError):
+        model.residual_draws(blocks, 10)
+    with pytest.raises(MeasurementError):
+        model.residual_draws(drawn_blocks(np.nan), 10)
+
+
+def test_comparator_threshold_from_the_block_log(tmp_path):
+    log = tmp_path / "comparator.log"
+    log.write_text("comparator_offset_mv = -3.750000e-01\n")
+    assert comparator_threshold_mv(log) == pytest.approx(-0.375)
+    for text in ("comparator_offset_mv = 7.875\n", "comparator_offset_mv = -7.875\n",
+                 "comparator_offset_mv = nan\n", "offset at 0.36 V: 0.375 mV\n"):
+        log.write_text(text)
+        with pytest.raises(MeasurementError):
+            comparator_threshold_mv(log)
+
+
+# receiving
+
+def receiving_blocks(matrix, park_ohm=1e15):
+    blocks = drawn_blocks()
+    blocks["park_ohm"] = park_ohm
+    blocks["receive_admittance"] = np.array(matrix, dtype=float)
+    return blocks
+
+
+def test_floating_resistor_gives_the_noise_gain():
+    # 1 kohm across the i inputs and 2 kohm feedback: 1 + 2 x 2k / 1k = 5 times the offset
+    blocks = receiving_blocks([[2e-3, 0.0], [0.0, 2e-3]])
+    assert model.feedback_ohm(blocks) == pytest.approx(2000.0)
+    assert model.receive_shift_mv(blocks, [1.0, 0.0]) == pytest.approx([4.0, 0.0])
+    assert model.receive_shift_mv(blocks, [0.0, -0.5]) == pytest.approx([0.0, -2.0])
+
+
+def test_resistor_between_the_channels_by_hand():
+    # 1 kohm from i's p input to q's p input, 2 kohm feedback, q's offset +1 mV: q holds its p input
+    # at -0.5 mV and i's at 0, so 0.5 uA leaves i's p input, which i's n output supplies through
+    # its feedback resistor by rising to +1 mV, and i's output moves by -1 mV. q's p input gives
+    # -0.5 uA, q's n output falls to -1.5 mV, q's p output stays at +0.5 mV, and q's output moves
+    # from its parked 1 mV to 2 mV.
+    half = 1 / 2000.0
+    blocks = receiving_blocks([[half, -half], [-half, half]])
+    assert model.receive_shift_mv(blocks, [0.0, 1.0]) == pytest.approx([-1.0, 1.0])
+    assert model.receive_shift_mv(blocks, [1.0, 0.0]) == pytest.approx([1.0, -1.0])
+
+
+def test_coupling_that_is_not_reciprocal_keeps_its_signs():
+    blocks = receiving_blocks([[1e-3, -1.5e-3], [1.5e-3, 1e-3]])
+    shift = model.receive_shift_mv(blocks, np.array([[1.0, 1.0], [2.0, -1.0]]))
+    assert shift == pytest.approx(np.array([[-1.0, 5.0], [7.0, 4.0]]))
+
+
+def test_shift_counts_only_the_change_from_parked():
+    # parked 4 kohm differential is 0.5 ms; running 1.5 ms leaves 1 ms through 2 kohm
+    blocks = receiving_blocks([[1.5e-3, 0.0], [0.0, 1.5e-3]], park_ohm=4000.0)
+    assert model.receive_shift_mv(blocks, [1.0, 3.0]) == pytest.approx([2.0, 6.0])
+
+
+def test_receive_admittance_missing_or_garbled_fails():
+    blocks = receiving_blocks([[1e-3, 0.0], [0.0, 1e-3]])
+    del blocks["receive_admittance"]
+    for garbled in (None, [1e-3, 1e-3], [[np.nan, 0.0], [0.0, 1e-3]], [[-1e-3, 0.0], [0.0, 1e-3]],
+                    [[1e-3, 0.0], [0.0, 0.0]]):
+        if garbled is not None:
+            blocks["receive_admittance"] = np.array(garbled)
+        with pytest.raises(MeasurementError):
+            model.receive_shift_mv(blocks, [1.0, 0.0])
+
+
+def test_input_share_of_the_tia_offset():
+    blocks = drawn_blocks()
+    input_sigma, return_sigma = model.tia_offset_parts(blocks)
+    gain = model.park_noise_gain(blocks)
+    assert gain == pytest.approx(1 + 4000 / 3e5)
+    assert 1e3 * np.hypot(input_sigma * gain, return_sigma) == pytest.approx(model.tia_offset_sigma_mv(blocks))
+    generator = np.random.default_rng(5)
+    total = model.tia_offset_sigma_mv(blocks) * generator.standard_normal(20000)
+    inputs = model.input_offset_mv(total, generator.standard_normal(20000), blocks)
+    assert np.std(inputs) == pytest.approx(1e3 * input_sigma, rel=0.03)
+    assert np.corrcoef(inputs, total)[0, 1] == pytest.approx(1e3 * input_sigma * gain / model.tia_offset_sigma_mv(blocks), abs=0.02)
+
+    # without a return pair current the whole offset is the input's
+    blocks["return_current"] = 0.0
+    assert model.input_offset_mv(np.array([2.0, -1.0]), np.array([5.0, 5.0]), blocks) == pytest.approx(
+        np.array([2.0, -1.0]) / gain)
+
+
+def test_receive_draws_keep_the_parked_channel_and_add_the_shift():
+    blocks = receiving_blocks([[1.2e-3, -1.5e-3], [1.5e-3, 1.2e-3]], park_ohm=3e5)
+    draws = model.receive_draws(blocks, 1000, seed=1)
+    assert np.array_equal(draws["residual_mv"][:, 0], model.residual_draws(blocks, 1000, seed=1)["residual_mv"])
+    assert draws["receive_mv"] - draws["residual_mv"] == pytest.approx(model.receive_shift_mv(blocks, draws["input_mv"]))
+    change = np.array([[1.2e-3, -1.5e-3], [1.5e-3, 1.2e-3]]) - 2 / 3e5 * np.eye(2)
+    spread = 1e3 * model.tia_offset_parts(blocks)[0] * 2000 * np.hypot(change[:, 0], change[:, 1])
+    assert np.std(draws["receive_mv"] - draws["residual_mv"], axis=0) == pytest.approx(spread, rel=0.06)
+    assert not np.array_equal(draws["residual_mv"][:, 0], draws["residual_mv"][:, 1])
+
+
+def test_receive_yield_needs_both_channels():
+    assert model.receive_yield([[1.0, 13.0], [1.0, 1.0], [-13.0, 1.0], [12.0, -12.0]]) == 0.5
+    assert model.receive_yield([[13.0, 1.0]]) == 0.0
+    assert model.receive_yield([[1.0, -13.0]]) == 0.0
+    for garbled in ([], [1.0, 2.0], [[1.0, np.nan]]):
+        with pytest.raises(MeasurementError):
+            model.receive_yield(garbled)
+
+
+def test_worse_channel_in_either_place():
+    narrow = np.array([1.0, -1.0, 1.0, -1.0])
+    wide = 3 * narrow
+    assert model.worse_channel(np.column_stack([narrow, wide])) == 1
+    assert model.worse_channel(np.column_stack([wide, narrow])) == 0
+    with pytest.raises(MeasurementError):
+        model.worse_channel(np.array([[1.0, 2.0]]))
+
+
+def test_group_spread_of_sixteen():
+    low, high = model.group_spread_mv(np.arange(32.0))
+    assert (low, high) == (8.0, 23.0)
+    with pytest.raises(MeasurementError):
+        model.group_spread_mv(np.arange(15.0))
+
+
+def test_noise_figure_reads_the_named_curve_at_its_frequency():
+    blocks = flat_blocks()
+    source = 4 * model.BOLTZMANN * model.NOISE_TEMPERATURE * model.SOURCE_OHM
+    equal = 2 * source * (5e-3 * 0.4) ** 2
+    blocks["receive_noise_frequency"] = np.array([1e5, 312.5e3, 5e6, 1e7])
+    blocks["receive_noise"] = np.array([9 * equal, 3 * equal, equal, equal])
+    curve = ("receive_noise", "receive_noise_frequency")
+    assert model.noise_figure_db(blocks, 5.205e9, 5.2e9, *curve) == pytest.approx(10 * np.log10(2), abs=1e-6)
+    assert model.noise_figure_db(blocks, 5.2e9 + 312.5e3, 5.2e9, *curve) == pytest.approx(10 * np.log10(4), abs=1e-6)
+    assert model.noise_figure_db(blocks, 5.205e9, 5.2e9) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        model.noise_figure_db(blocks, 5.25e9, 5.2e9, *curve)
+    del blocks["receive_noise"]
+    with pytest.raises(MeasurementError):
+        model.noise_figure_db(blocks, 5.205e9, 5.2e9, *curve)
+
+
+def synthetic_receive(matrix, step=10e-3, lo_start=0.2e-9, settle=1.5e-9, periods=4, period=1 / 5.2e9):
+    window = settle + periods * period
+    time = np.arange(0.0, lo_start + 4 * window + 20e-12, 0.05e-12)
+    index = np.clip(((time - lo_start) // window).astype(int), 0, 3)
+    drive = np.zeros((time.size, 2))
+    drive[:, 0] = np.where(index == 0, step, np.where(index == 1, -step, 0.0))
+    drive[:, 1] = np.where(index == 2, step, np.where(index == 3, -step, 0.0))
+    current = drive @ np.asarray(matrix).T
+    ripple = 2e-3 * np.sin(2 * np.pi * time / period + 0.3)
+    table = {"time": time}
+    for channel, (positive, negative) in enumerate((("bbip", "bbin"), ("bbqp", "bbqn"))):
+        table[positive] = current[:, channel] / 2 + ripple + 1e-6
+        table[negative] = -current[:, channel] / 2 + ripple + 1e-6
+    return table, (lo_start, window, period, periods, step)
+
+
+def test_window_admittance_recovers_the_matrix():
+    matrix = [[1.2e-3, -1.5e-3], [1.6e-3, 1.1e-3]]
+    table, timing = synthetic_receive(matrix)
+    assert window_admittance(table, *timing) == pytest.approx(np.array(matrix), rel=1e-4)
+
+    short = {name: values[: values.size // 2] for name, values in table.items()}
+    with pytest.raises(MeasurementError):
+        window_admittance(short, *timing)
+    del table["bbqn"]
+    with pytest.raises(MeasurementError):
+        window_admittance(table, *timing)
+
+
+def test_period_mean_drops_whole_periods_of_ripple():
+    time = np.linspace(0.0, 1e-9, 20001)
+    value = 3.0 + np.sin(2 * np.pi * 5e9 * time)
+    assert period_mean(time, value, 0.2e-9, 0.8e-9) == pytest.approx(3.0, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        period_mean(time, value, 0.5e-9, 1.1e-9)
 
 
 def test_parallel_network_is_recovered():

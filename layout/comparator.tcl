@@ -86,6 +86,38 @@ set rank {vss vdd ts clkb clk ref ibp en enb xn outn qn d1 setn inp lp tail lm i
 set mirror {outn outp setn setp qn qp xn xp d1 d2 inp inn lp lm}
 proc by_rank {a b} { return [expr {[lsearch $::rank $a] - [lsearch $::rank $b]}] }
 
+proc partner {net} {
+    set i [lsearch -exact $::mirror $net]
+    if {$i < 0} { return $net }
+    return [lindex $::mirror [expr {$i ^ 1}]]
+}
+
+# The paired tracks of a stack, with any single net between them, must nest
+# about their middle.
+proc band {nets} {
+    set paired [lmap net $nets {expr {$net in $::mirror ? $net : [continue]}}]
+    if {![llength $paired]} { return {} }
+    set inner [lrange $nets [lsearch $nets [lindex $paired 0]] [lsearch $nets [lindex $paired end]]]
+    foreach a $inner b [lreverse $inner] {
+        if {[partner $a] ne $b} { error "tracks $nets do not nest in pairs" }
+    }
+    return $inner
+}
+
+# A wire that enters a band of nested pairs runs on through all of it, so that
+# both wires of every pair cross the same tracks. The band's far track is
+# crossed without a via.
+proc through {low high} {
+    foreach key [array names ::band] {
+        lassign $::band($key) bottom top
+        if {($low > $bottom && $low <= $top) || ($high >= $bottom && $high < $top)} {
+            set low [expr {min($low, $bottom)}]
+            set high [expr {max($high, $top)}]
+        }
+    }
+    return [list $low $high]
+}
+
 # Each drain strip serves the fingers on both sides of it, so a drain list such
 # as A B B A gives a common-centroid pair, with a dummy finger at each end.
 proc fingers {body drains gate_of} {
@@ -144,20 +176,29 @@ proc row {group xc base kind body segments paired} {
     set lower [lsort -command by_rank $lower]
     set upper [lsort -command by_rank $upper]
 
+    # single nets keep 0.6 um more from the first pair, so that the outer track
+    # of the outer pair couples to them about as weakly as its partner does to
+    # the devices or the ring
+    set lower_band [band $lower]
     set cursor [expr {$base + 1.1}]
     foreach net $lower {
+        if {$net eq [lindex $lower_band 0] && $net ne [lindex $lower 0]} { set cursor [expr {$cursor + 0.6}] }
         set tw [track_width $net]
         set ty($net) [expr {$cursor + $tw / 2.0}]
-        set cursor [expr {$cursor + $tw + ($net eq $body ? 1.0 : 0.4)}]
+        set cursor [expr {$cursor + $tw + ($tw > 0.3 ? 1.0 : 0.4)}]
         track $group $net $ty($net) $tw $rx1 $rx2
     }
     set y0 [expr {$cursor + 0.5}]
     set cursor [expr {$y0 + $wmax + 1.3}]
+    set upper_band [band $upper]
     foreach net $upper {
+        if {$net eq [lindex $upper_band 0] && $net ne [lindex $upper 0]} { set cursor [expr {$cursor + 0.6}] }
         set gy($net) [expr {$cursor + 0.2}]
         set cursor [expr {$cursor + 0.8}]
         track $group $net $gy($net) [track_width $net] $rx1 $rx2
     }
+    if {[llength $lower_band]} { set ::band($group,lower) [list $ty([lindex $lower_band 0]) $ty([lindex $lower_band end])] }
+    if {[llength $upper_band]} { set ::band($group,upper) [list $gy([lindex $upper_band 0]) $gy([lindex $upper_band end])] }
     set top [expr {$cursor + 0.8}]
 
     foreach seg $segments cx $centres {
@@ -171,7 +212,8 @@ proc row {group xc base kind body segments paired} {
             set sx [expr {$cx + ($k - $nf / 2.0) * $pitch}]
             set yt $ty([lindex $strips $k])
             lappend ::span($group,[lindex $strips $k]) $sx
-            rect metal2 [expr {$sx - 0.1}] [expr {$yt - 0.15}] [expr {$sx + 0.1}] [expr {$y0 + 0.2}]
+            set yb [lindex [through $yt $y0] 0]
+            rect metal2 [expr {$sx - 0.1}] [expr {$yb - 0.15}] [expr {$sx + 0.1}] [expr {$y0 + 0.2}]
             cut via2 $sx $yt
         }
         # The generator's gate vias break metal1 spacing below l = 0.25, so each
@@ -181,9 +223,10 @@ proc row {group xc base kind body segments paired} {
             set gx [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}]
             set yt $gy([lindex $gates $k])
             lappend ::span($group,[lindex $gates $k]) $gx
+            set ye [lindex [through $yp $yt] 1]
             rect metal1 [expr {$gx - 0.105}] $yp [expr {$gx + 0.105}] [expr {$yp + 0.57}]
             cut via1 $gx [expr {$yp + 0.42}]
-            rect metal2 [expr {$gx - 0.1}] [expr {$yp + 0.27}] [expr {$gx + 0.1}] [expr {$yt + 0.15}]
+            rect metal2 [expr {$gx - 0.1}] [expr {$yp + 0.27}] [expr {$gx + 0.1}] [expr {$ye + 0.15}]
             cut via2 $gx $yt
         }
     }
@@ -304,14 +347,19 @@ set top [place_row latch_p $xc [expr {$top + 3.0}]]
 set latch_right [expr {max([lindex $row_box(latch_n) 2], [lindex $row_box(latch_p) 2])}]
 set latch_left [expr {min([lindex $row_box(latch_n) 1], [lindex $row_box(latch_p) 1])}]
 
-# channel, one track per net
-set order {outn outp vss vdd en enb ibp clk tail inp inn lm lp}
+# Channel, one track per net. The preamplifier outputs and the latch outputs
+# share a track each, split at the axis, lp and outn on the left. The inputs
+# both run out to the left edge, so they take two neighbouring tracks of one
+# length at the top, where only their own risers end.
+set order {{lp lm} {outn outp} vss vdd en enb ibp clk tail inp inn}
 set cursor [expr {$top + 1.5}]
-foreach net $order {
-    set tw [track_width $net]
-    set channel($net) [expr {$cursor + $tw / 2.0}]
+foreach slot $order {
+    set tw [tcl::mathfunc::max {*}[lmap net $slot {track_width $net}]]
+    foreach net $slot { set channel($net) [expr {$cursor + $tw / 2.0}] }
     set cursor [expr {$cursor + $tw + 0.4}]
 }
+set order [concat {*}$order]
+set band(channel) [list $channel(inp) $channel(inn)]
 
 # preamplifier rows above the channel
 set base [expr {$cursor + 1.5}]
@@ -320,17 +368,17 @@ lassign [extent bias] left right
 set x_bias [expr {[lindex $row_box(input) 2] + 3.5 - $left}]
 set top [expr {max($top, [place_row bias $x_bias $base])}]
 
-# Load resistors side by side right of the latch, lm and lp ends at the top,
-# one 38 um piece each so that no extra head resistance enters the load.
+# Load resistors mirrored about the axis beside the latch, lp on the left and
+# lm on the right, their lp and lm ends at the top below the channel's lowest
+# track, one 38 um piece each so that no extra head resistance enters the load.
 set guard_low -3.0
-set x_r1 [expr {$latch_right + 3.0}]
-set x_r2 [expr {$x_r1 + 2.5}]
-set ytop [expr {$channel(vss) - 2.0}]
+set x_r [expr {max($latch_right, $xc - $latch_left) + 3.0}]
+set ytop [expr {$channel(lp) - 2.0}]
 set cy [expr {$ytop - 19.0 - 0.43}]
 if {$cy - 19.43 < $guard_low + 2.0} { error "load resistors reach the guard ring" }
 set head [expr {19.0 + 0.24}]
 set extblock {}
-foreach name {R1 R2} x [list $x_r1 $x_r2] net {lm lp} {
+foreach name {R1 R2} x [list [expr {$xc + $x_r}] [expr {$xc - $x_r}]] net {lm lp} {
     place $resistor $name $x $cy
     lappend extblock [list [expr {$x - 0.68}] [expr {$cy - 19.61}] [expr {$x + 0.68}] [expr {$cy + 19.61}]]
     set yt $channel($net)
@@ -343,7 +391,7 @@ foreach name {R1 R2} x [list $x_r1 $x_r2] net {lm lp} {
 
 # enable nmos right of the loads, level with the latch's pmos row
 lassign [extent enable] left right
-set x_enable [expr {$x_r2 + 3.7 - $left}]
+set x_enable [expr {$xc + $x_r + 3.7 - $left}]
 place_row enable $x_enable [expr {[lindex $row_box(latch_n) 0] + 3.0}]
 
 # metal4 risers, each joining one net's tracks in the rows it serves
@@ -376,6 +424,10 @@ proc riser {net x_pref groups} {
     set half [expr {[riser_width $net] / 2.0}]
     set low [expr {[tcl::mathfunc::min {*}[lmap v $levels {expr {[lindex $v 0] - [lindex $v 1] / 2.0}}]]}]
     set high [expr {[tcl::mathfunc::max {*}[lmap v $levels {expr {[lindex $v 0] + [lindex $v 1] / 2.0}}]]}]
+    set centres [lmap v $levels {lindex $v 0}]
+    lassign [through [tcl::mathfunc::min {*}$centres] [tcl::mathfunc::max {*}$centres]] band_low band_high
+    set low [expr {min($low, $band_low - 0.15)}]
+    set high [expr {max($high, $band_high + 0.15)}]
     set step [expr {$x_pref < $::xc ? -0.25 : 0.25}]
     for {set j 0} {$j < 80} {incr j} {
         set x [expr {$x_pref + ($j % 2 ? -1 : 1) * (($j + 1) / 2) * $step}]
@@ -393,24 +445,24 @@ proc riser {net x_pref groups} {
     }
     lappend ::reach($net) $x
     foreach group $touched { lappend ::span($group,$net) $x }
+    return $x
 }
 
-# latch risers in mirrored pairs, then the single nets on the clock side
-foreach {left right offset} {lp lm 1 qn qp 2 d1 d2 3 setn setp 4 outn outp 5} {
-    riser $left [expr {$xc - $offset}] {latch_n latch_p}
-    riser $right [expr {$xc + $offset}] {latch_n latch_p}
+proc mirrored_risers {left right offset groups} {
+    set x_left [riser $left [expr {$::xc - $offset}] $groups]
+    set x_right [riser $right [expr {$::xc + $offset}] $groups]
+    if {abs($x_left + $x_right - 2 * $::xc) > 0.001} { error "the $left and $right risers are not mirrored" }
 }
-foreach net {vss vdd} offset {7.0 8.5} {
-    riser $net [expr {$xc - $offset}] {latch_n latch_p}
-    riser $net [expr {$xc + $offset}] {latch_n latch_p}
+
+# Latch risers in mirrored pairs. The clock nets get a riser on each side as
+# well, since a single one would cross only the right-hand wires of the pairs.
+foreach {left right offset} {lp lm 1 qn qp 2 d1 d2 3 setn setp 4 outn outp 5 vss vss 7.0 vdd vdd 8.5 clkb clkb 9.7 clk clk 10.5} {
+    mirrored_risers $left $right $offset {latch_n latch_p}
 }
-riser clkb [expr {$xc + 10.0}] {latch_n latch_p}
-riser clk [expr {$xc + 11.0}] {latch_n latch_p}
 
 # preamplifier risers down to the channel
 foreach {left right offset} {lp lm 1 tail tail 2 inp inn 3} {
-    riser $left [expr {$xc - $offset}] input
-    riser $right [expr {$xc + $offset}] input
+    mirrored_risers $left $right $offset input
 }
 foreach net {vdd ibp en tail ref enb} offset {0.0 -1.5 1.5 3.0 -3.0 4.5} {
     riser $net [expr {$x_bias + $offset}] bias
@@ -420,7 +472,9 @@ foreach net {vss en enb} offset {0.0 -1.1 1.1} {
 }
 
 # Row tracks run only as far as their contacts and risers, and each track of a
-# pair also covers its partner's mirror image.
+# pair also covers its partner's mirror image. A single net other than the body
+# covers its own mirror image within the row, so that it crosses the wires of
+# both halves alike.
 foreach group {latch_n latch_p input} {
     foreach {a b} $mirror {
         if {![info exists span($group,$a)] || ![info exists span($group,$b)]} { continue }
@@ -428,6 +482,13 @@ foreach group {latch_n latch_p input} {
         set reflected_b [lmap x $span($group,$b) {expr {2 * $xc - $x}}]
         lappend span($group,$a) {*}$reflected_b
         lappend span($group,$b) {*}$reflected_a
+    }
+    lassign [dict get $rows $group] kind body
+    lassign $row_box($group) row_top rx1 rx2
+    foreach net [lsort -unique [lmap t $tracks($group) {lindex $t 0}]] {
+        if {$net eq $body || $net in $mirror} { continue }
+        set reflected [lmap x $span($group,$net) {expr {min(max(2 * $xc - $x, $rx1 + 0.6), $rx2 - 0.6)}}]
+        lappend span($group,$net) {*}$reflected
     }
 }
 foreach group [dict keys $rows] {
@@ -440,8 +501,8 @@ foreach group [dict keys $rows] {
 }
 
 # guard ring round the whole cell
-set guard_left [expr {[tcl::mathfunc::min $latch_left [lindex $row_box(input) 1]] - 3.0}]
-set guard_right [expr {[tcl::mathfunc::max [expr {$x_r2 + 0.7}] [lindex $row_box(bias) 2] [lindex $row_box(enable) 2]] + 3.0}]
+set guard_left [expr {[tcl::mathfunc::min $latch_left [lindex $row_box(input) 1] [expr {$xc - $x_r - 0.7}]] - 3.0}]
+set guard_right [expr {[tcl::mathfunc::max [expr {$xc + $x_r + 0.7}] [lindex $row_box(bias) 2] [lindex $row_box(enable) 2]] + 3.0}]
 set guard_high [expr {$top + 3.0}]
 ring ps $guard_left $guard_low $guard_right $guard_high
 
@@ -450,6 +511,7 @@ ring ps $guard_left $guard_low $guard_right $guard_high
 # load the set-reset latch and slow the decision.
 set ports {vdd vss en ibp inp inn clk outp outn}
 set edge [expr {$guard_left - 1.0}]
+set reach(inp) [set reach(inn) [concat $reach(inp) $reach(inn)]]
 foreach net $order {
     set tw [track_width $net]
     set x1 [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]

@@ -104,6 +104,16 @@ proc band {nets} {
     return $inner
 }
 
+# A narrow body track runs on each side of a band of pairs that the body is
+# not part of, so that both tracks of the outer pair see a supply beside them
+# and neither sees the clocks.
+proc shield {nets body} {
+    set band [band $nets]
+    if {![llength $band] || $body in $band} { return $nets }
+    set first [lsearch $nets [lindex $band 0]]
+    return [concat [lrange $nets 0 [expr {$first - 1}]] shield $band shield]
+}
+
 # A wire that enters a band of nested pairs runs on through all of it, so that
 # both wires of every pair cross the same tracks. The band's far track is
 # crossed without a via.
@@ -173,29 +183,24 @@ proc row {group xc base kind body segments paired} {
         set wmax [expr {max($wmax, $w)}]
     }
     if {[info exists has_body_gate]} { lappend upper $body }
-    set lower [lsort -command by_rank $lower]
-    set upper [lsort -command by_rank $upper]
+    set lower [shield [lsort -command by_rank $lower] $body]
+    set upper [shield [lsort -command by_rank $upper] $body]
 
-    # single nets keep 0.6 um more from the first pair, so that the outer track
-    # of the outer pair couples to them about as weakly as its partner does to
-    # the devices or the ring
     set lower_band [band $lower]
     set cursor [expr {$base + 1.1}]
     foreach net $lower {
-        if {$net eq [lindex $lower_band 0] && $net ne [lindex $lower 0]} { set cursor [expr {$cursor + 0.6}] }
         set tw [track_width $net]
         set ty($net) [expr {$cursor + $tw / 2.0}]
         set cursor [expr {$cursor + $tw + ($tw > 0.3 ? 1.0 : 0.4)}]
-        track $group $net $ty($net) $tw $rx1 $rx2
+        track $group [expr {$net eq "shield" ? $body : $net}] $ty($net) $tw $rx1 $rx2
     }
     set y0 [expr {$cursor + 0.5}]
     set cursor [expr {$y0 + $wmax + 1.3}]
     set upper_band [band $upper]
     foreach net $upper {
-        if {$net eq [lindex $upper_band 0] && $net ne [lindex $upper 0]} { set cursor [expr {$cursor + 0.6}] }
         set gy($net) [expr {$cursor + 0.2}]
         set cursor [expr {$cursor + 0.8}]
-        track $group $net $gy($net) [track_width $net] $rx1 $rx2
+        track $group [expr {$net eq "shield" ? $body : $net}] $gy($net) 0.3 $rx1 $rx2
     }
     if {[llength $lower_band]} { set ::band($group,lower) [list $ty([lindex $lower_band 0]) $ty([lindex $lower_band end])] }
     if {[llength $upper_band]} { set ::band($group,upper) [list $gy([lindex $upper_band 0]) $gy([lindex $upper_band end])] }
@@ -350,8 +355,9 @@ set latch_left [expr {min([lindex $row_box(latch_n) 1], [lindex $row_box(latch_p
 # Channel, one track per net. The preamplifier outputs and the latch outputs
 # share a track each, split at the axis, lp and outn on the left. The inputs
 # both run out to the left edge, so they take two neighbouring tracks of one
-# length at the top, where only their own risers end.
-set order {{lp lm} {outn outp} vss vdd en enb ibp clk tail inp inn}
+# length at the top, where only their own risers end, with vss between them
+# and the clock.
+set order {{lp lm} {outn outp} vdd en enb ibp clk vss tail inp inn}
 set cursor [expr {$top + 1.5}]
 foreach slot $order {
     set tw [tcl::mathfunc::max {*}[lmap net $slot {track_width $net}]]

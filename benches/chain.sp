@@ -10,6 +10,12 @@ olarx conversion after its own wake-up and trim
 
 .control
 set num_threads=1
+
+* trtol 7 in place of the 1 that the logic's xspice devices impose. Against trtol 1 at tt, on the
+* circuit of commit 1818ba9, it took 39,214 time points and 541 s against 95,759 and 1,308 s, moved
+* the gain by -0.085 dB and each channel's mean output by at most 0.34 mV, and left ready at 1.301 us.
+set xtrtol=7
+
 set wr_singlescale
 set wr_vecnames
 save v(ip) v(in) v(qp) v(qn) v(ready) v(vdd) i(vdd)

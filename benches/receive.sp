@@ -13,8 +13,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* trtol 7 in place of the 1 that the logic's xspice devices impose; against trtol 1 it moved each
-* channel's mean output by less than 0.1 mV in two mismatch samples at tt, in 40% of the time
+* trtol 7 in place of the 1 that the logic's xspice devices impose. Against trtol 1 it moved each
+* channel's mean output by at most 0.26 mV in mismatch samples 1 and 2 at tt (12.65 against
+* 12.69 mV in the worse channel), with less than half the time points once the lo runs.
 set xtrtol=7
 
 save v(ip) v(in) v(qp) v(qn) v(ready)

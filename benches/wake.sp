@@ -6,6 +6,12 @@ olarx wake-up and offset trim with the lo parked
 
 .control
 set num_threads=1
+
+* trtol 7 in place of the 1 that the logic's xspice devices impose. Against trtol 1 in mismatch
+* samples 1 and 2 at tt it gave the same offsets before and after trim to 0.1 uV and the same ready,
+* with 3,216 and 3,234 time points against 4,511 and 4,467.
+set xtrtol=7
+
 set wr_singlescale
 set wr_vecnames
 save v(ip) v(in) v(qp) v(qn) v(ready) v(xdut.strobe) v(xdut.rf_p) v(xdut.rf_n) i(vdd)

@@ -102,7 +102,10 @@ The source column says which netlist made each figure. *Extracted* means the rec
 TIA, DAC and comparator of both channels from their drawn layout, extracted with wiring
 capacitance, and the LNA, the mixers, the bias and the logic's buffers as schematics, which are
 never drawn. *Drawn cell* is the cell alone in its own configuration. *Model* is the Python model,
-whose parameters come from block runs of the same netlist at the same corner.
+whose parameters come from block runs of the same netlist at the same corner. *Model estimate*
+marks the receiver noise figure, which ngspice cannot simulate on the switching mixers, so the
+model combines noise analyses of the blocks with the mixers' measured conversion and baseband
+admittance.
 
 .. include:: characteristics.rst
 
@@ -129,7 +132,26 @@ The offset model draws the TIA input pair and loads, the common-mode return pair
 and the comparator's preamplifier pair and latch from the kit's Pelgrom coefficients, with each
 device's gm over Id from a run of that device alone at its current in the block. It runs the same
 successive-approximation search as the trim logic, with the centring unit, on the DAC levels of the
-block run. The model leaves out resistor mismatch, comparator noise and kickback.
+block run. The comparator's threshold in each draw is its offset without mismatch, found by the
+offset bench's search on the extracted cell at the same corner, plus its own draw. The model leaves
+out resistor mismatch, comparator noise and kickback.
+
+While the LO runs, the mixers join the TIA inputs of both channels through the LNA's output nodes.
+A transient of the LNA and both mixers with the LO running, the baseband terminals held at the
+TIA's input common mode, gives the DC admittance matrix between the two channels' differential
+terminals. With the LO parked the same terminals see only the off switches, about 400 kohm. A TIA
+input offset that the trim nulled at the parked noise gain therefore returns while receiving as
+the feedback resistor times the change of admittance times the input offsets of both channels.
+The model draws both channels, runs the search on each with the LO parked, and adds that shift.
+The coupling terms of the matrix are as large as the diagonal ones and of opposite sign in the two
+directions, so an input offset in one channel moves the other channel's output by a similar amount
+as its own.
+
+The receiver noise figure while receiving takes the TIA's input noise from a noise analysis of both
+channels with the measured admittance matrix, written as noiseless controlled sources, in place of
+the mixers. It leaves out the switches' own noise and uses the DC admittance at every baseband
+frequency. The noise figure with the LO parked, which the model printed before, is kept as
+``nf_parked_db`` for comparison.
 
 Wake-up and trim
 ----------------

@@ -46,13 +46,13 @@ C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=ibn}
 C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vss}
 T {returns 40 uA of dac current} 1070 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M1P l=1u w=480u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M1P l=1u w=480u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=tail}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=xn}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=tail}
 T {480 um2 for 0.14 mV, weak inversion keeps vsg low} 1330 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1N l=1u w=480u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=M1N l=1u w=480u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l25 lab=tail}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=xp}
@@ -116,15 +116,15 @@ C {lab_pin.sym} 1320 370 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1280 400 0 0 {name=l66 lab=ibp}
 C {lab_pin.sym} 1320 430 0 0 {name=l67 lab=outn}
 C {lab_pin.sym} 1320 400 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CCP model=cap_cmim w=28.2u l=28.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CCP model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l69 lab=xn}
 C {lab_pin.sym} 0 630 0 0 {name=l70 lab=zp}
-T {1.2 pf miller, for the larger pair gm} 30 640 0 0 0.2 0.2 {}
+T {1.35 pf miller, for the larger pair gm} 30 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=RZP w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 570 0 0 {name=l71 lab=zp}
 C {lab_pin.sym} 260 630 0 0 {name=l72 lab=outp}
 T {2.1 kohm puts the zero near 110 MHz} 290 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 600 0 0 {name=CCN model=cap_cmim w=28.2u l=28.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 600 0 0 {name=CCN model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l73 lab=xp}
 C {lab_pin.sym} 520 630 0 0 {name=l74 lab=zn}
 C {sg13g2_pr/rppd.sym} 780 600 0 0 {name=RZN w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -155,23 +155,23 @@ T {50 kohm common-mode sense} 1330 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=RSN w=0.5u l=96u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 970 0 0 {name=l93 lab=fbn}
 C {lab_pin.sym} 0 1030 0 0 {name=l94 lab=cms}
-C {sg13g2_pr/rppd.sym} 1560 800 0 0 {name=RSV w=0.5u l=19u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1560 800 0 0 {name=RSV w=0.5u l=48u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1560 770 0 0 {name=l200 lab=cms}
 C {lab_pin.sym} 1560 830 0 0 {name=l201 lab=vocm}
-T {10 kohm to vocm cuts the cm loop gain below the slow cmfb node} 1590 840 0 0 0.2 0.2 {}
+T {25 kohm to vocm halves the cm loop gain, no more or the outputs latch high at ss_cold} 1590 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 1000 0 0 {name=MCT l=0.3u w=54.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 970 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 240 1000 0 0 {name=l96 lab=ibp}
 C {lab_pin.sym} 280 1030 0 0 {name=l97 lab=ctail}
 C {lab_pin.sym} 280 1000 0 0 {name=l98 lab=vdd}
 T {80 uA} 290 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MC1 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MC1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 0 {name=l99 lab=ctail}
 C {lab_pin.sym} 500 1000 0 0 {name=l100 lab=cms}
 C {lab_pin.sym} 540 1030 0 0 {name=l101 lab=cmfb}
 C {lab_pin.sym} 540 1000 0 0 {name=l102 lab=ctail}
-T {wide pair, gm sets the cm error} 550 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1000 0 0 {name=MC2 l=0.5u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {half width: less cm loop gain, ctail still 0.17 V below vdd at ss_cold} 550 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1000 0 0 {name=MC2 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l103 lab=ctail}
 C {lab_pin.sym} 760 1000 0 0 {name=l104 lab=vocm}
 C {lab_pin.sym} 800 1030 0 0 {name=l105 lab=cdump}

@@ -248,9 +248,10 @@ set xc [expr {15.0 + 2 * $pitch}]
 # finger plans of the matched rows
 set row_m6 [fingers vdd [concat [repeat 12 outp] [repeat 8 tail] [repeat 12 outn]] {outp ibp tail ibp outn ibp}]
 set row_mct [fingers vdd {ctail ctail} {ctail ibp}]
-set row_m1 [fingers tail [repeat 3 {xn xp xp xn}] {xn inp xp inn}]
+set row_m1 [fingers tail [repeat 4 {xn xp xp xn}] {xn inp xp inn}]
 set row_mc [fingers ctail {cmfb cdump cdump cmfb} {cmfb cms cdump vocm}]
-set row_m3 [fingers vss {inp xn xp inn} {inp ibn xn cmfb xp cmfb inn ibn}]
+set row_mr [fingers vss {inp inn} {inp ibn inn ibn}]
+set row_m3 [fingers vss {xn xp xp xn} {xn cmfb xp cmfb}]
 set row_m5 [fingers vss {outp outn outn outp} {outp xn outn xp}]
 
 # rows: tap ring, body net, segments
@@ -262,15 +263,16 @@ dict set rows output [list p vss [list \
 dict set rows mirror [list p vss [list \
     {MNB sg13_lv_nmos 2 1 {ibn vss} {ibn}} \
     {MOFF23 sg13_lv_nmos 1 0.13 {ibn vss cmfb} {enb enb}} \
-    {MC3 sg13_lv_nmos 3.2 1 {cmfb vss} {cmfb}} \
-    [list M3 sg13_lv_nmos 4 1 {*}$row_m3] \
-    {MC4 sg13_lv_nmos 3.2 1 {vss cdump} {cdump}} \
+    {MC3 sg13_lv_nmos 4.8 3 {vss cmfb vss} {cmfb cmfb}} \
+    [list MR sg13_lv_nmos 4 1 {*}$row_mr] \
+    [list M3 sg13_lv_nmos 6 3 {*}$row_m3] \
+    {MC4 sg13_lv_nmos 4.8 3 {vss cdump vss} {cdump cdump}} \
     {MOFF45 sg13_lv_nmos 1 0.13 {xn vss xp} {enb enb}} \
     {MOFF67 sg13_lv_nmos 2 0.13 {inp vss inn} {enb enb}}]]
-dict set rows sense [list n ctail [list [list MC sg13_lv_pmos 6 0.5 {*}$row_mc]]]
+dict set rows sense [list n ctail [list [list MC sg13_lv_pmos 3 0.5 {*}$row_mc]]]
 dict set rows input [list n tail [list \
     {MH1 sg13_lv_pmos 6 0.25 {tail xn tail} {vclamp vclamp}} \
-    [list M1 sg13_lv_pmos 5 0.25 {*}$row_m1] \
+    [list M1 sg13_lv_pmos 30 1 {*}$row_m1] \
     {MH2 sg13_lv_pmos 6 0.25 {tail xp tail} {vclamp vclamp}}]]
 dict set rows load [list n vdd [list \
     {MPB sg13_lv_pmos 6.8 0.3 {ibp vdd} {ibp}} \
@@ -290,10 +292,10 @@ dict for {group r} $rows {
         }
     }
 }
-foreach {w l} {0.5 48 2 7.55 2 8} {
+foreach {w l} {0.5 48 2 7.55 2 8 0.5 24} {
     dict set defs [list rppd $w $l] [generate rppd w $w l $l bar 0 guard 0]
 }
-foreach size {25.8 24.3 23 11.5} {
+foreach size {25.8 24.3 30} {
     dict set defs [list cap $size] [generate cap_cmim w $size l $size]
 }
 
@@ -309,21 +311,21 @@ proc place_row {group xc base} {
     return [lindex $::row_box($group) 0]
 }
 set tops {}
-lassign [extent input] left right
-set x_input [expr {$xc - 1.5 - $right}]
-lappend tops [place_row input $x_input 0.0]
-lassign [extent mirror] left right
-set x_mirror [expr {$xc + 1.5 - $left}]
-lappend tops [place_row mirror $x_mirror 0.0]
+lappend tops [place_row input $xc 0.0]
 lassign [extent sense] left right
 set x_sense [expr {[lindex $row_box(input) 1] - 3.5 - $right}]
 lappend tops [place_row sense $x_sense 0.0]
 lassign [extent output] left right
-set x_output [expr {[lindex $row_box(mirror) 2] + 3.5 - $left}]
+set x_output [expr {[lindex $row_box(input) 2] + 3.5 - $left}]
 lappend tops [place_row output $x_output 0.0]
 
-# upper tier
+# middle tier
 set base [expr {[tcl::mathfunc::max {*}$tops] + 3.0}]
+lassign [extent mirror] left right
+set base [place_row mirror [expr {$xc - ($left + $right) / 2.0}] $base]
+
+# upper tier
+set base [expr {$base + 3.0}]
 set band_top [place_row load $xc $base]
 
 # Resistor chains beside the load row. The long ones stay in 48 um pieces: with
@@ -336,6 +338,7 @@ lappend ends {*}[chain RFP 2 1.5 3.5 2 7.55 $ytop inp fbn]
 lappend ends {*}[chain RSN 2 8.5 1.6 0.5 48 $ytop fbn cms]
 lappend ends {*}[chain RD1 4 12.1 1.6 0.5 48 $ytop vdd vclamp]
 lappend ends {*}[chain RZP 2 30.0 3.5 2 8 $ytop outp zp]
+lappend ends {*}[chain RSV 2 19.0 1.6 0.5 24 $ytop cms vocm]
 lappend ends {*}[chain RFN 2 [expr {2 * $xc - 1.5}] -3.5 2 7.55 $ytop inn fbp]
 lappend ends {*}[chain RSP 2 [expr {2 * $xc - 8.5}] -1.6 0.5 48 $ytop fbp cms]
 lappend ends {*}[chain RD2 4 [expr {2 * $xc - 12.1}] -1.6 0.5 48 $ytop vclamp dsw]
@@ -376,12 +379,11 @@ set k 0
 for {set r 1} {$r < 4} {incr r} {
     for {set c 1} {$c < 4} {incr c} { unit CIN_[incr k] 24.3 $c $r }
 }
-unit CCP 23 1 0
-unit CCN 23 3 0
-set ycs [expr {$ya + 1.5 + 6.35}]
-place [dict get $defs {cap 11.5}] CSN [expr {$xc - 6.85}] $ycs
-place [dict get $defs {cap 11.5}] CSP [expr {$xc + 6.85}] $ycs
-rect metal5 [expr {$xc - 1.0}] [expr {$ycs - 3.0}] [expr {$xc + 1.0}] [expr {$ycs + 3.0}]
+# the miller units are wider than the pitch allows, so they lean towards the free middle column
+lassign [centre 1 0] x y
+place [dict get $defs {cap 30}] CCP [expr {$x + 1.5}] $y
+lassign [centre 3 0] x y
+place [dict get $defs {cap 30}] CCN [expr {$x - 1.5}] $y
 
 # top plates on TopMetal1, bottom plates on Metal5
 proc strap {layers a b} {
@@ -432,20 +434,17 @@ proc drop {net layer x ytip} {
     lappend reach($net) $x
 }
 set y25 [expr {$ya + 3.5}]
-set y23 [expr {$ya + 4.9}]
+set y30 [expr {$ya + 1.4}]
 set x0 [lindex [centre 0 0] 0]
 set x1 [lindex [centre 1 0] 0]
 set x3 [lindex [centre 3 0] 0]
 set x4 [lindex [centre 4 0] 0]
 drop inp metal6 [expr {$x0 - 6.0}] $y25
 drop fbn metal5 [expr {$x0 + 6.0}] $y25
-drop xn metal6 [expr {$x1 - 6.0}] $y23
-drop zp metal5 [expr {$x1 + 6.0}] $y23
-drop fbn metal6 [expr {$xc - 6.85}] [expr {$ycs - 4.0}]
-drop cms metal5 $xc [expr {$ycs - 2.0}]
-drop fbp metal6 [expr {$xc + 6.85}] [expr {$ycs - 4.0}]
-drop zn metal5 [expr {$x3 - 6.0}] $y23
-drop xp metal6 [expr {$x3 + 6.0}] $y23
+drop xn metal6 [expr {$x1 - 6.0}] $y30
+drop zp metal5 [expr {$x1 + 6.0}] $y30
+drop zn metal5 [expr {$x3 - 6.0}] $y30
+drop xp metal6 [expr {$x3 + 6.0}] $y30
 drop fbp metal5 [expr {$x4 - 6.0}] $y25
 drop inn metal6 [expr {$x4 + 6.0}] $y25
 

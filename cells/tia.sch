@@ -58,13 +58,13 @@ C {lab_pin.sym} -20 200 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 20 230 0 0 {name=l27 lab=xp}
 C {lab_pin.sym} 20 200 0 0 {name=l28 lab=tail}
 T {bulk at the tail for headroom} 30 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M3P l=3u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 200 0 0 {name=M3P l=2.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 170 0 0 {name=l29 lab=xn}
 C {lab_pin.sym} 240 200 0 0 {name=l30 lab=cmfb}
 C {lab_pin.sym} 280 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 280 200 0 0 {name=l32 lab=vss}
-T {72 um2 at w/l 8: 0.24 mV at the input, headroom at ss_hot} 290 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M3N l=3u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {50 um2 at w/l 8: 0.3 mV at the input, short enough for the cmfb pole} 290 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 200 0 0 {name=M3N l=2.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 170 0 0 {name=l33 lab=xp}
 C {lab_pin.sym} 500 200 0 0 {name=l34 lab=cmfb}
 C {lab_pin.sym} 540 230 0 0 {name=l35 lab=vss}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 800 170 0 0 {name=l37 lab=tail}
 C {lab_pin.sym} 760 200 0 0 {name=l38 lab=vclamp}
 C {lab_pin.sym} 800 230 0 0 {name=l39 lab=xn}
 C {lab_pin.sym} 800 200 0 0 {name=l40 lab=tail}
-T {off by 0.2 V in normal operation} 810 240 0 0 0.2 0.2 {}
+T {off by 0.1 V in normal operation} 810 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 200 0 0 {name=MH2 l=0.25u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 170 0 0 {name=l41 lab=tail}
 C {lab_pin.sym} 1020 200 0 0 {name=l42 lab=vclamp}
@@ -123,7 +123,7 @@ T {1.35 pf miller, for the larger pair gm} 30 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 260 600 0 0 {name=RZP w=2u l=16u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 570 0 0 {name=l71 lab=zp}
 C {lab_pin.sym} 260 630 0 0 {name=l72 lab=outp}
-T {2.1 kohm puts the zero near 110 MHz} 290 640 0 0 0.2 0.2 {}
+T {2.1 kohm puts the zero near 65 MHz} 290 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 600 0 0 {name=CCN model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l73 lab=xp}
 C {lab_pin.sym} 520 630 0 0 {name=l74 lab=zn}
@@ -176,13 +176,13 @@ C {lab_pin.sym} 800 970 0 0 {name=l103 lab=ctail}
 C {lab_pin.sym} 760 1000 0 0 {name=l104 lab=vocm}
 C {lab_pin.sym} 800 1030 0 0 {name=l105 lab=cdump}
 C {lab_pin.sym} 800 1000 0 0 {name=l106 lab=ctail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MC3 l=3u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1000 0 0 {name=MC3 l=2.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 970 0 0 {name=l107 lab=cmfb}
 C {lab_pin.sym} 1020 1000 0 0 {name=l108 lab=cmfb}
 C {lab_pin.sym} 1060 1030 0 0 {name=l109 lab=vss}
 C {lab_pin.sym} 1060 1000 0 0 {name=l110 lab=vss}
 T {ratio 2.5, as long as the loads} 1070 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MC4 l=3u w=9.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1000 0 0 {name=MC4 l=2.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 970 0 0 {name=l111 lab=cdump}
 C {lab_pin.sym} 1280 1000 0 0 {name=l112 lab=cdump}
 C {lab_pin.sym} 1320 1030 0 0 {name=l113 lab=vss}

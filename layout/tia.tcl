@@ -263,10 +263,10 @@ dict set rows output [list p vss [list \
 dict set rows mirror [list p vss [list \
     {MNB sg13_lv_nmos 2 1 {ibn vss} {ibn}} \
     {MOFF23 sg13_lv_nmos 1 0.13 {ibn vss cmfb} {enb enb}} \
-    {MC3 sg13_lv_nmos 4.8 3 {vss cmfb vss} {cmfb cmfb}} \
+    {MC3 sg13_lv_nmos 4 2.5 {vss cmfb vss} {cmfb cmfb}} \
     [list MR sg13_lv_nmos 4 1 {*}$row_mr] \
-    [list M3 sg13_lv_nmos 6 3 {*}$row_m3] \
-    {MC4 sg13_lv_nmos 4.8 3 {vss cdump vss} {cdump cdump}} \
+    [list M3 sg13_lv_nmos 5 2.5 {*}$row_m3] \
+    {MC4 sg13_lv_nmos 4 2.5 {vss cdump vss} {cdump cdump}} \
     {MOFF45 sg13_lv_nmos 1 0.13 {xn vss xp} {enb enb}} \
     {MOFF67 sg13_lv_nmos 2 0.13 {inp vss inn} {enb enb}}]]
 dict set rows sense [list n ctail [list [list MC sg13_lv_pmos 3 0.5 {*}$row_mc]]]

@@ -165,13 +165,13 @@ C {lab_pin.sym} 240 1000 0 0 {name=l96 lab=ibp}
 C {lab_pin.sym} 280 1030 0 0 {name=l97 lab=ctail}
 C {lab_pin.sym} 280 1000 0 0 {name=l98 lab=vdd}
 T {80 uA} 290 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MC1 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1000 0 0 {name=MC1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 970 0 0 {name=l99 lab=ctail}
 C {lab_pin.sym} 500 1000 0 0 {name=l100 lab=cms}
 C {lab_pin.sym} 540 1030 0 0 {name=l101 lab=cmfb}
 C {lab_pin.sym} 540 1000 0 0 {name=l102 lab=ctail}
-T {half width: less cm loop gain, ctail still 0.17 V below vdd at ss_cold} 550 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 1000 0 0 {name=MC2 l=0.5u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {narrower for less cm loop gain; ctail sets the cm error through mct, so no narrower} 550 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1000 0 0 {name=MC2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 970 0 0 {name=l103 lab=ctail}
 C {lab_pin.sym} 760 1000 0 0 {name=l104 lab=vocm}
 C {lab_pin.sym} 800 1030 0 0 {name=l105 lab=cdump}

@@ -269,7 +269,7 @@ dict set rows mirror [list p vss [list \
     {MC4 sg13_lv_nmos 4 2.5 {vss cdump vss} {cdump cdump}} \
     {MOFF45 sg13_lv_nmos 1 0.13 {xn vss xp} {enb enb}} \
     {MOFF67 sg13_lv_nmos 2 0.13 {inp vss inn} {enb enb}}]]
-dict set rows sense [list n ctail [list [list MC sg13_lv_pmos 3 0.5 {*}$row_mc]]]
+dict set rows sense [list n ctail [list [list MC sg13_lv_pmos 4 0.5 {*}$row_mc]]]
 dict set rows input [list n tail [list \
     {MH1 sg13_lv_pmos 6 0.25 {tail xn tail} {vclamp vclamp}} \
     [list M1 sg13_lv_pmos 30 1 {*}$row_m1] \

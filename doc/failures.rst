@@ -249,3 +249,62 @@ The planted SAR fault rebuilds the logic inside signoff, which passes on the -j 
 started it. The stock flow then ran two floorplan targets at once and stopped for a missing
 2_1_floorplan.sdc, and a fault whose build fails counts as not caught. The flow's make now runs
 with -j 1 whatever its caller gave.
+
+Trimmed offset returned once the LO ran
+---------------------------------------
+
+The trim nulls each channel with the LO parked, where a TIA input sees about 400 kohm through the
+off switches. Once the LO runs it sees the on switches and the other channel through the shared
+rf nodes, so the TIA's noise gain rose from 1.01 to about 3.4 and each channel's input offset also
+drove the other channel's output. With an input pair of 60 um by 0.25 um and loads of 8 um by 1 um
+(1.22 mV sigma of input offset extracted, review deck tia_offset, 16 samples at tt), the receive
+bench gave 10.0 and 12.7 mV in mismatch samples 2 and 1 at tt on the circuit of commit 1818ba9,
+against 2.4 mV or less parked. The input pair is now 480 um by 1 um and the loads 20 um by 2.5 um,
+which gives 0.31 mV sigma extracted in the same deck, and the receive bench holds each of 16
+samples at tt to 12 mV.
+
+TIA common-mode loop with the larger first stage
+------------------------------------------------
+
+The first stage was enlarged for a smaller input-referred offset (R20). With loads of 16 um by
+4 um, about 1 pF more at the cmfb node put a slow pole in the common-mode loop, and its phase
+margin fell to between -6 and 10 degrees in the stability bench. Loads of W/L 2 to 2.5 could not
+carry the pair's current at ss_hot, where the operating point settled with the outputs at 0.06 to
+0.2 V. The loads are now 20 um by 2.5 um (W/L 8 as before), the CMFB diodes have the loads'
+length, the sense pair is 16 um, the Miller capacitors are 1.35 pF, and a 25 kohm rppd from the
+sense node to vocm halves the common-mode loop gain. A stronger divider of 10 or 16.7 kohm let the
+outputs latch high near 0.81 V after a supply ramp at ss_cold, since the sense pair never turned
+fully off, and a 12 um sense pair starved the CMFB tail and set the output common mode 17 mV below
+vocm, 0.302 V after a ramp at ff, 1.08 V and 85 C. These figures come from trial runs of the
+stability and ramp benches that were not kept.
+
+Drawn comparator offset at ss_cold from unequal wiring
+------------------------------------------------------
+
+Without mismatch the drawn comparator's offset read 2.375 mV at ss_cold and 0.375 to 1.375 mV at
+the other corners, against the 0.125 mV floor of the bench's search on its schematic. The two
+halves of the layout loaded their nets differently. lp ran 0.4 um from the tail track and lm
+1.0 um from it (15.8 against 12.9 fF), outn coupled 1.80 fF to clkb against 0.27 fF on outp, inp
+coupled 0.67 fF to clk against 0.01 fF on inn, and the load resistors sat side by side on one side
+of the latch. Averaging every extracted capacitor with its mirror image took the offset at ss_cold
+to -0.016 mV, in a run outside CI. The script now mirrors every differential pair of wires about
+the cell's axis with equal crossings and via counts, places the load resistors on either side of
+the latch and gives the clocks a riser on each side. A first mirrored version lengthened the clock
+tracks beside the outer pair, which raised outn's coupling to clk from 0.6 to 2.2 fF, and a shield
+on one side of it left outn with 3.1 fF more load to vdd than outp. A narrow body track now runs
+on both sides of every band of pairs. The comparator's configuration holds the offset without
+mismatch to 0.5 mV at every corner.
+
+Offset while receiving from the mixers' own switches
+----------------------------------------------------
+
+With the TIA's input-referred offset cut to about a quarter, the offset while receiving over the
+16 samples at tt still reached 7.2 mV, above the 6 mV that the design aims at (receive bench,
+outside CI, on the circuit of commit bdce25c). The mixers themselves draw a mean current from the
+TIA inputs once the LO runs. Each switch's channel charge is tens of fC at every LO edge, and the
+threshold mismatch of the 44 um by 0.13 um switches leaves part of it pumped from one baseband
+terminal to the other. The review deck mixer_dc, which holds the four baseband terminals at the
+TIA's input common mode, gives that current times one feedback resistor as 2.2 mV sigma at the I
+output and 1.4 mV at the Q output over 16 samples at tt. This now outweighs the TIA's own share.
+A larger switch draws more charge for the same relative mismatch, so the fix belongs to the mixer
+cell, whose layout and sizing are still open. The row of 12 mV holds.

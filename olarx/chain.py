@@ -1,10 +1,7 @@
-import os
-
 import numpy as np
 
 from olarx.spectrum import tone_amplitude
-from olarx.waves import (MeasurementError, analysis_seconds, column, crossing, deck_parameters, main_guard,
-                         parameter, read_table, report, run_folder, window_mean)
+from olarx.waves import MeasurementError, column, crossing, main_guard, parameter, post, window_mean
 
 
 def conversion(table, values):
@@ -40,13 +37,5 @@ def conversion(table, values):
     return figures
 
 
-def main():
-    folder = run_folder()
-    values = deck_parameters(os.path.join(folder, "run.sp"))
-    figures = conversion(read_table(os.path.join(folder, "chain.txt")), values)
-    figures["analysis_s"] = analysis_seconds(os.path.join(folder, "run.log"))
-    report(figures)
-
-
 if __name__ == "__main__":
-    main_guard(main)
+    main_guard(lambda: post(conversion, "chain.txt"))

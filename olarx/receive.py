@@ -1,7 +1,4 @@
-import os
-
-from olarx.waves import (MeasurementError, analysis_seconds, column, crossing, deck_parameters, main_guard,
-                         parameter, read_table, report, run_folder, window_mean)
+from olarx.waves import MeasurementError, column, crossing, main_guard, parameter, post, window_mean
 
 
 def receive(table, values):
@@ -34,13 +31,5 @@ def receive(table, values):
     return figures
 
 
-def main():
-    folder = run_folder()
-    values = deck_parameters(os.path.join(folder, "run.sp"))
-    figures = receive(read_table(os.path.join(folder, "receive.txt")), values)
-    figures["analysis_s"] = analysis_seconds(os.path.join(folder, "run.log"))
-    report(figures)
-
-
 if __name__ == "__main__":
-    main_guard(main)
+    main_guard(lambda: post(receive, "receive.txt"))

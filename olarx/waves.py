@@ -73,6 +73,15 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+def post(measure, record):
+    """A bench's measurement on the record and deck in its run folder, with the analysis time."""
+    folder = run_folder()
+    values = deck_parameters(os.path.join(folder, "run.sp"))
+    figures = measure(read_table(os.path.join(folder, record)), values)
+    figures["analysis_s"] = analysis_seconds(os.path.join(folder, "run.log"))
+    report(figures)
+
+
 def main_guard(function):
     try:
         function()

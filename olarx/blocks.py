@@ -124,14 +124,17 @@ class Runner:
         with open(deck, "w") as handle:
             handle.write("\n".join(lines) + "\n")
         log = self.path(f"{name}.log")
+        errors = self.path(f"{name}.err")
+
+        # ngspice's notes on stderr can land inside a printed line, so the two streams stay apart
         start = time.monotonic()
-        with open(log, "w") as output:
+        with open(log, "w") as output, open(errors, "w") as notes:
             status = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=output,
-                                    stderr=subprocess.STDOUT).returncode
+                                    stderr=notes).returncode
         self.seconds[name] = time.monotonic() - start
-        text = open(log, errors="replace").read()
+        text = open(log, errors="replace").read() + open(errors, errors="replace").read()
         if status != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "simulation(s) aborted" in text:
-            raise MeasurementError(f"the {name} deck failed, see {log}")
+            raise MeasurementError(f"the {name} deck failed, see {log} and {errors}")
         return log
 
     def table(self, name, axis, least=2):

@@ -72,14 +72,14 @@ review-runs: build
 # each block's shortest bench once at the crossings of the specification's ranges, kept out of ci
 CROSSINGS := ss_cold ff_hot ss_cold_bcs ff_hot_wcs
 CROSSING_BENCHES := olarx:startup olarx:sparam olarx:noise olarx:stability olarx:wake olarx:ramp \
-	dac:steps comparator:offset
+	olarx:receive dac:steps comparator:offset
 crossings: build
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for item in $(CROSSING_BENCHES); do \
 		config=$${item%%:*}; bench=$${item##*:}; \
 		samples=$$([ $$config = olarx ] && echo "--samples 0" || echo "--samples 4"); \
 		signoff sim benches/crossings/$$config.toml $$bench --corner $$corner $$samples -j 3 \
-			--out build/crossings/$$bench.$$corner 2>&1 | grep -E '^row |^SIGNOFF|rror' | sed "s/^/$$bench $$corner: /"; \
+			--out build/crossings/$$bench.$$corner 2>&1 | grep -E '^row |^receive |^SIGNOFF|rror' | sed "s/^/$$bench $$corner: /"; \
 	done; done | tee build/crossings/results.txt
 
 # curves and layouts of the datasheet, from the folders of the last signoff run and build

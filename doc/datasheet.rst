@@ -190,7 +190,7 @@ offset while receiving in the electrical characteristics is measured that way.
 Curves
 ------
 
-The curves are drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 1599911, and
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 8af23e8, and
 the layouts from the GDS of the same build.
 
 .. figure:: front_end.png
@@ -210,6 +210,12 @@ the layouts from the GDS of the same build.
 
    Conversion at tt: the 5 MHz outputs after the LO and the tone start at 2.0 us, with the
    200 ns gain window shaded.
+
+.. figure:: receive_tt.png
+
+   Offset while receiving at tt: each of the 16 samples' mean output with the LO parked after
+   ready (grey) and with the LO running (black), against the model's 3 sigma band of the worse
+   channel. The model leaves out the mixers' own offset (design review R25).
 
 .. figure:: residual_model.png
 
@@ -231,4 +237,5 @@ Q channel uses the same cells.
 
 .. figure:: layout_comparator.png
 
-   Comparator: the preamplifier pair below the latch, mirrored about the cell's axis.
+   Comparator: the preamplifier pair above the latch, every differential wire mirrored about
+   the cell's axis, the load resistors on either side.

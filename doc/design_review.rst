@@ -7,9 +7,13 @@ The plan carries every fix below, with the changes that the design made to it li
 table. A second reading of the plan and the specification added P1. Runs of the first cut at the
 crossings of the specification's ranges and a reading of its netlists found R8 to R13, and a reviewer who had no part in the fix
 for R8 and R9 found R14 and R15 in it. A reviewer who had no part in the change of the trim logic's
-clock gates for R1 and R13 worked it through in Icarus and found R16 to R19. The state column says what has been run. Figures marked CI
-come from the CI run that the README names, and the review runs are `make review-runs`, two
-whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
+clock gates for R1 and R13 worked it through in Icarus and found R16 to R19. Runs of the drawn core
+with the LO running after ready, and a reading of its netlists, benches and model by a reviewer who
+had no part in the design, found R20 to R24, and the runs that closed R20 found R25. The state
+column says what has been run. Figures marked CI come from the CI run that the README names. The
+review runs are `make review-runs`: two whole-circuit wake runs at ss_cold on the circuit of
+commit 061dc5d, and the decks tia_offset and mixer_dc with 16 samples at tt on the circuit that
+the README names.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +34,7 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
        further gate, opened by en and bias_ok, now clocks the synchroniser and the main gate.
      - The sleep bench with the routed netlist, once with clk running and once with clk held, the
        two currents within 0.5 uA (row sleep_clock_current).
-     - Met in CI: 3.86 uA at ff_cold and 85 C with clk running, of which the clock adds 0.31 uA.
+     - Met in CI: 3.87 uA at ff_cold and 85 C with clk running, of which the clock adds 0.31 uA.
        Before the synchroniser's gate the clock added 1.04 uA, as R16 to R19 describe.
    * - R2
      - A supply ramp with en high leaves the flops at their power-up values, and ready can come up
@@ -40,7 +44,7 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
        Unused sequencer states return to idle.
      - The Icarus case power_up, with every flop and both gate latches randomised at time zero.
        The ramp bench at ss_cold.
-     - power_up passes all its checks. The ramp bench meets its rows in CI: ready 1.00 us after the end of the ramp, residual 4.10 mV.
+     - power_up passes all its checks. The ramp bench meets its rows in CI: ready 1.00 us after the end of the ramp, residual 0.013 mV.
    * - R3
      - An en pulse of 60 ns between two clk edges restarts the bias but not the search, and the
        code can end 14 LSB off.
@@ -80,14 +84,16 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
        step near 2 ps from then on, and the chain deck alone runs at reltol 1e-3.
      - The chain deck prints ngspice's analysis time and point count.
      - With the schematic cells the chain took 877 s of analysis time at tt for 158,662 points in the CI run of commit 061dc5d, and with the drawn cells it takes longer, as the departures below list. This is above the plan's 10 minutes, and it is what the 300 ns with the LO
-       running costs. The wake runs take 16 to 18 s.
+       running costs. The wake runs take 16 to 18 s. The chain now runs at trtol 7 and takes 625 to
+       690 s per corner in the CI run that the README names, as the departures below list.
    * - R7
      - The mixer's rf nodes start near 0 V and charge to V_ICM through weakly-on parked switches
        with a time constant near 1 us, and any switch mismatch turns that into a drifting offset.
      - medium
      - The rf nodes are held at V_ICM through rppd from vocm inside the LNA.
      - The wake bench prints the rf nodes' common mode at the first decision.
-     - At the first decision the rf nodes sit at 0.300 to 0.399 V, within 0.037 V of the TIA output common mode at each corner, in the CI run of commit 061dc5d. The drift between the first and the last decision has not been measured.
+     - At the first decision the rf nodes sit at 0.300 to 0.399 V, within 0.037 V of the TIA output common mode at each corner, in the CI run of commit 061dc5d. The drift between the first and the last decision is measured
+       under R23.
    * - P1
      - A supply ramp with en high can leave the TIA latched at the rail, because its pull-downs
        act only while en is low. The logic still raises ready.
@@ -96,7 +102,7 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
        until the bias is up. The helper devices of R4 remove the latched state.
      - The ramp bench at ss_cold, with rows on the offset, the ready time and both output common
        modes.
-     - Met in CI: both output common modes at 0.328 V after the ramp at ss_cold.
+     - Met in CI: both output common modes at 0.348 V after the ramp at ss_cold.
    * - R8
      - At ff, 1.08 V and 85 C the residual after trim reached 97 mV over 16 mismatch samples. The
        comparator's threshold sat up to 58 mV from zero, because at the TIA's low output common
@@ -107,7 +113,7 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
        weak inversion.
      - The row offset_residual_mc_fast_hot, 16 samples of the wake bench at ff, 1.08 V and 85 C.
        The drawn comparator's row comparator_offset at five corners and 16 samples each.
-     - Met in CI: residual 0.07 to 4.07 mV over the 16 samples at ff, 1.08 V and 85 C. The drawn comparator's worst offset is 4.45 mV (ss_cold) against 6 mV.
+     - Met in CI: residual 0.33 to 5.12 mV over the 16 samples at ff, 1.08 V and 85 C. The drawn comparator's worst offset is 3.13 mV (ss_cold) against 6 mV.
    * - R9
      - The TIA outputs settled at 0.278 V at ff, 1.08 V and 85 C, and at 0.249 to 0.307 V with
        mismatch, below the project's 0.3 V row.
@@ -116,7 +122,7 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
        The common-mode amplifier is three times wider, and the first-stage loads and their mirrors
        are 8 um by 1 um and 3.2 um by 1 um.
      - The ramp rows at ss_cold and the row ramp_output_cm_fast_hot at ff, 1.08 V and 85 C.
-     - Met in CI: 0.328 V after the ramp at ss_cold and 0.321 V at ff, 1.08 V and 85 C, against a vocm of 0.318 V at ss_cold.
+     - Met in CI: 0.348 V after the ramp at ss_cold and 0.318 V at ff, 1.08 V and 85 C.
    * - R10
      - At ss_hot the trim left up to 11.0 mV, more than it found, because the comparator's
        offset exceeded the TIA's.
@@ -124,7 +130,7 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
      - As R8. The comparator's offset on the schematic is below 1.8 mV at every corner and sample.
      - The rows offset_residual_mc_corners and ready_time_mc_corners, 16 samples of the wake bench
        at ss_hot, ss_cold and ff_cold.
-     - Met in CI: residual at most 5.42 mV at ss_hot, 5.63 mV at ss_cold and 3.44 mV at ff_cold, ready at 1.29 us.
+     - Met in CI: residual at most 3.97 mV at ss_hot, 5.91 mV at ss_cold and 3.92 mV at ff_cold, ready at 1.29 us.
    * - R11
      - Two zero-volt loop probes inside the TIA cell, which LVS refuses.
      - high, for the layout
@@ -132,7 +138,7 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
        sense, are the pins fbp and fbn. The channel joins them to the outputs, and the stability
        bench breaks the loop there.
      - LVS of the drawn TIA. The stability bench and the TIA's row tia_loop_margin through the pins.
-     - Met in CI: the drawn TIA matches its schematic, and its loop margin is 65.7 to 70.2 degrees.
+     - Met in CI: the drawn TIA matches its schematic, and its loop margin is 61.9 to 65.4 degrees.
    * - R12
      - The comparator's block bench fed an ideal 10 uA, held its inputs at 0.35 V and judged one
        1 mV decision of each sign, so it missed R8.
@@ -159,7 +165,7 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
      - The latch tail is 1 um by 0.3 um. The offset bench strobes for 50 ns as the logic does, and
        its first strobe comes at 300 ns, once the bias has settled.
      - The offset bench prints decision_ns, the time to decide 1 mV beyond the threshold.
-     - Met in CI: 5.5 to 12.7 ns over the corners and samples.
+     - Met in CI: 5.9 to 13.9 ns over the corners and samples.
    * - R15
      - After ready the comparators' preamplifiers are off, but the bias still sank their 10 uA
        reference through the power-down switch, 15 to 31 uA for both at ff, 1.08 V and 85 C.
@@ -167,8 +173,8 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
      - A series switch opens the reference leg while the comparator is disabled.
      - The wake bench prints the supply current while the comparators are enabled (1.0 to 1.2 us)
        and after ready (2.6 to 3.0 us).
-     - In CI the supply current falls from 9.93 to 9.80 mA at tt once ready is high, from 8.97 to
-       8.91 mA at ss_hot, from 6.48 to 6.45 mA at ss_cold and from 11.05 to 10.87 mA at ff_cold.
+     - In CI the supply current falls from 9.92 to 9.79 mA at tt once ready is high, from 8.96 to
+       8.90 mA at ss_hot, from 6.46 to 6.43 mA at ss_cold and from 11.04 to 10.86 mA at ff_cold.
    * - R16
      - With the synchroniser's clock gated, a case that holds en low from time zero gives the
        synchroniser flops neither a clock edge nor a reset event in Icarus. They enter the first
@@ -201,6 +207,73 @@ whole-circuit wake runs at ss_cold on the circuit of commit 061dc5d.
      - The flow bench's timing reports, with check_setup.
      - No unconstrained endpoint at either corner. In CI the routed logic has no violation, a worst
        setup slack of 7.615 ns and a worst hold slack of 0.133 ns with the 5 % derate.
+   * - R20
+     - The trim nulls each channel with the LO parked, where a TIA input sees about 400 kohm
+       through the off switches. Once the LO runs it sees the on switches and, through the shared
+       rf nodes, the other channel, so the TIA's noise gain rises from 1.01 to about 3.4 and each
+       input offset also drives the other channel's output. Mismatch samples 1 and 2 at tt gave
+       12.7 and 10.0 mV while receiving, against 2.4 mV or less parked.
+     - high
+     - The TIA's input pair is 480 um by 1 um and its loads 20 um by 2.5 um, which takes its
+       input-referred offset from 1.22 to 0.31 mV sigma (review deck tia_offset, extracted, 16
+       samples at tt, on the circuits of commits 1818ba9 and 8af23e8). The common-mode loop was rebalanced for the larger loads.
+     - The receive bench wakes and trims with the LO parked, starts the LO at 1.5 us and reads each
+       channel's mean output from 1.55 to 1.60 us (row receive_offset, 16 samples at tt). The chain
+       deck's mean output over its gain window (row chain_offset, every corner).
+     - Met in CI: 1.38 to 7.15 mV in the worse channel over the 16 samples at tt, where samples 1
+       and 2 now read 1.97 and 2.56 mV, and 0.04 to 0.23 mV in the chain at the four corners. The
+       design aims at half the limit, 6 mV, which sample 13 misses because of R25.
+   * - R21
+     - The model read the TIA's noise with the LO parked and only at 5 MHz, where the running
+       mixers give it about 1.6 kohm and the other channel's noise, and WLAN subcarriers start at
+       312.5 kHz.
+     - medium
+     - The model's TIA noise comes from a noise analysis of both channels with the running mixers'
+       measured admittance matrix in place of the mixers, at 312.5 kHz and 5 MHz.
+     - The model bench prints nf_db (5 MHz) and nf_low_db (312.5 kHz) while receiving, and
+       nf_parked_db, at every corner.
+     - In CI at tt, 5.44 dB at 5 MHz and 6.21 dB at 312.5 kHz while receiving, against 3.66 dB
+       parked. Over the corners 4.20 to 7.00 dB and 5.06 to 7.59 dB. A model estimate, since the
+       switches' own noise is left out.
+   * - R22
+     - Without mismatch the drawn comparator's offset was 2.375 mV at ss_cold against the 0.125 mV
+       floor of its schematic, since its two halves were wired differently.
+     - medium
+     - Every differential pair of wires is mirrored about the cell's axis with equal crossings,
+       and the load resistors and clock risers stand on both sides of the latch. The model takes
+       each corner's offset without mismatch from the extracted cell as the mean of its draw.
+     - Row comparator_systematic_offset in the comparator's configuration, at most 0.5 mV at five
+       corners.
+     - Met in CI: 0.125 mV, the search's floor, at every corner. The wake bench's residual
+       without mismatch at ss_cold fell from 4.10 to 0.013 mV.
+   * - R23
+     - The drift of the output between the first and the last decision had not been measured.
+     - low
+     - None needed.
+     - The drift bench holds both codes at mid-scale from enable and reads the differential
+       outputs at the times of the first and last strobe (row search_drift, 16 samples at ss_cold
+       and ff_cold).
+     - Met in CI: at most 0.0004 mV over the 16 samples at ss_cold and at ff_cold.
+   * - R24
+     - A search that runs while the LO starts decides its early bits at the parked gain and its
+       late ones at the running gain, and still raises ready.
+     - low
+     - The datasheet's wake-up timing states that the LO stays parked from enable until ready.
+     - None, a statement of use. The receive bench fails with no figure if ready has not risen
+       100 ns before the LO starts.
+     - Stated.
+   * - R25
+     - With the TIA's share cut, the mixers' own offset while receiving dominates. Each switch
+       pumps part of its channel charge from one baseband terminal to the other at every LO edge
+       when its threshold is mismatched.
+     - medium
+     - Open. The mixer cell's sizing and layout are still to be done, and the model leaves this
+       offset out.
+     - Review deck mixer_dc, the mixers with the LO running and the baseband terminals held, 16
+       samples at tt.
+     - Open. 2.18 mV sigma on the I output and 1.41 mV on the Q output over 16 samples at tt,
+       against about 1.2 mV sigma that the TIAs' 0.31 mV of input offset gives through the change
+       of noise gain and the coupling at tt. The row of 12 mV holds.
 
 Departures from the plan
 ------------------------
@@ -227,10 +300,16 @@ Departures from the plan
    * - TIA loop probes
      - Not named.
      - The feedback network's far ends are pins, joined to the outputs in the channel, as in R11.
+   * - TIA input offset
+     - An input offset sigma of 1.5 mV.
+     - 0.31 mV sigma extracted, with an input pair of 480 um by 1 um and loads of 20 um by 2.5 um,
+       since the running mixers raise the TIA's noise gain to about 3.4 and couple the two
+       channels, as in R20. The Miller capacitors are 1.35 pF and a 25 kohm rppd from the
+       common-mode sense node to vocm keeps the common-mode loop stable with the larger loads.
    * - Comparator
      - A preamplifier gain of about 8 and a decision in 5 ns at 1 mV.
      - A gain near 5, since the preamplifier's outputs must stay near 0.3 V, and a PMOS-input
-       latch behind it, as in R8. The drawn comparator decides 1 mV in 5.5 to 12.7 ns, well
+       latch behind it, as in R8. The drawn comparator decides 1 mV in 5.9 to 13.9 ns, well
        inside the 50 ns strobe.
    * - LO in the benches
      - 0 to vdd with 20 ps edges.
@@ -238,8 +317,10 @@ Departures from the plan
        20 ps ramp. Pulse sources set a breakpoint at every edge, which held the step near 2 ps.
    * - Chain run time
      - At most 10 CPU minutes.
-     - 1,226 to 1,285 s of analysis time per corner in the CI run of commit 1599911, with all
-       eight cores loaded, and 949 s at tt alone outside CI, as in R6. Magic extracts every drawn finger as
+     - 625 to 690 s of analysis time per corner in the CI run that the README names, with all
+       eight cores loaded, at trtol 7 in place of the 1 that the logic's XSPICE devices impose. At
+       tt, on the circuit of commit 1818ba9 and outside CI, trtol 7 took 541 s and 39,214 points
+       against 1,308 s and 95,759, as in R6. Magic extracts every drawn finger as
        a transistor of its own. The receiver's benches simulate each drawn cell from signoff's
        extraction with its parallel fingers written back as m copies of one finger
        (olarx/fingers.py), which keeps every figure of the extraction and took the chain at tt

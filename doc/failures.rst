@@ -257,11 +257,12 @@ The trim nulls each channel with the LO parked, where a TIA input sees about 400
 off switches. Once the LO runs it sees the on switches and the other channel through the shared
 rf nodes, so the TIA's noise gain rose from 1.01 to about 3.4 and each channel's input offset also
 drove the other channel's output. With an input pair of 60 um by 0.25 um and loads of 8 um by 1 um
-(1.22 mV sigma of input offset extracted, review deck tia_offset, 16 samples at tt), the receive
+(1.22 mV sigma of input offset extracted, review deck tia_offset, 16 samples at tt, on the
+circuit of commit 1818ba9), the receive
 bench gave 10.0 and 12.7 mV in mismatch samples 2 and 1 at tt on the circuit of commit 1818ba9,
 against 2.4 mV or less parked. The input pair is now 480 um by 1 um and the loads 20 um by 2.5 um,
-which gives 0.31 mV sigma extracted in the same deck, and the receive bench holds each of 16
-samples at tt to 12 mV.
+which gives 0.31 mV sigma extracted in the same deck on the circuit of commit 8af23e8, and the
+receive bench holds each of 16 samples at tt to 12 mV in the CI run of that commit.
 
 TIA common-mode loop with the larger first stage
 ------------------------------------------------
@@ -299,12 +300,13 @@ Offset while receiving from the mixers' own switches
 ----------------------------------------------------
 
 With the TIA's input-referred offset cut to about a quarter, the offset while receiving over the
-16 samples at tt still reached 7.2 mV, above the 6 mV that the design aims at (receive bench,
-outside CI, on the circuit of commit bdce25c). The mixers themselves draw a mean current from the
+16 samples at tt still reached 7.15 mV, above the 6 mV that the design aims at (receive bench in
+the CI run of commit 8af23e8). The mixers themselves draw a mean current from the
 TIA inputs once the LO runs. Each switch's channel charge is tens of fC at every LO edge, and the
 threshold mismatch of the 44 um by 0.13 um switches leaves part of it pumped from one baseband
 terminal to the other. The review deck mixer_dc, which holds the four baseband terminals at the
-TIA's input common mode, gives that current times one feedback resistor as 2.2 mV sigma at the I
-output and 1.4 mV at the Q output over 16 samples at tt. This now outweighs the TIA's own share.
+TIA's input common mode, gives that current times one feedback resistor as 2.18 mV sigma at the I
+output and 1.41 mV at the Q output over 16 samples at tt (`make review-runs`, on the circuit of
+commit 8af23e8). This now outweighs the TIA's own share.
 A larger switch draws more charge for the same relative mismatch, so the fix belongs to the mixer
 cell, whose layout and sizing are still open. The row of 12 mV holds.

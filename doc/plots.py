@@ -11,7 +11,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from olarx.sparam import read_ac_table, two_port  # noqa: E402
-from olarx.waves import read_table  # noqa: E402
+from olarx.receive import receive  # noqa: E402
+from olarx.waves import deck_parameters, read_table  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 COLOURS = {"tt": "k", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
@@ -113,6 +114,33 @@ def residual_plot(run, target):
     figure.savefig(target)
 
 
+def receive_plot(run, target, samples=16):
+    """Each sample's mean output parked and while receiving, both channels, against the model's spread."""
+    figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
+    for sample in range(1, samples + 1):
+        folder = run / "receive" / f"tt_sample_{sample}"
+        values = deck_parameters(folder / "run.sp")
+        figures = receive(read_table(folder / "receive.txt"), values)
+        for channel, marker in (("i", "o"), ("q", "s")):
+            axis.plot([sample - 0.15, sample + 0.15],
+                      [figures[f"parked_{channel}_mv"], figures[f"offset_{channel}_mv"]], "0.6", linewidth=0.8)
+            axis.plot(sample + 0.15, figures[f"offset_{channel}_mv"], marker, color="k", markersize=4,
+                      label=f"{channel.upper()} receiving" if sample == 1 else None)
+            axis.plot(sample - 0.15, figures[f"parked_{channel}_mv"], marker, color="0.6", markersize=3,
+                      label=f"{channel.upper()} parked" if sample == 1 else None)
+    record = json.load(open(run / "model" / "tt" / "model.json"))
+    sigma = max(np.std(np.asarray(record["receive_mv"]), axis=0))
+    axis.axhspan(-3 * sigma, 3 * sigma, color="0.92", label="model, 3 sigma")
+    for edge in (-12, 12):
+        axis.axhline(edge, color="0.5", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("mismatch sample at tt")
+    axis.set_ylabel("mean differential output (mV)")
+    axis.set_ylim(-14, 14)
+    axis.legend(loc="lower left", fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(target)
+
+
 if __name__ == "__main__":
     run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/olarx/spec")
     wake_plot(run / "wake" / "tt" / "wake.txt", "doc/wake_tt.png")
@@ -120,3 +148,4 @@ if __name__ == "__main__":
     front_end_plot(run, "doc/front_end.png")
     model_gain_plot(run, "doc/model_gain.png")
     residual_plot(run, "doc/residual_model.png")
+    receive_plot(run, "doc/receive_tt.png")

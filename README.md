@@ -33,71 +33,102 @@ datasheet is `doc/datasheet.rst`.
 ## Results
 
 Every figure below comes from one CI run, `bash .ci/run` in a fresh clone with an empty HOME,
-which runs `make test` on commit 1599911, and ends SIGNOFF PASS on all four configurations. The I and Q channels' TIA, DAC and comparator are drawn
-in Magic and simulated from their extraction with wiring capacitance. The LNA, the mixers, the
-bias and the logic's buffers stay schematics. "Transistors" marks a transient of the whole
-receiver with the trim logic in d_cosim, "small-signal" an AC or noise analysis of the LNA, the
-bias and both channels, and "model" the Python model. The corners are tt (1.2 V, 27 C), ss_hot
-(1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with wcs passives at ss and
-bcs at ff. ff_hot is ff at 1.08 V and 85 C with bcs passives. Power-down current is taken at
-ff_cold with the temperature at 85 C. signoff's own tables call every row of the receiver's
-configuration "met on the schematic", since it is of kind models; its notes list the cells that
-it simulated from schematics.
+which runs `make test` on commit 8af23e8 and ends SIGNOFF PASS on all four configurations. The I
+and Q channels' TIA, DAC and comparator are drawn in Magic and simulated from their extraction
+with wiring capacitance. The LNA, the mixers, the bias and the logic's buffers stay schematics.
+"Transistors" marks a transient of the whole receiver with the trim logic in d_cosim,
+"small-signal" an AC or noise analysis of the LNA, the bias and both channels, and "model" the
+Python model. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C)
+and ff_cold (1.32 V, -20 C), with wcs passives at ss and bcs at ff. ff_hot is ff at 1.08 V and
+85 C with bcs passives. Power-down current is taken at ff_cold with the temperature at 85 C.
+signoff's own tables call every row of the receiver's configuration "met on the schematic", since
+it is of kind models; its notes list the cells that it simulated from schematics.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | from |
 |---|---|---|---|---|---|---|
-| conversion gain, lower of I and Q (dB) | at least 20 dB | 27.9 | 26.7 | 25.9 | 28.5 | transistors |
-| conversion gain (dB) | at least 20 dB | 28.0 | 27.0 | 26.3 | 28.5 | model |
-| model less transistor conversion gain (dB) | at most 1 dB | 0.27 | 0.33 | 0.47 | 0.16 | model and transistors |
-| active power (mW) | at most 16 mW | 11.8 |  |  |  | transistors |
-| LNA noise figure at 5.2 GHz (dB) | at most 5 dB | 2.91 | 3.90 | 3.27 | 2.24 | small-signal, .noise |
-| worst S11, 5.15 to 5.35 GHz (dB) | at most -8 dB | -24.5 | -20.0 | -18.4 | -16.9 | small-signal |
-| residual offset after trim (mV) | at most 12 mV | 0.0033 | 0.0096 | 4.10 | 0.0013 | transistors |
-| offset before trim (mV) | reported | 3.09 | 3.03 | 2.11 | 3.20 | transistors |
+| conversion gain, lower of I and Q (dB) | at least 20 dB | 27.8 | 26.8 | 25.5 | 28.4 | transistors |
+| conversion gain (dB) | at least 20 dB | 28.2 | 27.4 | 26.2 | 28.7 | model |
+| model less transistor conversion gain (dB) | at most 1 dB | 0.38 | 0.56 | 0.76 | 0.27 | model and transistors |
+| mean output while converting, worse of I and Q (mV) | at most 12 mV | 0.23 | 0.04 | 0.05 | 0.10 | transistors |
+| active power (mW) | at most 16 mW | 11.7 |  |  |  | transistors |
+| LNA noise figure at 5.2 GHz (dB) | at most 5 dB | 2.93 | 3.91 | 3.37 | 2.25 | small-signal, .noise |
+| receiver noise figure while receiving, 5 MHz IF (dB) | | 5.44 | 7.00 | 6.21 | 4.20 | model estimate |
+| receiver noise figure while receiving, 312.5 kHz IF (dB) | | 6.21 | 7.59 | 6.82 | 5.06 | model estimate |
+| worst S11, 5.15 to 5.35 GHz (dB) | at most -8 dB | -24.5 | -20.0 | -18.3 | -16.9 | small-signal |
+| residual offset after trim (mV) | at most 12 mV | 0.0038 | 0.010 | 0.013 | 0.0015 | transistors |
+| offset before trim (mV) | reported | 3.05 | 3.02 | 2.07 | 3.14 | transistors |
 | final code from the end of its range (LSB) | at least 1 LSB | 31 | 31 | 31 | 31 | transistors |
 | enable to ready (us) | at most 2 us | 1.29 | 1.29 | 1.29 | 1.29 | transistors |
-| power-down current, routed logic (uA) | at most 10 uA |  |  |  | 3.86 (85 C) | transistors |
-| TIA differential phase margin (deg) | at least 45 deg | 70.1 | 69.5 | 66.3 | 70.6 | small-signal |
-| TIA common-mode phase margin (deg) | at least 45 deg | 70.8 | 74.6 | 73.5 | 65.6 | small-signal |
-| baseband bandwidth into 2 pF (MHz) | at least 10 MHz | 24.7 | 19.9 | 21.1 | 30.4 | small-signal |
-| bias start-up to 2% (ns) | at most 300 ns | 88.2 | 103 | 111 | 72.4 | transistors |
+| power-down current, routed logic (uA) | at most 10 uA |  |  |  | 3.87 (85 C) | transistors |
+| TIA differential phase margin (deg) | at least 45 deg | 65.3 | 64.3 | 61.7 | 65.1 | small-signal |
+| TIA common-mode phase margin (deg) | at least 45 deg | 69.2 | 70.6 | 72.9 | 65.5 | small-signal |
+| baseband bandwidth into 2 pF (MHz) | at least 10 MHz | 25.0 | 20.0 | 20.8 | 31.6 | small-signal |
+| bias start-up to 2% (ns) | at most 300 ns | 88.6 | 103 | 111 | 72.8 | transistors |
 | ready after a supply ramp with en high (us) | at most 2 us |  |  | 1.00 |  | transistors |
-| residual offset after that ramp (mV) | at most 12 mV |  |  | 4.10 |  | transistors |
-| output common mode after that ramp (V) | 0.3 to 0.4 V |  |  | 0.328 |  | transistors |
+| residual offset after that ramp (mV) | at most 12 mV |  |  | 0.013 |  | transistors |
+| output common mode after that ramp (V) | 0.3 to 0.4 V |  |  | 0.348 |  | transistors |
 
 Without mismatch, the offset before trim is the systematic one of the DAC's mid-scale code and
 the drawn cells, and the search leaves at most half a DAC step plus the drawn comparator's own
-systematic offset. The mismatch rows run the wake bench's 16 fixed-seed samples.
+systematic offset. The mismatch rows run the wake bench's 16 fixed-seed samples, and the receive
+and drift benches' own.
 
 | condition | residual offset after trim (mV), at most 12 mV | enable to ready (us), at most 2 us |
 |---|---|---|
-| tt | 0.85 to 4.12 | 1.29 |
-| ss_hot, ss_cold and ff_cold | 0.44 to 6.24 | 1.29 |
-| ff_hot | 0.30 to 4.90 | 1.29 |
+| tt | 0.39 to 3.86 | 1.29 |
+| ss_hot, ss_cold and ff_cold | 0.32 to 5.91 | 1.29 |
+| ff_hot | 0.33 to 5.12 | 1.29 |
 
-At tt the offset before trim of the 16 samples is 1.0 to 7.7 mV, and the final codes lie 30 or 31
-LSB from the ends of the range. After a supply ramp at ff_hot the output common mode is 0.321 V,
-against the project's row of at least 0.3 V.
+At tt the offset before trim of the 16 samples is 1.5 to 6.8 mV, and the final codes lie 30 or 31
+LSB from the ends of the range. After a supply ramp at ff_hot the output common mode is 0.318 V,
+against the project's row of at least 0.3 V. Between the times of the first and the last decision
+the output at a fixed mid-scale code moves by at most 0.0004 mV over the 16 samples at ss_cold and
+ff_cold (drift bench, row of at most 1 mV).
+
+### Offset while receiving
+
+The trim runs with the LO parked, where each TIA input sees the off mixer switches, about
+400 kohm. Once the LO runs, the on switches and the other channel load the same inputs, so the
+TIA's own input offset returns at a higher noise gain and also reaches the other channel. The
+receive bench wakes and trims with the LO parked, starts the LO at 1.5 us with no tone, 0.2 us
+after ready, and averages each channel's output from 1.55 to 1.60 us. Over its 16 samples at tt
+the worse channel reads 1.38 to 7.15 mV against the 12 mV limit, and the change from the parked
+residual is 0.36 to 6.63 mV. The TIA's input-referred offset is 0.31 mV sigma extracted (review
+deck tia_offset, 16 samples at tt, `make review-runs` outside CI on the circuit of commit
+8af23e8), against 1.22 mV with the previous TIA on the circuit of commit 1818ba9.
+
+The model predicts the same from the running mixers' admittance matrix and the TIA's input
+offsets. Over its 1000 draws at tt the worse channel's sigma while receiving is 2.10 mV, and the
+median spread of 16 draws is -3.42 to +3.73 mV. Every draw stays within 12 mV at every corner
+(receive_yield 1.000), with sigmas of 1.76 to 2.20 mV. The transistors spread wider than the
+model, since the mixers' own switches add an offset while the LO runs that the model leaves out.
+The review deck mixer_dc, which holds the mixers' baseband terminals at the TIA's input common mode
+with the LO running, puts that offset at 2.18 mV sigma on the I output and 1.41 mV on the Q output
+over 16 samples at tt (`make review-runs`, outside CI, on the circuit of commit 8af23e8). The design review lists it as R25, still open.
 
 ### Model and agreement
 
 The model (`olarx/model.py`, bench `model`) takes its parameters from block runs that it makes at
 each corner on the same netlists: the LNA's current into a short and its output impedance, the
 switching mixers' share of that current from a transient of both mixers between the LNA's and the
-TIAs' impedances, the TIA's transimpedance and noise, the DAC's levels, and gm over Id of each
-matched device. It draws 1000 seeded mismatch samples through the trim logic's own search. At tt
-it gives a noise figure of 3.87 dB (double sideband, LNA and TIA), a DAC step of 6.03 mV, a
-residual offset sigma of 1.78 mV and a yield of 1.000 against the 12 mV limit (the specification's
-stretch row asks for 0.99). `doc/datasheet.rst` describes the model and its curves.
+TIAs' impedances, the TIA's transimpedance and noise, the DAC's levels, gm over Id of each matched
+device, the running mixers' baseband admittance matrix, and the drawn comparator's offset without
+mismatch. It draws 1000 seeded mismatch samples through the trim logic's own search. At tt it gives
+a DAC step of 6.08 mV, a residual offset sigma of 1.66 mV and a yield of 1.000 against the 12 mV
+limit (the specification's stretch row asks for 0.99). The receiver noise figure while receiving
+is 5.44 dB at a 5 MHz IF and 6.21 dB at 312.5 kHz at tt, against 3.66 dB with the LO parked, which
+the model reported before. `doc/datasheet.rst` describes the model and its curves.
 
 The agreement bench runs the model's block runs again and a transistor conversion of the whole
 receiver without its trim logic, both channels at mid-scale code. The model and the transistors
 share the tone (5.205 GHz at an incident 2 mV, LO at 5.2 GHz with the benches' tanh edges), the
-100 ns of settling after the LO starts and the 200 ns window of one IF period. The planted
-feedback resistors at a third of their length fail the model's gain row, which then reads 17.7 to
-19.96 dB over the corners, and the run caught it. The planted swap of the DAC's bit 4 steering pair
-leaves a residual of 65 to 100 mV, and the planted SAR that keeps a bit fails 1,778 checks of the
-logic bench.
+100 ns of settling after the LO starts and the 200 ns window of one IF period. Against the CI
+run of commit 1599911, the resized TIA took the transistors' gain at ss_cold from 25.9 to 25.5 dB
+and the model's from 26.3 to 26.2 dB, so the worst agreement moved from 0.47 to 0.76 dB, within
+the 1 dB row. The model does not follow that loss, which was not traced further. The planted feedback resistors at
+a third of their length fail the model's gain row, which then reads 17.5 to 20.1 dB over the corners,
+below 20 dB at three of the four, and the run caught it. The planted swap of the DAC's bit 4 steering pair leaves a residual of
+65.9 to 100.4 mV, and the planted SAR that keeps a bit fails 1,778 checks of the logic bench.
 
 ### Trim logic
 
@@ -112,19 +143,24 @@ once with clk held. The running clock adds 0.31 uA to the power-down current (th
 allows 0.5 uA), since every flop and the synchroniser's own gate sit behind clock gates that en
 opens and ready closes.
 
-In the same run the chain deck took 1,226 to 1,285 s of ngspice analysis time per corner, 1,226 s
-at tt for 95,759 time points, on a machine that ran eight ngspice processes on its 8 cores for most
-of the run. A run of the chain alone at tt on the same netlists, outside CI, took 949 s. The whole
-of `.ci/run` took 1,450 s.
+The whole-circuit decks that run the trim logic in d_cosim set ngspice's trtol to 7 in place of
+the 1 that its XSPICE devices impose, after a comparison with and without it that each deck
+records. In the same run the chain deck took 625 to 690 s of ngspice analysis time per corner, the
+wake deck 20 to 50 s per run over its 84 runs, the receive deck 177 to 214 s per sample and the
+drift deck 5 to 9 s, on a machine that ran eight ngspice processes on its 8 cores for most of the
+run. The whole of `.ci/run` took 1,674 s.
 
 ![wake-up and trim at tt](doc/wake_tt.png)
 
 ![conversion at tt](doc/chain_tt.png)
 
+![offset while receiving at tt](doc/receive_tt.png)
+
 The plots are drawn by `doc/plots.py` (`make plots`) from the runs at tt of the same CI run. The
 upper one shows both differential outputs through the six decisions, with the 12 mV band shaded,
 and the lower one the strobes and ready. The second shows the 5 MHz outputs after the LO and the
-tone start at 2.0 us, with the 200 ns gain window shaded. The datasheet, `doc/datasheet.rst`, holds
+tone start at 2.0 us, with the 200 ns gain window shaded. The third shows each receive sample's
+mean output with the LO parked and running, against the model's 3 sigma band. The datasheet, `doc/datasheet.rst`, holds
 the electrical characteristics over every corner and sample and the other curves.
 
 ## Drawn cells
@@ -134,23 +170,28 @@ which checks it in the kit's DRC deck and by LVS against its schematic and holds
 the extracted cell at five corners. In the same CI run each ended SIGNOFF PASS. Magic extracts
 every drawn finger as a transistor of its own. `olarx/fingers.py` writes each device's parallel
 fingers back as m copies of one finger, which LVS matches and which keeps the extraction's figures
-(the TIA's loop margins at tt in this CI run, 70.097 and 70.822 degrees, equal those of the
-unmerged extraction in runs outside CI) while the chain at tt ran 2.7 times faster alone, outside
-CI. Every configuration simulates these merged netlists. The kit draws width and length
+(in the CI run of commit 1599911 the TIA's loop margins at tt, 70.097 and 70.822 degrees, equalled
+those of the unmerged extraction in runs outside CI) while the chain at tt ran 2.7 times faster
+alone, outside CI. Every configuration simulates these merged netlists. The kit draws width and length
 mismatch once for a device of m copies, where it drew them for each finger, which is the likely
 cause that the merged DAC's smallest step over the 16 samples reads 0.64 to 0.67 LSB, against 0.89
 to 0.91 LSB finger by finger in the CI run of commit 6eb17e7.
 
 | cell | area (um2) | wiring capacitance (fF) | row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
-| tia | 29,100 | 1,137 | loop margin, at least 45 deg | 70.2 | 69.7 | 66.5 | 65.7 | 69.1 |
+| tia | 35,146 | 1,505 | loop margin, at least 45 deg | 65.4 | 64.5 | 61.9 | 65.2 | 62.2 |
 | dac | 4,755 | 358 | smallest step, at least 0.5 LSB, 16 samples | 0.65 | 0.66 | 0.67 | 0.64 | 0.67 |
-| comparator | 5,338 | 303 | worst offset, at most 6 mV, 16 samples | 1.88 | 2.88 | 4.38 | 1.88 | 2.13 |
+| comparator | 6,334 | 394 | worst offset, at most 6 mV, 16 samples | 2.13 | 2.88 | 3.13 | 2.13 | 2.38 |
+| comparator | | | offset without mismatch, at most 0.5 mV | 0.125 | 0.125 | 0.125 | 0.125 | 0.125 |
 
-The drawn comparator decides 1 mV beyond its threshold in 5.5 to 12.8 ns over the corners and
-samples, within the 50 ns strobe. Its offset bench finds the threshold to 0.25 mV by a six-step
-search over 8 mV either side. A planted missing contact in the DAC's layout script fails its LVS,
-and the run caught it.
+The wiring capacitance is signoff's sum over the extracted cell. The TIA's input pair is 480 um by
+1 um and its first-stage loads 20 um by 2.5 um, so that its input-referred offset is small against
+the noise gain that the running mixers give it. The comparator's two halves are wired as mirror
+images, so that it has no systematic offset (the design review's R22). The drawn comparator
+decides 1 mV beyond its threshold in 5.9 to 13.9 ns over the corners and samples, within the
+50 ns strobe. Its offset bench finds the threshold to 0.25 mV by a six-step search over 8 mV
+either side, so 0.125 mV is its floor and a reading of 0.125 mV means less than 0.25 mV. A planted
+missing contact in the DAC's layout script fails its LVS, and the run caught it.
 
 ![TIA layout](doc/layout_tia.png)
 
@@ -160,8 +201,8 @@ and the run caught it.
 
 The pictures are drawn by `doc/layout_png.py` from the GDS that `make layout` writes. The TIA's
 capacitor array sits above its device rows, the DAC's 72 units and their dummy ring on the left of
-its steering switches, and the comparator's preamplifier pair below its latch, which is mirrored
-about the cell's axis.
+its steering switches, and the comparator's preamplifier pair above its latch, which is mirrored
+about the cell's axis with its load resistors on either side.
 
 Runs at the crossings of the specification's ranges (slow and cold, fast and hot at the low
 supply, passives against transistors) are in `doc/crossings.rst`, made by `make crossings`

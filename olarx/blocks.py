@@ -8,7 +8,7 @@ import numpy as np
 from olarx.fingers import NetlistError, number
 from olarx.model import Device, interpolate, lna_current
 from olarx.spectrum import tone_amplitude
-from olarx.waves import MeasurementError, column, read_table
+from olarx.waves import MeasurementError, column, read_table, window_mean
 
 TONE = 5.205e9
 LO = 5.2e9
@@ -268,14 +268,6 @@ def device_block(runner, blocks, cells="build/cells"):
     blocks["return_current"] = currents["tia_return"]
 
 
-def period_mean(time_axis, value, start, end):
-    """Mean of a waveform between two times, from its own points."""
-    if start < time_axis[0] or end > time_axis[-1] or end <= start:
-        raise MeasurementError(f"{start:g} to {end:g} s lies outside the simulated {time_axis[0]:g} to {time_axis[-1]:g} s")
-    area = np.concatenate([[0.0], np.cumsum(np.diff(time_axis) * (value[1:] + value[:-1]) / 2)])
-    return (np.interp(end, time_axis, area) - np.interp(start, time_axis, area)) / (end - start)
-
-
 def window_admittance(table, lo_start, window, period, periods, step):
     """Admittance matrix from the receive block's four windows: +step and -step on i, then on q.
     Each channel's current is the mean over the last whole lo periods of a window, p less n."""
@@ -285,8 +277,8 @@ def window_admittance(table, lo_start, window, period, periods, step):
         end = lo_start + (window_index + 1) * window
         start = end - periods * period
         for channel, (positive, negative) in enumerate((("bbip", "bbin"), ("bbqp", "bbqn"))):
-            currents[window_index, channel] = (period_mean(time_axis, column(table, positive), start, end)
-                                               - period_mean(time_axis, column(table, negative), start, end))
+            currents[window_index, channel] = (window_mean(time_axis, column(table, positive), start, end)
+                                               - window_mean(time_axis, column(table, negative), start, end))
     # each pair of windows moves the driven channel by two steps
     return np.column_stack([currents[0] - currents[1], currents[2] - currents[3]]) / (2 * step)
 

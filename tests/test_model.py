@@ -2,10 +2,10 @@ import numpy as np
 import pytest
 
 from olarx import model
-from olarx.blocks import (comparator_threshold_mv, mirror_ratio, parallel_network, period_mean, printed,
+from olarx.blocks import (comparator_threshold_mv, mirror_ratio, parallel_network, printed,
                           schematic_devices, window_admittance)
 from olarx.channel_header import header
-from olarx.waves import MeasurementError
+from olarx.waves import MeasurementError, window_mean
 
 CASES = "tests/cases"
 
@@ -331,12 +331,12 @@ def test_window_admittance_recovers_the_matrix():
         window_admittance(table, *timing)
 
 
-def test_period_mean_drops_whole_periods_of_ripple():
+def test_window_mean_drops_whole_periods_of_ripple():
     time = np.linspace(0.0, 1e-9, 20001)
     value = 3.0 + np.sin(2 * np.pi * 5e9 * time)
-    assert period_mean(time, value, 0.2e-9, 0.8e-9) == pytest.approx(3.0, rel=1e-6)
+    assert window_mean(time, value, 0.2e-9, 0.8e-9) == pytest.approx(3.0, rel=1e-6)
     with pytest.raises(MeasurementError):
-        period_mean(time, value, 0.5e-9, 1.1e-9)
+        window_mean(time, value, 0.5e-9, 1.1e-9)
 
 
 def test_parallel_network_is_recovered():

@@ -20,7 +20,7 @@ cload_n outn vss 2p
 * The 200 ohm across the inputs raises the noise gain to about 19, short of 21 by the loop gain. The plain
 * resistor in series opens it for a second operating point, whose difference cancels the
 * current-type offsets.
-xsource inp source_mid vss rppd w=2u l=1.27u b=0 m=1
+xsource inp source_mid vss rppd w=2u l=1.27u b=0
 vsignal source_mid source_break dc 0 ac 0
 rbreak source_break inn 1m
 

@@ -97,14 +97,16 @@ residual is 0.36 to 6.63 mV. The TIA's input-referred offset is 0.31 mV sigma ex
 deck tia_offset, 16 samples at tt, `make review-runs` outside CI on the circuit of commit
 8af23e8), against 1.22 mV with the previous TIA on the circuit of commit 1818ba9.
 
-The model predicts the same from the running mixers' admittance matrix and the TIA's input
-offsets. Over its 1000 draws at tt the worse channel's sigma while receiving is 2.10 mV, and the
+The model predicts the offset while receiving from the running mixers' admittance matrix and
+the TIAs' input offsets. Over its 1000 draws at tt the worse channel's sigma while receiving is 2.10 mV, and the
 median spread of 16 draws is -3.42 to +3.73 mV. Every draw stays within 12 mV at every corner
-(receive_yield 1.000), with sigmas of 1.76 to 2.20 mV. The transistors spread wider than the
-model, since the mixers' own switches add an offset while the LO runs that the model leaves out.
+(receive_yield 1.000), with sigmas of 1.76 to 2.20 mV. The transistors spread wider, with a
+sigma of 2.96 mV on I and 2.86 mV on Q over their 16 samples, since the mixers' own switches add an
+offset while the LO runs that the model leaves out.
 The review deck mixer_dc, which holds the mixers' baseband terminals at the TIA's input common mode
 with the LO running, puts that offset at 2.18 mV sigma on the I output and 1.41 mV on the Q output
-over 16 samples at tt (`make review-runs`, outside CI, on the circuit of commit 8af23e8). The design review lists it as R25, still open.
+over 16 samples at tt (`make review-runs`, outside CI, on the circuit of commit 8af23e8). The
+design review lists it as R25, still open.
 
 ### Model and agreement
 

@@ -150,7 +150,8 @@ the 1 that its XSPICE devices impose, after a comparison with and without it tha
 records. In the same run the chain deck took 625 to 690 s of ngspice analysis time per corner, the
 wake deck 20 to 50 s per run over its 84 runs, the receive deck 177 to 214 s per sample and the
 drift deck 5 to 9 s, on a machine that ran eight ngspice processes on its 8 cores for most of the
-run. The whole of `.ci/run` took 1,674 s.
+run. The whole of `.ci/run` took 1,674 s. A later run on commit 344988e, whose circuit and
+figures are the same, took 1,779 s, so CI keeps little room under its 30 minutes.
 
 ![wake-up and trim at tt](doc/wake_tt.png)
 

@@ -212,7 +212,8 @@ the README names.
        through the off switches. Once the LO runs it sees the on switches and, through the shared
        rf nodes, the other channel, so the TIA's noise gain rises from 1.01 to about 3.4 and each
        input offset also drives the other channel's output. Mismatch samples 1 and 2 at tt gave
-       12.7 and 10.0 mV while receiving, against 2.4 mV or less parked.
+       12.7 and 10.0 mV while receiving, against 2.4 mV or less parked (receive bench at trtol 1,
+       outside CI, on the circuit of commit 1818ba9).
      - high
      - The TIA's input pair is 480 um by 1 um and its loads 20 um by 2.5 um, which takes its
        input-referred offset from 1.22 to 0.31 mV sigma (review deck tia_offset, extracted, 16
@@ -237,7 +238,8 @@ the README names.
        switches' own noise is left out.
    * - R22
      - Without mismatch the drawn comparator's offset was 2.375 mV at ss_cold against the 0.125 mV
-       floor of its schematic, since its two halves were wired differently.
+       floor of its schematic (offset bench outside CI, circuit of commit 1818ba9), since its two
+       halves were wired differently.
      - medium
      - Every differential pair of wires is mirrored about the cell's axis with equal crossings,
        and the load resistors and clock risers stand on both sides of the latch. The model takes

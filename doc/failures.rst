@@ -283,12 +283,14 @@ Drawn comparator offset at ss_cold from unequal wiring
 ------------------------------------------------------
 
 Without mismatch the drawn comparator's offset read 2.375 mV at ss_cold and 0.375 to 1.375 mV at
-the other corners, against the 0.125 mV floor of the bench's search on its schematic. The two
+the other corners, against the 0.125 mV floor of the bench's search on its schematic (offset bench
+outside CI, circuit of commit 1818ba9). The two
 halves of the layout loaded their nets differently. lp ran 0.4 um from the tail track and lm
 1.0 um from it (15.8 against 12.9 fF), outn coupled 1.80 fF to clkb against 0.27 fF on outp, inp
 coupled 0.67 fF to clk against 0.01 fF on inn, and the load resistors sat side by side on one side
 of the latch. Averaging every extracted capacitor with its mirror image took the offset at ss_cold
-to -0.016 mV, in a run outside CI. The script now mirrors every differential pair of wires about
+to -0.016 mV, in a run outside CI of a copy of the offset deck with a nine-step search, which was
+not kept. The script now mirrors every differential pair of wires about
 the cell's axis with equal crossings and via counts, places the load resistors on either side of
 the latch and gives the clocks a riser on each side. A first mirrored version lengthened the clock
 tracks beside the outer pair, which raised outn's coupling to clk from 0.6 to 2.2 fF, and a shield
@@ -310,3 +312,12 @@ output and 1.41 mV at the Q output over 16 samples at tt (`make review-runs`, on
 commit 8af23e8). This now outweighs the TIA's own share.
 A larger switch draws more charge for the same relative mismatch, so the fix belongs to the mixer
 cell, whose layout and sizing are still open. The row of 12 mV holds.
+
+Model figure lost in ngspice's notes
+------------------------------------
+
+The model's block runs wrote ngspice's standard output and standard error into one log. With the
+planted short feedback resistors at ss_hot, a note on gmin stepping landed inside the printed line
+output_mv_16, the block run found no such figure, and the model bench failed there instead of
+missing its gain row, so the fault was not counted as caught (CI run of commit bdce25c). The runner now keeps the two streams in separate files and checks both for
+errors, and the faulted model reads 17.5 to 20.1 dB over the corners in the CI run of 8af23e8.

@@ -279,8 +279,8 @@ def input_offset_mv(tia_mv, spare, blocks):
 
 def receive_draws(blocks, count=1000, seed=1):
     """Both channels' residuals with the lo parked, and their mean outputs while receiving. The i
-    channel repeats residual_draws with the same seed; the q channel and the split of each tia's
-    offset take a generator of their own."""
+    channel is residual_draws with the same seed, returned whole as "parked"; the q channel and
+    the split of each tia's offset take a generator of their own."""
     first = channel_draws(blocks, count, np.random.default_rng(seed))
     other = np.random.default_rng((seed, 1))
     second = channel_draws(blocks, count, other)
@@ -288,7 +288,8 @@ def receive_draws(blocks, count=1000, seed=1):
     tia = np.column_stack([first["tia_mv"], second["tia_mv"]])
     inputs = input_offset_mv(tia, spare, blocks)
     residual = np.column_stack([first["residual_mv"], second["residual_mv"]])
-    return {"residual_mv": residual, "input_mv": inputs, "receive_mv": residual + receive_shift_mv(blocks, inputs)}
+    return {"parked": first, "residual_mv": residual, "input_mv": inputs,
+            "receive_mv": residual + receive_shift_mv(blocks, inputs)}
 
 
 def receive_yield(receive_mv, limit_mv=OFFSET_LIMIT_MV):

@@ -12,8 +12,8 @@ SEED = 1
 
 
 def figures(blocks):
-    draws = model.residual_draws(blocks, DRAWS, SEED)
     receiving = model.receive_draws(blocks, DRAWS, SEED)
+    draws = receiving["parked"]
     worse = model.worse_channel(receiving["receive_mv"])
     low, high = model.group_spread_mv(receiving["receive_mv"][:, worse])
     return {

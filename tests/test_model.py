@@ -252,7 +252,9 @@ def test_input_share_of_the_tia_offset():
 def test_receive_draws_keep_the_parked_channel_and_add_the_shift():
     blocks = receiving_blocks([[1.2e-3, -1.5e-3], [1.5e-3, 1.2e-3]], park_ohm=3e5)
     draws = model.receive_draws(blocks, 1000, seed=1)
-    assert np.array_equal(draws["residual_mv"][:, 0], model.residual_draws(blocks, 1000, seed=1)["residual_mv"])
+    parked = model.residual_draws(blocks, 1000, seed=1)
+    assert np.array_equal(draws["residual_mv"][:, 0], parked["residual_mv"])
+    assert np.array_equal(draws["parked"]["before_mv"], parked["before_mv"])
     assert draws["receive_mv"] - draws["residual_mv"] == pytest.approx(model.receive_shift_mv(blocks, draws["input_mv"]))
     change = np.array([[1.2e-3, -1.5e-3], [1.5e-3, 1.2e-3]]) - 2 / 3e5 * np.eye(2)
     spread = 1e3 * model.tia_offset_parts(blocks)[0] * 2000 * np.hypot(change[:, 0], change[:, 1])

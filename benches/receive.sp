@@ -5,7 +5,8 @@ olarx offset while receiving, lo started after ready with no tone
 .include benches/receiver.inc
 
 * ready rises near 1.29 us at every corner, the parked window follows it by 110 ns, and the mean
-* output while receiving settles to within 0.05 mV of its final value 50 ns after the lo starts
+* output while receiving settled to within 0.05 mV of its final value 50 ns after the lo started
+* in mismatch samples 1 and 2 at tt, on the circuit of commit 1818ba9
 .options reltol=1e-3 method=trap
 
 .control

@@ -319,5 +319,6 @@ Model figure lost in ngspice's notes
 The model's block runs wrote ngspice's standard output and standard error into one log. With the
 planted short feedback resistors at ss_hot, a note on gmin stepping landed inside the printed line
 output_mv_16, the block run found no such figure, and the model bench failed there instead of
-missing its gain row, so the fault was not counted as caught (CI run of commit bdce25c). The runner now keeps the two streams in separate files and checks both for
-errors, and the faulted model reads 17.5 to 20.1 dB over the corners in the CI run of 8af23e8.
+missing its gain row, so the fault was not counted as caught (CI run of commit bdce25c). The runner now keeps the two
+streams in separate files and checks both for errors, and the faulted model reads 17.5 to 20.1 dB
+over the corners in the CI run of 8af23e8.

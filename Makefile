@@ -6,7 +6,7 @@ CELLS := bias lna mixer tia dac comparator
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 DRAWN := tia dac comparator
 MERGED := $(DRAWN:%=build/extracted/merged/%.spice)
 
@@ -30,11 +30,9 @@ build/cells/%.spice: cells/%.sch
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
 	@! grep -qE '\bnet[0-9]+\b' $@ || { echo "unlabelled net in $@"; rm -f $@; exit 1; }
 
-# the coil model is copied into the lna netlist through its symbol
-build/cells/lna.spice: cells/coil.sym spice/coil.spice
-
-# magic writes its cell and gds into the current folder, so each script runs inside build/layout
-build/layout/%.gds: layout/%.tcl
+# magic writes its cell and gds into the current folder, so each script runs inside build/layout;
+# layout/draw.tcl holds the drawing procedures that every script sources
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }

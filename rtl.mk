@@ -3,7 +3,8 @@ STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
-export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export PDK_ROOT FLOW_HOME
 
 RTL_SOURCES := $(wildcard rtl/*.sv)
 CLOCK_GATE_MODEL := build/rtl/sg13g2_lgcp_1.v
@@ -68,7 +69,7 @@ reset-bench: build/logic/reset.vvp
 # the logic or its settings change. The flow runs its steps one at a time whatever -j the caller
 # gave, since its floorplan targets race under a parallel make.
 $(FLOW_RESULTS)/6_final.odb: $(RTL_SOURCES) $(FLOW_SOURCES)
-	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	@test -d "$(FLOW_HOME)" || { echo "no flow at FLOW_HOME, $(FLOW_HOME)"; exit 1; }
 	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
 	@mkdir -p $(FLOW_WORK)
 	$(MAKE) --no-print-directory -j 1 -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) \

@@ -1,5 +1,6 @@
 * bias and the q channel, as in the receiver; each deck adds the lna and the i channel
 .include spice/channel.spice
+.include spice/lna_coils.spice
 
 xbias vdd vss en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_tia_q
 + ibp_dac_i ibp_dac_q ibp_cmp_i ibp_cmp_q bias

@@ -16,7 +16,7 @@ rfloat drive_n vss 1g noisy=0
 cpad1 rfp vss 80f
 cpad2 rfn vss 80f
 
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan lna
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan lna_coils
 
 * differential current into the mixers, 1 v per ampere at the output node
 rsensep lnap mixp 1 noisy=0

@@ -15,7 +15,7 @@ vport2 source2 vss dc 0 ac 0
 rport2 source2 rfn 50
 cpad2 rfn vss 80f
 
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
 xi vdd vss mixp mixn lo_ip lo_in bias_ok ibp_tia_i ibn_tia_i ibp_dac_i ibp_cmp_i vocm
 + b0 b0 b0 b0 b0 b5 centre strobe cmp_en ip in decision_i channel
 

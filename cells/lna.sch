@@ -14,6 +14,16 @@ C {ipin.sym} -400 -560 0 0 {name=p7 lab=rfp}
 C {ipin.sym} -400 -520 0 0 {name=p8 lab=rfn}
 C {opin.sym} -400 -480 0 0 {name=p9 lab=outp}
 C {opin.sym} -400 -440 0 0 {name=p10 lab=outn}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=inp}
+C {iopin.sym} -400 -360 0 0 {name=p12 lab=inn}
+C {iopin.sym} -400 -320 0 0 {name=p13 lab=gatep}
+C {iopin.sym} -400 -280 0 0 {name=p14 lab=gaten}
+C {iopin.sym} -400 -240 0 0 {name=p15 lab=sourcep}
+C {iopin.sym} -400 -200 0 0 {name=p16 lab=sourcen}
+C {iopin.sym} -400 -160 0 0 {name=p17 lab=foldp}
+C {iopin.sym} -400 -120 0 0 {name=p18 lab=foldn}
+C {iopin.sym} -400 -80 0 0 {name=p19 lab=drainp}
+C {iopin.sym} -400 -40 0 0 {name=p20 lab=drainn}
 C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=Cinp model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=l11 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 0 -370 0 0 {name=l12 sig_type=std_logic lab=inp}
@@ -22,11 +32,6 @@ C {sg13g2_pr/rppd.sym} 100 -500 0 0 {name=Rbp w=0.5u l=19u model=rppd body=vss s
 C {lab_pin.sym} 100 -530 0 0 {name=l13 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 100 -470 0 0 {name=l14 sig_type=std_logic lab=inp}
 T {gate bias, 10 kohm, quiet beside 50 ohm} 130 -545 0 0 0.2 0.2 {}
-C {cells/coil.sym} 200 -400 0 0 {name=Lgp l=2.55n q=10 spiceprefix=X}
-C {lab_pin.sym} 200 -440 0 0 {name=l15 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 200 -360 0 0 {name=l16 sig_type=std_logic lab=gatep}
-C {lab_pin.sym} 220 -400 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {with ls, resonates c_gs at 5.2 ghz} 230 -445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=Cexp model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 0 {name=l18 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 300 -270 0 0 {name=l19 sig_type=std_logic lab=sourcep}
@@ -37,27 +42,12 @@ C {lab_pin.sym} 380 -300 0 0 {name=l21 sig_type=std_logic lab=gatep}
 C {lab_pin.sym} 420 -270 0 0 {name=l22 sig_type=std_logic lab=sourcep}
 C {lab_pin.sym} 420 -300 0 0 {name=l23 sig_type=std_logic lab=vss}
 T {2.2 ma for g_m near 30 ms per side} 430 -345 0 0 0.2 0.2 {}
-C {cells/coil.sym} 420 -150 0 0 {name=Lsp l=0.9n q=10 spiceprefix=X}
-C {lab_pin.sym} 420 -190 0 0 {name=l24 sig_type=std_logic lab=sourcep}
-C {lab_pin.sym} 420 -110 0 0 {name=l25 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 440 -150 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {g_m ls / c_gs near 50 ohm} 450 -195 0 0 0.2 0.2 {}
-C {cells/coil.sym} 600 -500 0 0 {name=Lbp l=4n q=10 spiceprefix=X}
-C {lab_pin.sym} 600 -540 0 0 {name=l27 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 -460 0 0 {name=l28 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 620 -500 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {resonates the folding node, feeds m1 and m2} 630 -545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M2p l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -330 0 0 {name=l30 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 580 -300 0 0 {name=l31 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 620 -270 0 0 {name=l32 sig_type=std_logic lab=drainp}
 C {lab_pin.sym} 620 -300 0 0 {name=l33 sig_type=std_logic lab=vdd}
 T {1 ma, 1/g_m small beside the lb tank} 630 -345 0 0 0.2 0.2 {}
-C {cells/coil.sym} 620 -150 0 0 {name=Ldp l=3n q=10 spiceprefix=X}
-C {lab_pin.sym} 620 -190 0 0 {name=l34 sig_type=std_logic lab=drainp}
-C {lab_pin.sym} 620 -110 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 640 -150 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {resonates the output node, dc path for m2} 650 -195 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=Coutp model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l37 sig_type=std_logic lab=drainp}
 C {lab_pin.sym} 800 -270 0 0 {name=l38 sig_type=std_logic lab=outp}
@@ -66,34 +56,6 @@ C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=Rhp w=0.5u l=57u model=rppd body=vss s
 C {lab_pin.sym} 900 -330 0 0 {name=l39 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 900 -270 0 0 {name=l40 sig_type=std_logic lab=outp}
 T {30 kohm hold at v_icm, light beside the ld tank} 930 -345 0 0 0.2 0.2 {}
-C {capa.sym} 0 0 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 0 -30 0 0 {name=l41 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 0 30 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {wire load estimate} 30 -45 0 0 0.2 0.2 {}
-C {capa.sym} 100 0 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 100 -30 0 0 {name=l43 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 100 30 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {wire load estimate} 130 -45 0 0 0.2 0.2 {}
-C {capa.sym} 200 0 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 200 -30 0 0 {name=l45 sig_type=std_logic lab=gatep}
-C {lab_pin.sym} 200 30 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {wire load estimate} 230 -45 0 0 0.2 0.2 {}
-C {capa.sym} 300 0 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 300 -30 0 0 {name=l47 sig_type=std_logic lab=sourcep}
-C {lab_pin.sym} 300 30 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {wire load estimate} 330 -45 0 0 0.2 0.2 {}
-C {capa.sym} 400 0 0 0 {name=CW5 m=1 value=10f}
-C {lab_pin.sym} 400 -30 0 0 {name=l49 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 400 30 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {wire load estimate} 430 -45 0 0 0.2 0.2 {}
-C {capa.sym} 500 0 0 0 {name=CW6 m=1 value=10f}
-C {lab_pin.sym} 500 -30 0 0 {name=l51 sig_type=std_logic lab=drainp}
-C {lab_pin.sym} 500 30 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {wire load estimate} 530 -45 0 0 0.2 0.2 {}
-C {capa.sym} 600 0 0 0 {name=CW7 m=1 value=20f}
-C {lab_pin.sym} 600 -30 0 0 {name=l53 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 600 30 0 0 {name=l54 sig_type=std_logic lab=vss}
-T {wire load estimate} 630 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=Cinn model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -430 0 0 {name=l55 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1000 -370 0 0 {name=l56 sig_type=std_logic lab=inn}
@@ -102,11 +64,6 @@ C {sg13g2_pr/rppd.sym} 1100 -500 0 0 {name=Rbn w=0.5u l=19u model=rppd body=vss 
 C {lab_pin.sym} 1100 -530 0 0 {name=l57 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1100 -470 0 0 {name=l58 sig_type=std_logic lab=inn}
 T {gate bias, 10 kohm, quiet beside 50 ohm} 1130 -545 0 0 0.2 0.2 {}
-C {cells/coil.sym} 1200 -400 0 0 {name=Lgn l=2.55n q=10 spiceprefix=X}
-C {lab_pin.sym} 1200 -440 0 0 {name=l59 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1200 -360 0 0 {name=l60 sig_type=std_logic lab=gaten}
-C {lab_pin.sym} 1220 -400 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {with ls, resonates c_gs at 5.2 ghz} 1230 -445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -300 0 0 {name=Cexn model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -330 0 0 {name=l62 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 1300 -270 0 0 {name=l63 sig_type=std_logic lab=sourcen}
@@ -117,27 +74,12 @@ C {lab_pin.sym} 1380 -300 0 0 {name=l65 sig_type=std_logic lab=gaten}
 C {lab_pin.sym} 1420 -270 0 0 {name=l66 sig_type=std_logic lab=sourcen}
 C {lab_pin.sym} 1420 -300 0 0 {name=l67 sig_type=std_logic lab=vss}
 T {2.2 ma for g_m near 30 ms per side} 1430 -345 0 0 0.2 0.2 {}
-C {cells/coil.sym} 1420 -150 0 0 {name=Lsn l=0.9n q=10 spiceprefix=X}
-C {lab_pin.sym} 1420 -190 0 0 {name=l68 sig_type=std_logic lab=sourcen}
-C {lab_pin.sym} 1420 -110 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1440 -150 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {g_m ls / c_gs near 50 ohm} 1450 -195 0 0 0.2 0.2 {}
-C {cells/coil.sym} 1600 -500 0 0 {name=Lbn l=4n q=10 spiceprefix=X}
-C {lab_pin.sym} 1600 -540 0 0 {name=l71 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1600 -460 0 0 {name=l72 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 1620 -500 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {resonates the folding node, feeds m1 and m2} 1630 -545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M2n l=0.13u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 0 {name=l74 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 1580 -300 0 0 {name=l75 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 1620 -270 0 0 {name=l76 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 1620 -300 0 0 {name=l77 sig_type=std_logic lab=vdd}
 T {1 ma, 1/g_m small beside the lb tank} 1630 -345 0 0 0.2 0.2 {}
-C {cells/coil.sym} 1620 -150 0 0 {name=Ldn l=3n q=10 spiceprefix=X}
-C {lab_pin.sym} 1620 -190 0 0 {name=l78 sig_type=std_logic lab=drainn}
-C {lab_pin.sym} 1620 -110 0 0 {name=l79 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1640 -150 0 0 {name=l80 sig_type=std_logic lab=vss}
-T {resonates the output node, dc path for m2} 1650 -195 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=Coutn model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -330 0 0 {name=l81 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 1800 -270 0 0 {name=l82 sig_type=std_logic lab=outn}
@@ -146,34 +88,6 @@ C {sg13g2_pr/rppd.sym} 1900 -300 0 0 {name=Rhn w=0.5u l=57u model=rppd body=vss 
 C {lab_pin.sym} 1900 -330 0 0 {name=l83 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 1900 -270 0 0 {name=l84 sig_type=std_logic lab=outn}
 T {30 kohm hold at v_icm, light beside the ld tank} 1930 -345 0 0 0.2 0.2 {}
-C {capa.sym} 1000 0 0 0 {name=CW8 m=1 value=10f}
-C {lab_pin.sym} 1000 -30 0 0 {name=l85 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 1000 30 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {wire load estimate} 1030 -45 0 0 0.2 0.2 {}
-C {capa.sym} 1100 0 0 0 {name=CW9 m=1 value=10f}
-C {lab_pin.sym} 1100 -30 0 0 {name=l87 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1100 30 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {wire load estimate} 1130 -45 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=CW10 m=1 value=5f}
-C {lab_pin.sym} 1200 -30 0 0 {name=l89 sig_type=std_logic lab=gaten}
-C {lab_pin.sym} 1200 30 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {wire load estimate} 1230 -45 0 0 0.2 0.2 {}
-C {capa.sym} 1300 0 0 0 {name=CW11 m=1 value=5f}
-C {lab_pin.sym} 1300 -30 0 0 {name=l91 sig_type=std_logic lab=sourcen}
-C {lab_pin.sym} 1300 30 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {wire load estimate} 1330 -45 0 0 0.2 0.2 {}
-C {capa.sym} 1400 0 0 0 {name=CW12 m=1 value=10f}
-C {lab_pin.sym} 1400 -30 0 0 {name=l93 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 1400 30 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {wire load estimate} 1430 -45 0 0 0.2 0.2 {}
-C {capa.sym} 1500 0 0 0 {name=CW13 m=1 value=10f}
-C {lab_pin.sym} 1500 -30 0 0 {name=l95 sig_type=std_logic lab=drainn}
-C {lab_pin.sym} 1500 30 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {wire load estimate} 1530 -45 0 0 0.2 0.2 {}
-C {capa.sym} 1600 0 0 0 {name=CW14 m=1 value=20f}
-C {lab_pin.sym} 1600 -30 0 0 {name=l97 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1600 30 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {wire load estimate} 1630 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=Mbn l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l99 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} -20 200 0 0 {name=l100 sig_type=std_logic lab=ibn}
@@ -218,19 +132,3 @@ C {lab_pin.sym} 980 350 0 0 {name=l124 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1020 380 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 350 0 0 {name=l126 sig_type=std_logic lab=vss}
 T {enable inverter} 1030 305 0 0 0.2 0.2 {}
-C {capa.sym} 1200 200 0 0 {name=CW15 m=1 value=5f}
-C {lab_pin.sym} 1200 170 0 0 {name=l127 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 1200 230 0 0 {name=l128 sig_type=std_logic lab=vss}
-T {wire load estimate} 1230 155 0 0 0.2 0.2 {}
-C {capa.sym} 1300 200 0 0 {name=CW16 m=1 value=5f}
-C {lab_pin.sym} 1300 170 0 0 {name=l129 sig_type=std_logic lab=ibp}
-C {lab_pin.sym} 1300 230 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {wire load estimate} 1330 155 0 0 0.2 0.2 {}
-C {capa.sym} 1400 200 0 0 {name=CW17 m=1 value=2f}
-C {lab_pin.sym} 1400 170 0 0 {name=l131 sig_type=std_logic lab=enb}
-C {lab_pin.sym} 1400 230 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {wire load estimate} 1430 155 0 0 0.2 0.2 {}
-C {capa.sym} 1500 200 0 0 {name=CW18 m=1 value=5f}
-C {lab_pin.sym} 1500 170 0 0 {name=l133 sig_type=std_logic lab=vocm}
-C {lab_pin.sym} 1500 230 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {wire load estimate} 1530 155 0 0 0.2 0.2 {}

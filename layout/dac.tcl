@@ -1,76 +1,26 @@
-# magic would load an old dac.mag on top of the new drawing
-file delete -force dac.mag
-load dac
-drc off
-snap internal
-
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    label $name c $layer
-    port make
-}
-
-# a via stack from metal $lo up to metal $hi on square pads
-proc stack {x y lo hi} {
-    for {set m $lo} {$m <= $hi} {incr m} {
-        rect metal$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    }
-    for {set m $lo} {$m < $hi} {incr m} {
-        rect via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
-proc cut {layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# tap strip 0.6 um wide: ns for a well tie, ps for a substrate tie
-proc tap {kind x1 y1 x2 y2} {
-    rect ${kind}d $x1 $y1 $x2 $y2
-    rect ${kind}c [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        rect metal1 $x1 [expr {$y1 + 0.05}] $x2 [expr {$y2 - 0.05}]
-    } else {
-        rect metal1 [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] $y2
-    }
-}
-
-proc generate {device args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$device scratch {*}$args viasrc 0 viadrn 0 viagate 0
-    set def [lindex [cellname list children dac] 0]
-    select cell scratch
-    delete
-    return $def
-}
+source [file join [file dirname [info script]] draw.tcl]
+begin dac
 
 # the generator centres a device's box on its origin, so the channel sits 0.095 um
 # off the origin, away from the side that carries the gate contact
 proc place {def name x y {flip ""}} {
     if {$flip eq ""} {
-        getcell $def child 0 0 parent [um $x] [um $y]
+        getcell $def child 0 0 parent [num $x] [num $y]
     } else {
-        getcell $def $flip child 0 0 parent [um $x] [um $y]
+        getcell $def $flip child 0 0 parent [num $x] [num $y]
     }
     identify $name
 }
 
 # device cells
-set unit [generate sg13_lv_pmos w 1 l 3 nf 1 topc 1 botc 0]
-set dummy [generate sg13_lv_pmos w 1 l 3 nf 1 topc 0 botc 1]
+set unit [generate sg13_lv_pmos w 1 l 3 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set dummy [generate sg13_lv_pmos w 1 l 3 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
 foreach w {0.5 1 2 4} {
-    set switch($w) [generate sg13_lv_nmos w $w l 0.13 nf 1 topc 0 botc 1]
+    set switch($w) [generate sg13_lv_nmos w $w l 0.13 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
 }
-set inverter_n [generate sg13_lv_nmos w 0.3 l 0.13 nf 1 topc 1 botc 0]
-set inverter_p [generate sg13_lv_pmos w 0.6 l 0.13 nf 1 topc 0 botc 1]
-set off [generate sg13_lv_pmos w 0.5 l 0.13 nf 1 topc 0 botc 1]
+set inverter_n [generate sg13_lv_nmos w 0.3 l 0.13 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set inverter_p [generate sg13_lv_pmos w 0.6 l 0.13 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+set off [generate sg13_lv_pmos w 0.5 l 0.13 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
 
 # common-centroid plan of the current sources, top row first
 # digits are bits, D the mirror diode, X the centring unit
@@ -310,7 +260,7 @@ pin ibp metal2 [expr {$spine - 0.15}] -3.05 [expr {$spine + 0.15}] -2.75
 # gate capacitor, top plate to the spine through its own via stack
 set xcap -14.1
 set ycap 18.0
-box values [um [expr {$xcap - 9.6}]] [um [expr {$ycap - 9.6}]] [um [expr {$xcap - 9.6}]] [um [expr {$ycap - 9.6}]]
+box values [num [expr {$xcap - 9.6}]] [num [expr {$ycap - 9.6}]] [num [expr {$xcap - 9.6}]] [num [expr {$ycap - 9.6}]]
 magic::gencell sg13g2::cap_cmim CG w 18 l 18
 rect metal6 [expr {$xcap + 7.0}] [expr {$ycap - 1.0}] [expr {$spine + 1.5}] [expr {$ycap + 1.0}]
 rect metal5 [expr {$spine - 1.0}] [expr {$ycap - 0.8}] [expr {$spine + 1.0}] [expr {$ycap + 0.8}]
@@ -335,6 +285,4 @@ tap ps $guard_left [expr {$tap_y - 0.3}] $guard_right [expr {$tap_y + 0.3}]
 pin vdd metal1 [expr {$ring_left - 0.25}] [expr {$ring_high - 0.25}] [expr {$ring_left + 0.25}] [expr {$ring_high + 0.25}]
 pin vss metal1 [expr {$guard_left + 0.05}] [expr {$guard_low + 0.05}] [expr {$guard_left + 0.55}] [expr {$guard_low + 0.55}]
 
-save dac
-gds write dac
-quit -noprompt
+finish

@@ -8,7 +8,7 @@ venable enable 0 {vdd}
 renable enable en 1k
 
 * lna terminated, driving both mixers
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
 rrfp rfp vss 50
 rrfn rfn vss 50
 cpad1 rfp vss 80f

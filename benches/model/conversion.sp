@@ -10,7 +10,7 @@ renable enable en 1k
 
 .include benches/rf_source.inc
 
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
 xi vdd vss mixp mixn lo_ip lo_in bias_ok ibp_tia_i ibn_tia_i ibp_dac_i ibp_cmp_i vocm
 + b0 b0 b0 b0 b0 b5 centre strobe cmp_en ip in decision_i channel
 

@@ -14,7 +14,7 @@ rsourcen drive_n rfn 50 noisy=0
 rfloat drive_n vss 1g noisy=0
 cpad1 rfp vss 80f
 cpad2 rfn vss 80f
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan lna
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan lna_coils
 
 vterminal terminal vss {input_cm}
 rterminalp lnap terminal 1 noisy=0

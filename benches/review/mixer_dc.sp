@@ -1,6 +1,7 @@
 olarx mixers with the lo running, dc current out of the held baseband terminals
 .param lo_start=1n f_lo=5.2g input_cm=0.357
 .include benches/lo.inc
+.include spice/lna_coils.spice
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
@@ -11,7 +12,7 @@ xbias vdd vss en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_
 + ibp_dac_i ibp_dac_q ibp_cmp_i ibp_cmp_q bias
 
 * lna terminated, driving both mixers
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
 rrfp rfp vss 50
 rrfn rfn vss 50
 cpad1 rfp vss 80f

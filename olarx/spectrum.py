@@ -3,8 +3,9 @@ import numpy as np
 from olarx.waves import MeasurementError
 
 
-def tone_amplitude(time, value, frequency, start, stop):
-    """Peak amplitude of one tone, correlated over a whole number of its periods on the simulator's own time points."""
+def tone_phasor(time, value, frequency, start, stop):
+    """Complex peak amplitude of one tone, a cosine's phase at time zero, correlated over a whole number of its
+    periods on the simulator's own time points."""
     periods = (stop - start) * frequency
     if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
         raise MeasurementError(f"{start:g} to {stop:g} s is not a whole number of periods of {frequency:g} Hz")
@@ -14,4 +15,8 @@ def tone_amplitude(time, value, frequency, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     samples = np.interp(grid, time, value)
     phasor = samples * np.exp(-2j * np.pi * frequency * grid)
-    return 2.0 * abs(np.trapezoid(phasor, grid)) / (stop - start)
+    return 2.0 * np.trapezoid(phasor, grid) / (stop - start)
+
+
+def tone_amplitude(time, value, frequency, start, stop):
+    return abs(tone_phasor(time, value, frequency, start, stop))

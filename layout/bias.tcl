@@ -154,7 +154,8 @@ foreach seg [concat $nout $pout $ncore $pcore] {
 }
 set short_length 5.56
 set long_length 29.06
-foreach l [list $short_length $long_length 29] {
+set rs_length 29
+foreach l [list $short_length $long_length $rs_length] {
     dict set defs [list rppd $l] [generate rppd w 1 l $l bar 0 guard 0]
 }
 foreach size {20 25.46} {
@@ -205,7 +206,7 @@ foreach {names nets l} [list $long_order $ok_units $long_length $short_order $di
     lappend units [list RDUM[llength $units] vss vss $l $x]
     foreach name $names {
         set x [expr {$x + $pitch_r}]
-        lappend units [list $name {*}[dict get $nets $name] $l $x]
+        lappend units [list $name {*}[dict get $nets $name] [expr {$name eq "RS" ? $rs_length : $l}] $x]
     }
     set x [expr {$x + $pitch_r}]
     lappend units [list RDUM[llength $units] vss vss $l $x]
@@ -310,30 +311,34 @@ dict for {net t} $above {
     lappend reach($net) $x
 }
 
-# capacitors above the resistors, CPG and the two CVO units
-set ya [expr {$band_top + 3.0}]
-set caps [list [list CPG 20 [expr {$x_out + 8.0}]] \
-    [list CVO_1 25.46 [expr {$x_out + 8.0 + 10.6 + 2.5 + 13.33}]] \
-    [list CVO_2 25.46 [expr {$x_out + 8.0 + 10.6 + 2.5 + 26.66 + 2.5 + 13.33}]]]
+# CVO's two units right of the tiers, below the channel, and CPG right of the
+# resistors above it
+set x_cap 0
+foreach group {nout pout ncore pcore} { set x_cap [expr {max($x_cap, [lindex $row_box($group) 3])}] }
+set x_cap [expr {$x_cap + 3.0 + 13.33}]
+set x_cpg [expr {round(max($x_cap + 2.73, [lindex $units end 4] + 0.68 + 2.0 + 10.6) * 100) / 100.0}]
+set caps [list [list CVO_1 25.46 $x_cap 13.33] \
+    [list CVO_2 25.46 $x_cap [expr {13.33 + 26.66 + 2.5}]] \
+    [list CPG 20 $x_cpg [expr {$channel_top + 1.5 + 10.6}]]]
 foreach c $caps {
-    lassign $c name size x
-    place [dict get $defs [list cap $size]] $name $x [expr {$ya + 13.33}]
+    lassign $c name size x y
+    place [dict get $defs [list cap $size]] $name $x $y
+    set cap_y($name) $y
     set cap_x($name) $x
 }
-set yc [expr {$ya + 13.33}]
-rect metal5 $cap_x(CVO_1) [expr {$yc - 2.0}] $cap_x(CVO_2) [expr {$yc + 2.0}]
-rect metal6 $cap_x(CVO_1) [expr {$yc - 2.0}] $cap_x(CVO_2) [expr {$yc + 2.0}]
+foreach layer {metal5 metal6} {
+    rect $layer [expr {$x_cap - 2.0}] $cap_y(CVO_1) [expr {$x_cap + 2.0}] $cap_y(CVO_2)
+}
 
 # drops from the plates into the channel, top plates on TopMetal1
 proc drop {net layer x ytip} {
     global channel reach
     set yt $channel($net)
+    set half [expr {$layer eq "metal6" ? 1.0 : 0.5}]
+    rect $layer [expr {$x - $half}] [expr {min($ytip, $yt - $half)}] [expr {$x + $half}] [expr {max($ytip, $yt + $half)}]
     if {$layer eq "metal6"} {
-        rect metal6 [expr {$x - 1.0}] [expr {$yt - 1.0}] [expr {$x + 1.0}] $ytip
         square via5 $x $yt 0.5
         square metal5 $x $yt 0.8
-    } else {
-        rect metal5 [expr {$x - 0.5}] [expr {$yt - 0.5}] [expr {$x + 0.5}] $ytip
     }
     cut via4 $x $yt
     square metal4 $x $yt 0.25
@@ -348,9 +353,14 @@ proc free_x {x half y1 y2} {
     }
     error "no room near $x"
 }
-set ytip [expr {$ya + 4.0}]
-foreach {net layer name offset} {vdd metal6 CPG -5.0 pg metal5 CPG 5.0 vocm metal6 CVO_1 -5.0 vss metal5 CVO_1 5.0} {
-    set x [free_x [expr {$cap_x($name) + $offset}] 0.8 [expr {$channel($net) - 0.8}] [expr {$channel($net) + 0.8}]]
+set cvo_top [expr {$cap_y(CVO_2) + 12.73 - 2.0}]
+set cpg_bottom [expr {$cap_y(CPG) - 10.0 + 2.0}]
+foreach {net layer x ytip} [list \
+    vocm metal6 [expr {$x_cap - 8.0}] $cvo_top \
+    vss metal5 [expr {$x_cap + 4.0}] $cvo_top \
+    vdd metal6 [expr {$cap_x(CPG) - 5.0}] $cpg_bottom \
+    pg metal5 [expr {$cap_x(CPG) + 5.0}] $cpg_bottom] {
+    set x [free_x $x 0.8 [expr {$channel($net) - 0.8}] [expr {$channel($net) + 0.8}]]
     drop $net $layer $x $ytip
 }
 
@@ -414,11 +424,11 @@ foreach key [array names levels] {
 # guard ring round the whole cell
 set right 0
 foreach group {nout pout ncore pcore} { set right [expr {max($right, [lindex $row_box($group) 3])}] }
-set right [expr {max($right, $cap_x(CVO_2) + 13.33)}]
+set right [expr {max($right, $x_cap + 13.33, $x_cpg + 10.6)}]
 foreach u $units { set right [expr {max($right, [lindex $u 4] + 0.7)}] }
 set guard_left -4.0
 set guard_right [expr {$right + 3.0}]
-set guard_high [expr {$ya + 26.66 + 3.0}]
+set guard_high [expr {max($band_top, $cap_y(CPG) + 10.6) + 3.0}]
 ring ps $guard_left $guard_low $guard_right $guard_high
 
 # channel tracks, supplies, enable, vocm and bias_ok out to the left edge

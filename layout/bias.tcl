@@ -303,7 +303,6 @@ proc block {x half y1 y2} {
 dict for {net t} $above {
     if {$net ni $order} { continue }
     set x [tcl::mathfunc::min {*}$ends(top,$net)]
-    set half [expr {[riser_width $net] / 2.0}]
     set y [band_y top [lindex $t 0]]
     rect metal4 [expr {$x - 0.2}] [expr {$channel($net) - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     foreach yv [list $y $channel($net)] { cut via3 $x $yv }
@@ -454,7 +453,7 @@ foreach net [array names pin_x] {
 }
 
 # the start-up bench probes src by name
-set x [expr {[tcl::mathfunc::min {*}$reach(src)]}]
+set x [tcl::mathfunc::min {*}$reach(src)]
 box values [num $x] [num [expr {$channel(src) - 0.2}]] [num [expr {$x + 0.4}]] [num [expr {$channel(src) + 0.2}]]
 label src c metal3
 

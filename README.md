@@ -227,10 +227,10 @@ make channel-header  # the logic's channel model from the model bench at tt
 ```
 
 The build places and routes the trim logic through the kit's stock flow, which takes about a
-minute, extracts the three drawn cells and merges their fingers.
+minute, extracts the four drawn cells and merges their fingers.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which `make
-test` prints. Every row of the specification is met. The list holds the LNA core, the bias and the
+test` prints. Every row of the specification is met. The list holds the LNA core and the
 mixer, which are not drawn yet, and whose locked limits files are in signoff/ without a
 configuration. The design review table is in `doc/design_review.rst`, and the design failures met
 so far are in `doc/failures.rst`.
@@ -247,5 +247,5 @@ so far are in `doc/failures.rst`.
 | flow/ | the trim logic's settings for the kit's stock OpenROAD flow, its timing, and the routed netlist's SPICE |
 | doc/ | the datasheet, the design review, the design failures, the crossings and the plots' scripts |
 | tests/ | pytest tests, Icarus cases of the logic, planted faults |
-| layout/ | one Magic script for each drawn cell: tia, dac, comparator |
+| layout/ | one Magic script for each drawn cell: tia, dac, comparator, bias |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |

@@ -31,9 +31,11 @@ build/cells/%.spice: cells/%.sch
 	@! grep -qE '\bnet[0-9]+\b' $@ || { echo "unlabelled net in $@"; rm -f $@; exit 1; }
 
 # magic writes its cell and gds into the current folder, so each script runs inside build/layout;
-# layout/draw.tcl holds the drawing procedures that every script sources
+# layout/draw.tcl holds the drawing procedures that every script sources. Magic exits 0 after an
+# error in a script, so the last gds goes first, or the check below would pass on it.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
-DRAWN := tia dac comparator
+DRAWN := tia dac comparator bias
 MERGED := $(DRAWN:%=build/extracted/merged/%.spice)
 
 .PHONY: all install build netlists layout merged test pytest signoff chain review-runs crossings plots channel-header clean
@@ -31,9 +31,11 @@ build/cells/%.spice: cells/%.sch
 	@! grep -qE '\bnet[0-9]+\b' $@ || { echo "unlabelled net in $@"; rm -f $@; exit 1; }
 
 # magic writes its cell and gds into the current folder, so each script runs inside build/layout;
-# layout/draw.tcl holds the drawing procedures that every script sources
+# layout/draw.tcl holds the drawing procedures that every script sources. Magic exits 0 after an
+# error in a script, so the last gds goes first, or the check below would pass on it.
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/$*.log"; exit 1; }
 

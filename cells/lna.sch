@@ -24,7 +24,7 @@ C {iopin.sym} -400 -160 0 0 {name=p17 lab=foldp}
 C {iopin.sym} -400 -120 0 0 {name=p18 lab=foldn}
 C {iopin.sym} -400 -80 0 0 {name=p19 lab=drainp}
 C {iopin.sym} -400 -40 0 0 {name=p20 lab=drainn}
-C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=Cinp model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -400 0 0 {name=Cinp model=cap_cmim w=26.16u l=26.16u m=2 spiceprefix=X}
 C {lab_pin.sym} 0 -430 0 0 {name=l11 sig_type=std_logic lab=rfp}
 C {lab_pin.sym} 0 -370 0 0 {name=l12 sig_type=std_logic lab=inp}
 T {2 pf dc block, -j15 ohm taken up by lg} 30 -445 0 0 0.2 0.2 {}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 580 -300 0 0 {name=l31 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 620 -270 0 0 {name=l32 sig_type=std_logic lab=drainp}
 C {lab_pin.sym} 620 -300 0 0 {name=l33 sig_type=std_logic lab=vdd}
 T {1 ma, 1/g_m small beside the lb tank} 630 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=Coutp model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 -300 0 0 {name=Coutp model=cap_cmim w=25.46u l=25.46u m=2 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l37 sig_type=std_logic lab=drainp}
 C {lab_pin.sym} 800 -270 0 0 {name=l38 sig_type=std_logic lab=outp}
 T {2 pf, small beside the mixer load} 830 -345 0 0 0.2 0.2 {}
@@ -56,7 +56,7 @@ C {sg13g2_pr/rppd.sym} 900 -300 0 0 {name=Rhp w=0.5u l=57u model=rppd body=vss s
 C {lab_pin.sym} 900 -330 0 0 {name=l39 sig_type=std_logic lab=vocm}
 C {lab_pin.sym} 900 -270 0 0 {name=l40 sig_type=std_logic lab=outp}
 T {30 kohm hold at v_icm, light beside the ld tank} 930 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=Cinn model=cap_cmim w=37u l=37u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -400 0 0 {name=Cinn model=cap_cmim w=26.16u l=26.16u m=2 spiceprefix=X}
 C {lab_pin.sym} 1000 -430 0 0 {name=l55 sig_type=std_logic lab=rfn}
 C {lab_pin.sym} 1000 -370 0 0 {name=l56 sig_type=std_logic lab=inn}
 T {2 pf dc block, -j15 ohm taken up by lg} 1030 -445 0 0 0.2 0.2 {}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 1580 -300 0 0 {name=l75 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 1620 -270 0 0 {name=l76 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 1620 -300 0 0 {name=l77 sig_type=std_logic lab=vdd}
 T {1 ma, 1/g_m small beside the lb tank} 1630 -345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=Coutn model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -300 0 0 {name=Coutn model=cap_cmim w=25.46u l=25.46u m=2 spiceprefix=X}
 C {lab_pin.sym} 1800 -330 0 0 {name=l81 sig_type=std_logic lab=drainn}
 C {lab_pin.sym} 1800 -270 0 0 {name=l82 sig_type=std_logic lab=outn}
 T {2 pf, small beside the mixer load} 1830 -345 0 0 0.2 0.2 {}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 480 200 0 0 {name=l110 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 520 230 0 0 {name=l111 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 520 200 0 0 {name=l112 sig_type=std_logic lab=vdd}
 T {sets 1 ma in m2 from 10 ua} 530 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 650 200 0 0 {name=Cbp model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 200 0 0 {name=Cbp model=cap_cmim w=25.46u l=25.46u m=2 spiceprefix=X}
 C {lab_pin.sym} 650 170 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 650 230 0 0 {name=l114 sig_type=std_logic lab=ibp}
 T {ac ground for the m2 gates} 680 155 0 0 0.2 0.2 {}

@@ -1,5 +1,7 @@
 * model block: the i channel's input noise while receiving, with both channels' tias, dacs and
 * comparators, and the running mixers' dc admittance from the receive block in place of the mixers
+.include spice/lna_coils.spice
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
 venable enable 0 {vdd}

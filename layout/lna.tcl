@@ -165,15 +165,19 @@ foreach size {26.16 25.46 26 12} {
     dict set defs [list cap $size] [generate cap_cmim w $size l $size]
 }
 
-# x positions from the axis
-set cx2 25.62
-set cx1 47.4
-set d_cex 66.16
+# distances from the axis: the cascode inside the pair, Cex outside it, and
+# above them the output capacitor inside the input capacitor, Rh and Rb
+# between the two
+set ring2 [expr {24 * 0.51 / 2.0 + 2.0}]
+set ring1 [expr {32 * 0.51 / 2.0 + 2.0}]
+set cx2 [expr {17.5 + $ring2}]
+set cx1 [expr {$cx2 + $ring2 + 3.5 + $ring1}]
+set d_cex [expr {$cx1 + $ring1 + 2.0 + 6.6}]
 set y_cex 7.2
-set d_out 31.0
-set d_in 62.01
-set d_rh 45.3
-set d_rb 47.3
+set d_out [expr {13.6 + 4.07 + 13.33}]
+set d_in [expr {$d_out + 13.33 + 4.0 + 13.68}]
+set d_rh [expr {$d_out + 14.3}]
+set d_rb [expr {$d_rh + 2.0}]
 set edge 80.5
 
 # input pair, folded cascode and the bias rows
@@ -238,16 +242,15 @@ foreach half {p n} s {-1 1} {
     lassign [lindex $levels(m1$half,source$half) 0] y_source tw_source
     lassign [lindex $levels(m1$half,fold$half) 0] y_fold tw_fold
     lassign [lindex $levels(m1$half,gate$half) 0] y_gate tw_gate
-    lassign [lindex $levels(m2$half,drain$half) 0] y_drain tw_drain
     set source_low [expr {$y_source - $tw_source / 2.0}]
     set source_high [expr {$y_source + $tw_source / 2.0}]
     set fold_low [expr {$y_fold - $tw_fold / 2.0}]
     set fold_high [expr {$y_fold + $tw_fold / 2.0}]
     set gate_low [expr {$y_gate - $tw_gate / 2.0}]
     set gate_high [expr {$y_gate + $tw_gate / 2.0}]
-    set m1_inner [expr {$cx1 - 10.16}]
-    set m1_outer [expr {$cx1 + 10.16}]
-    set m2_outer [expr {$cx2 + 8.12}]
+    set m1_inner [expr {$cx1 - $ring1}]
+    set m1_outer [expr {$cx1 + $ring1}]
+    set m2_outer [expr {$cx2 + $ring2}]
 
     # fold node across the gap between the rows, out to its pin below
     mrect metal3 $m2_outer $fold_low $m1_inner $fold_high
@@ -261,7 +264,7 @@ foreach half {p n} s {-1 1} {
     mrect metal6 [expr {$cx1 - 9.3}] -8.0 [expr {$cx1 + 8.7}] $source_high
     mpin source$half metal6 [expr {$cx1 - 9.3}] -8.0 [expr {$cx1 + 8.7}] -4.0
 
-    # cascode drain to its pad and up to the output capacitor
+    # cascode drain to its pad and up to the output capacitor, on the level of the source track
     block [expr {$cx2 - 6.22}] [expr {$source_low + 0.1}] [expr {$cx2 + 6.22}] [expr {$source_high - 0.1}] 3 6
     mrect metal6 [expr {$cx2 - 7.12}] -8.0 [expr {$cx2 + 7.28}] $source_high
     mrect metal6 [expr {$d_out - 9.0}] 0.0 [expr {$d_out - 3.0}] [expr {$yc0 - 10.0}]
@@ -278,7 +281,6 @@ foreach half {p n} s {-1 1} {
     mrect metal6 [expr {$m1_outer + 0.25}] [expr {$y_cex - 5.8}] [expr {$d_cex + 5.8}] [expr {$gate_high + 0.8}]
     mpin gate$half metal6 [expr {$d_cex - 4.0}] [expr {$y_cex - 4.0}] [expr {$d_cex + 4.0}] [expr {$y_cex + 4.0}]
 
-    # ring ties and the risers of the pair and the cascode
     # The rings tie up from their top sides, clear of the source and drain
     # straps that fill Metal4 over the lower tracks.
     lassign $box(m1$half) top

@@ -336,7 +336,6 @@ foreach half {p n} s {-1 1} {
     stack [at $d_rb] [expr {$cy + 9.74}] 2 5
     mrect metal5 [expr {$d_rb - 0.2}] [expr {$cy + 9.54}] [expr {$d_in - 13.0}] [expr {$cy + 9.94}]
 }
-set side 1
 
 # bias capacitors in the middle column: cbn above the channel, cbp above it
 place [dict get $defs {cap 26}] CBN 0 $yc0

@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
-DRAWN := tia dac comparator
+DRAWN := tia dac comparator mixer
 MERGED := $(DRAWN:%=build/extracted/merged/%.spice)
 
 .PHONY: all install build netlists layout merged test pytest signoff chain review-runs crossings plots channel-header clean

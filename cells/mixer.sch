@@ -35,27 +35,3 @@ C {lab_pin.sym} 580 0 0 0 {name=l21 sig_type=std_logic lab=lon}
 C {lab_pin.sym} 620 30 0 0 {name=l22 sig_type=std_logic lab=bbp}
 C {lab_pin.sym} 620 0 0 0 {name=l23 sig_type=std_logic lab=vss}
 T {r_on 80 ohm at ss_cold} 630 -45 0 0 0.2 0.2 {}
-C {capa.sym} 0 200 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 0 170 0 0 {name=l24 sig_type=std_logic lab=rfp}
-C {lab_pin.sym} 0 230 0 0 {name=l25 sig_type=std_logic lab=vss}
-T {wire load estimate} 30 155 0 0 0.2 0.2 {}
-C {capa.sym} 100 200 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 100 170 0 0 {name=l26 sig_type=std_logic lab=rfn}
-C {lab_pin.sym} 100 230 0 0 {name=l27 sig_type=std_logic lab=vss}
-T {wire load estimate} 130 155 0 0 0.2 0.2 {}
-C {capa.sym} 200 200 0 0 {name=CW3 m=1 value=20f}
-C {lab_pin.sym} 200 170 0 0 {name=l28 sig_type=std_logic lab=lop}
-C {lab_pin.sym} 200 230 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {wire load estimate} 230 155 0 0 0.2 0.2 {}
-C {capa.sym} 300 200 0 0 {name=CW4 m=1 value=20f}
-C {lab_pin.sym} 300 170 0 0 {name=l30 sig_type=std_logic lab=lon}
-C {lab_pin.sym} 300 230 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {wire load estimate} 330 155 0 0 0.2 0.2 {}
-C {capa.sym} 400 200 0 0 {name=CW5 m=1 value=5f}
-C {lab_pin.sym} 400 170 0 0 {name=l32 sig_type=std_logic lab=bbp}
-C {lab_pin.sym} 400 230 0 0 {name=l33 sig_type=std_logic lab=vss}
-T {wire load estimate} 430 155 0 0 0.2 0.2 {}
-C {capa.sym} 500 200 0 0 {name=CW6 m=1 value=5f}
-C {lab_pin.sym} 500 170 0 0 {name=l34 sig_type=std_logic lab=bbn}
-C {lab_pin.sym} 500 230 0 0 {name=l35 sig_type=std_logic lab=vss}
-T {wire load estimate} 530 155 0 0 0.2 0.2 {}

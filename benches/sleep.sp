@@ -1,5 +1,8 @@
 olarx power-down current with the routed trim logic, clock running and held
-.param supply_start=1 supply_ramp=1n en_edge=1n
+* Each run starts from a supply ramp, since the operating point at full supply with every block off
+* fails with the drawn bias, and the transient that ngspice then starts from leaves the logic's
+* latches at mid-rail, where they draw tens of uA that no chip would.
+.param supply_start=0 supply_ramp=100n en_edge=1n
 .param en_start=10u lo_start=10u incident=0 f_rf=5.205g f_lo=5.2g
 .include benches/receiver_routed.inc
 

@@ -120,6 +120,11 @@ def merge(text):
         elif is_transistor(fields):
             device = Transistor(line)
             counts[cell][0] += 1
+            # Magic gives a dummy whose drain, gate and source are one net the whole diffusion of
+            # that net, which its neighbours already carry. LVS drops such a dummy, and so does the
+            # merge, since the doubled junction left the bias's power-down operating point at nan.
+            if device.drain == device.gate == device.source:
+                continue
             key = device.key()
             if key in devices:
                 devices[key].absorb(device)

@@ -38,6 +38,14 @@ def test_alternating_fingers_merge_into_one_device():
         assert name not in devices
 
 
+def test_shorted_dummies_leave_and_others_stay():
+    _, devices, counts = merged("fingers_dummy.spice")
+    assert counts == {"row": [5, 2]}
+    assert "X0" not in devices and "X3" not in devices
+    assert devices["X1"].fingers == 2
+    assert devices["X4"].gate == "vss"
+
+
 def test_diffusion_follows_the_terminal_in_either_orientation():
     _, devices, _ = merged("fingers_pair.spice")
     pair = devices["X4"]

@@ -86,7 +86,7 @@ crossings: build
 
 # curves and layouts of the datasheet, from the folders of the last signoff run and build
 PYTHON_EXE ?= python3
-LAYOUT_WIDTH := tia:700 dac:1000 comparator:700
+LAYOUT_WIDTH := tia:700 dac:1000 comparator:700 lna:900 mixer:700 bias:700
 plots:
 	$(PYTHON) doc/plots.py build/signoff/olarx/spec
 	@for item in $(LAYOUT_WIDTH); do cell=$${item%%:*}; \

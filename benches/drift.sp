@@ -5,6 +5,10 @@ olarx output drift at a fixed code between the first and the last decision of th
 .include benches/lo.inc
 .include benches/rf_source.inc
 
+* Gear stopped on a too small step at vocm during the drawn bias's start-up in one sample at
+* ss_cold, and trapezoidal integration passes it at the same tolerance.
+.options method=trap
+
 vdd vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 vground vss 0 0
 ven en_source 0 pwl(0 0 {en_start} 0 {en_start+en_edge} {vdd})

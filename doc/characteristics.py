@@ -64,6 +64,12 @@ ENTRIES = [
      "6 max", "drawn cell"),
     ("Comparator offset without mismatch, drawn cell alone", "five corners", "comparator",
      ["comparator_systematic_offset"], "mV", "0.5 max", "drawn cell"),
+    ("LNA noise figure, drawn core alone", "five corners, coils and mixer load", "lna", ["lna_nf_drawn"], "dB",
+     "5 max", "drawn cell"),
+    ("Mixer switch on-resistance, drawn cell alone", "five corners, LO high", "mixer", ["mixer_on_resistance"],
+     "ohm", "80 max", "drawn cell"),
+    ("Bias start-up, drawn cell alone", "five corners", "bias", ["bias_startup_drawn"], "ns", "300 max",
+     "drawn cell"),
 ]
 
 

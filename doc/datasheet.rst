@@ -98,10 +98,11 @@ ff. Rows that name samples add the fixed-seed mismatch samples of those runs. Mi
 taken over every corner and sample of the row, and typ is the tt value without mismatch where the
 row has one. Offsets are given as magnitudes.
 
-The source column says which netlist made each figure. *Extracted* means the receiver with the
-TIA, DAC and comparator of both channels from their drawn layout, extracted with wiring
-capacitance, and the LNA, the mixers, the bias and the logic's buffers as schematics, which are
-never drawn. *Drawn cell* is the cell alone in its own configuration. *Model* is the Python model,
+The source column says which netlist made each figure. *Extracted* means the receiver with every
+analog cell from its drawn layout, extracted with wiring capacitance: the bias, the LNA core, and
+the mixer, TIA, DAC and comparator of both channels. The coils are SPICE models outside the drawn
+core, and the logic's buffers stay schematics. *Drawn cell* is the cell alone in its own
+configuration. *Model* is the Python model,
 whose parameters come from block runs of the same netlist at the same corner. *Model estimate*
 marks the receiver noise figure, which ngspice cannot simulate on the switching mixers, so the
 model combines noise analyses of the blocks with the mixers' measured conversion and baseband

@@ -322,3 +322,58 @@ output_mv_16, the block run found no such figure, and the model bench failed the
 missing its gain row, so the fault was not counted as caught (CI run of commit bdce25c). The runner now keeps the two
 streams in separate files and checks both for errors, and the faulted model reads 17.5 to 20.1 dB
 over the corners in the CI run of 8af23e8.
+
+Dummies of the drawn bias kept by LVS
+-------------------------------------
+
+The first drawing of the bias had MN2's dummy fingers with their gates on vss and MP1's on vdd,
+while their outer strips shared the diffusion of an active device. LVS drops a dummy only when its
+drain, gate and source are one net, so each stayed in as an extra device and the match failed.
+Each dummy's gate now sits on the net of the strip it shares (src or ng).
+
+Drawn bias off the manufacturing grid
+-------------------------------------
+
+A riser at a coordinate of 2.5 nm made Magic round its 0.2 um via3 below the minimum and drop it,
+which left oks open in LVS. Risers now snap to a 50 nm grid. ROK's units at 29.065 um put the
+EXTBlock markers off the 5 nm grid and gave 14 Rppd.d errors. The units are 29.06 um, which keeps
+the total within 0.02%.
+
+Reference resistor drawn at the wrong length
+--------------------------------------------
+
+RS was first drawn at ROK's unit length of 29.06 um in place of its own 29 um. LVS passed, since it
+does not compare resistor bodies, and the difference showed only in the extracted netlist. RS is now
+drawn at 29 um, and the extracted lengths of every resistor were read against the schematic.
+
+Stale GDS judged after a script error
+-------------------------------------
+
+Magic exits 0 after an error in a layout script, so the last run's GDS stayed in build/layout, the
+Makefile's check for a written file passed, and one DRC and LVS run judged a layout that the script
+no longer drew. The layout rule now deletes the GDS before Magic runs.
+
+Mixer dummies that doubled the switch nodes' junctions
+-------------------------------------------------------
+
+The first mixer row had dummy fingers between the switches, first with their gates on vss, which
+LVS kept as four extra devices, and then with each gate on its own strips. Magic then gave each
+shorted dummy the whole diffusion of its node: rfp, rfn and bbp each read 31.5 um2 and 202 um of
+perimeter against about 18 um2 drawn, which would have nearly doubled the switch nodes' junction
+capacitance in every receiver run. The row is now four 11-finger segments with the minimum
+diffusion gap at each empty place and no dummies, which keeps every finger on one pitch and each
+switch's centroid on the axis.
+
+Power-down operating point lost with the drawn bias
+---------------------------------------------------
+
+With the drawn bias in the receiver the sleep bench read 112 uA at tt and 85 C against 0.84 uA
+before (sleep bench at tt, outside CI). A deck that split the supply by block put 26 uA in the logic
+and 29 uA in each channel. The operating point at full supply with en low failed in ngspice (gmin
+and source stepping both ended on nan at the bias's ng node), and the transient that ngspice then
+starts from left the logic's latches at mid-rail. The nan came from the shorted dummies at the ends
+of the bias's mirror rows, which Magic had given the lumped diffusion of src and ng. The finger
+merge now drops every shorted dummy, as LVS does, which also removes the same doubled junctions
+from the TIA's and comparator's tails. The operating point still fails at other nodes, so the sleep
+bench now starts each run from a 100 ns supply ramp, as a chip powers up, and reads 0.84 uA at tt
+and 3.76 uA at ff_cold and 85 C (runs outside CI on commit 9db8420).

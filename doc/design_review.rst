@@ -269,13 +269,55 @@ the README names.
        pumps part of its channel charge from one baseband terminal to the other at every LO edge
        when its threshold is mismatched.
      - medium
-     - Open. The mixer cell's sizing and layout are still to be done, and the model leaves this
-       offset out.
+     - Open. The mixer is drawn with its four switches as one common-centroid row, which removes
+       any systematic share from the wiring but leaves the threshold mismatch of the 44 um by
+       0.13 um switches as it was. The model leaves this offset out.
      - Review deck mixer_dc, the mixers with the LO running and the baseband terminals held, 16
        samples at tt.
-     - Open. 2.18 mV sigma on the I output and 1.41 mV on the Q output over 16 samples at tt,
-       against about 1.2 mV sigma that the TIAs' 0.31 mV of input offset gives through the change
-       of noise gain and the coupling at tt. The row of 12 mV holds.
+     - Open. 2.18 mV sigma on the I output and 1.41 mV on the Q output over 16 samples at tt with
+       the schematic mixers, against about 1.2 mV sigma that the TIAs' 0.31 mV of input offset
+       gives through the change of noise gain and the coupling at tt. With every cell drawn the
+       receive bench's worse channel reads 0.26 to 8.79 mV over its 16 samples in CI, with a sigma
+       of 2.26 mV on I and 3.22 mV on Q. The row of 12 mV holds.
+
+Findings of the drawn front end
+-------------------------------
+
+Drawing the LNA core, the mixer and the bias, and running the receiver on their extraction, found
+the cases below. Each is in `doc/failures.rst` with its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - Fix
+     - Test or run
+   * - With the drawn bias the power-down operating point failed on nan, and the sleep bench read
+       112 uA at tt and 85 C from logic latches left at mid-rail.
+     - The finger merge drops shorted dummies, whose lumped diffusion caused the nan, and the
+       sleep bench starts from a supply ramp.
+     - Sleep bench, 3.77 uA at ff_cold and 85 C in CI.
+   * - Gear integration stopped at vocm during the drawn bias's start-up in one drift sample at
+       ss_cold, so the drift row had no figure.
+     - The drift deck integrates with trapezoids at the same tolerance.
+     - Drift bench, 32 samples, at most 0.0007 mV in CI.
+   * - Shorted dummies between the mixer's switches took the whole diffusion of rfp, rfn and bbp
+       in the extraction, nearly doubling their junction capacitance.
+     - The mixer row has no dummies, four 11-finger segments with minimum diffusion gaps.
+     - Mixer configuration, SIGNOFF PASS in CI.
+   * - The mixer's gate load is 119 to 130 fF per LO phase drawn, against about 100 fF in the
+       plan, since the LO lines add 25 to 31 fF.
+     - None. The LO lines run mirrored and narrow over the gates. The switches' on-resistance
+       (64.6 ohm at ss_cold against 80 ohm) would allow narrower switches, which was not tried.
+     - Switch bench, printed at five corners.
+   * - LVS does not compare resistor bodies, so the bias's RS drawn at 29.06 um in place of 29 um
+       passed.
+     - RS drawn at its own length, read in the extracted netlist.
+     - Bias configuration, extracted netlist.
+   * - Magic exits 0 after an error in a layout script, so a stale GDS was judged once.
+     - The layout rule deletes the GDS before Magic runs.
+     - Every layout build.
 
 Departures from the plan
 ------------------------

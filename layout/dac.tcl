@@ -1,17 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 begin dac
 
-# the generator centres a device's box on its origin, so the channel sits 0.095 um
-# off the origin, away from the side that carries the gate contact
-proc place {def name x y {flip ""}} {
-    if {$flip eq ""} {
-        getcell $def child 0 0 parent [num $x] [num $y]
-    } else {
-        getcell $def $flip child 0 0 parent [num $x] [num $y]
-    }
-    identify $name
-}
-
 # device cells
 set unit [generate sg13_lv_pmos w 1 l 3 nf 1 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set dummy [generate sg13_lv_pmos w 1 l 3 nf 1 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]

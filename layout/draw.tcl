@@ -69,6 +69,17 @@ proc generate {device args} {
     return $def
 }
 
+# The generator centres a device's box on its origin, so the channel sits 0.095 um
+# off the origin, away from the side that carries the gate contact.
+proc place {def name x y {flip ""}} {
+    if {$flip eq ""} {
+        getcell $def child 0 0 parent [num $x] [num $y]
+    } else {
+        getcell $def $flip child 0 0 parent [num $x] [num $y]
+    }
+    identify $name
+}
+
 proc gds_record {type data} {
     return [binary format SuSu [expr {[string length $data] + 4}] $type]$data
 }

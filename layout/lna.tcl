@@ -1,11 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 begin lna
 
-proc place {def name x y} {
-    getcell $def child 0 0 parent [num $x] [num $y]
-    identify $name
-}
-
 proc track_width {net} {
     switch -regexp -- $net {
         {^(source|drain)[pn]$} { return 3.0 }

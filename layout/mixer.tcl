@@ -1,11 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 begin mixer
 
-proc place {def name x y} {
-    getcell $def child 0 0 parent [num $x] [num $y]
-    identify $name
-}
-
 # The quad is one row of 47 finger places on one pitch, in four segments of 11
 # fingers. With 11 fingers each, no unbroken order puts every switch's
 # centroid on the axis, so the places at the axis and 12 places either side of

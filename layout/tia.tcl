@@ -1,11 +1,6 @@
 source [file join [file dirname [info script]] draw.tcl]
 begin tia
 
-proc place {def name x y} {
-    getcell $def child 0 0 parent [num $x] [num $y]
-    identify $name
-}
-
 proc track_width {net} {
     if {$net in {vdd vss}} { return 2.0 }
     return 0.4

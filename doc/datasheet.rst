@@ -191,7 +191,7 @@ offset while receiving in the electrical characteristics is measured that way.
 Curves
 ------
 
-The curves are drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 8af23e8, and
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 916b16e, and
 the layouts from the GDS of the same build.
 
 .. figure:: front_end.png

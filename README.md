@@ -33,7 +33,7 @@ datasheet is `doc/datasheet.rst`.
 ## Results
 
 Every figure below comes from one CI run, `bash .ci/run` in a fresh clone with an empty HOME,
-which runs `make test` on commit 08eaae7 and ends SIGNOFF PASS on all seven configurations. Every
+which runs `make test` on commit 916b16e and ends SIGNOFF PASS on all seven configurations. Every
 analog cell is drawn in Magic and simulated from its extraction with wiring capacitance: the bias,
 the LNA core, and the mixer, TIA, DAC and comparator of both channels. The coils are SPICE models
 outside the drawn core, and the logic's buffers stay schematics.
@@ -47,27 +47,27 @@ the logic's buffers in those decks are schematics, and every other row of the re
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | from |
 |---|---|---|---|---|---|---|
-| conversion gain, lower of I and Q (dB) | at least 20 dB | 28.9 | 28.3 | 27.4 | 29.1 | transistors |
-| conversion gain (dB) | at least 20 dB | 29.3 | 28.9 | 28.0 | 29.3 | model |
-| model less transistor conversion gain (dB) | at most 1 dB | 0.33 | 0.53 | 0.70 | 0.20 | model and transistors |
-| mean output while converting, worse of I and Q (mV) | at most 12 mV | 0.16 | 0.21 | 0.19 | 0.17 | transistors |
-| active power (mW) | at most 16 mW | 11.7 |  |  |  | transistors |
-| LNA noise figure at 5.2 GHz (dB) | at most 5 dB | 2.92 | 3.83 | 3.20 | 2.25 | small-signal, .noise |
-| receiver noise figure while receiving, 5 MHz IF (dB) | | 4.31 | 5.35 | 4.48 | 3.58 | model estimate |
-| receiver noise figure while receiving, 312.5 kHz IF (dB) | | 4.95 | 5.82 | 4.91 | 4.32 | model estimate |
-| worst S11, 5.15 to 5.35 GHz (dB) | at most -8 dB | -27.2 | -19.3 | -17.8 | -18.1 | small-signal |
-| residual offset after trim (mV) | at most 12 mV | 0.0037 | 0.010 | 0.013 | 0.0015 | transistors |
-| offset before trim (mV) | reported | 3.03 | 3.00 | 2.06 | 3.13 | transistors |
-| final code from the end of its range (LSB) | at least 1 LSB | 31 | 31 | 31 | 31 | transistors |
-| enable to ready (us) | at most 2 us | 1.29 | 1.29 | 1.29 | 1.29 | transistors |
-| power-down current, routed logic (uA) | at most 10 uA |  |  |  | 3.77 (85 C) | transistors |
-| TIA differential phase margin (deg) | at least 45 deg | 65.0 | 64.0 | 61.4 | 64.9 | small-signal |
-| TIA common-mode phase margin (deg) | at least 45 deg | 69.2 | 70.7 | 72.9 | 65.5 | small-signal |
-| baseband bandwidth into 2 pF (MHz) | at least 10 MHz | 25.0 | 20.0 | 20.7 | 31.6 | small-signal |
-| bias start-up to 2% (ns) | at most 300 ns | 106 | 131 | 136 | 85.0 | transistors |
-| ready after a supply ramp with en high (us) | at most 2 us |  |  | 1.00 |  | transistors |
-| residual offset after that ramp (mV) | at most 12 mV |  |  | 0.013 |  | transistors |
-| output common mode after that ramp (V) | 0.3 to 0.4 V |  |  | 0.347 |  | transistors |
+| conversion gain, lower of I and Q (dB) | at least 20 dB | 28.9 | 28.3 | 27.4 | 29.1 | transistors, extracted |
+| conversion gain (dB) | at least 20 dB | 29.3 | 28.9 | 28.0 | 29.3 | model, extracted blocks |
+| model less transistor conversion gain (dB) | at most 1 dB | 0.33 | 0.53 | 0.70 | 0.20 | model and transistors, extracted |
+| mean output while converting, worse of I and Q (mV) | at most 12 mV | 0.16 | 0.21 | 0.19 | 0.17 | transistors, extracted |
+| active power (mW) | at most 16 mW | 11.7 |  |  |  | transistors, extracted |
+| LNA noise figure at 5.2 GHz (dB) | at most 5 dB | 2.92 | 3.83 | 3.20 | 2.25 | small-signal .noise, extracted |
+| receiver noise figure while receiving, 5 MHz IF (dB) | | 4.31 | 5.35 | 4.48 | 3.58 | model estimate, extracted blocks |
+| receiver noise figure while receiving, 312.5 kHz IF (dB) | | 4.95 | 5.82 | 4.91 | 4.32 | model estimate, extracted blocks |
+| worst S11, 5.15 to 5.35 GHz (dB) | at most -8 dB | -27.2 | -19.3 | -17.8 | -18.1 | small-signal, extracted |
+| residual offset after trim (mV) | at most 12 mV | 0.0037 | 0.010 | 0.013 | 0.0015 | transistors, extracted |
+| offset before trim (mV) | reported | 3.03 | 3.00 | 2.06 | 3.13 | transistors, extracted |
+| final code from the end of its range (LSB) | at least 1 LSB | 31 | 31 | 31 | 31 | transistors, extracted |
+| enable to ready (us) | at most 2 us | 1.29 | 1.29 | 1.29 | 1.29 | transistors, extracted |
+| power-down current, routed logic (uA) | at most 10 uA |  |  |  | 3.77 (85 C) | transistors, extracted |
+| TIA differential phase margin (deg) | at least 45 deg | 65.0 | 64.0 | 61.4 | 64.9 | small-signal, extracted |
+| TIA common-mode phase margin (deg) | at least 45 deg | 69.2 | 70.7 | 72.9 | 65.5 | small-signal, extracted |
+| baseband bandwidth into 2 pF (MHz) | at least 10 MHz | 25.0 | 20.0 | 20.7 | 31.6 | small-signal, extracted |
+| bias start-up to 2% (ns) | at most 300 ns | 106 | 131 | 136 | 85.0 | transistors, extracted |
+| ready after a supply ramp with en high (us) | at most 2 us |  |  | 1.00 |  | transistors, extracted |
+| residual offset after that ramp (mV) | at most 12 mV |  |  | 0.013 |  | transistors, extracted |
+| output common mode after that ramp (V) | 0.3 to 0.4 V |  |  | 0.347 |  | transistors, extracted |
 
 Without mismatch, the offset before trim is the systematic one of the DAC's mid-scale code and
 the drawn cells, and the search leaves at most half a DAC step plus the drawn comparator's own
@@ -107,6 +107,24 @@ leaves out. The drawn mixer places its four switches as one common-centroid row,
 extraction shows with the two LO phases loading the rf nodes alike, but it does not change the
 switches' threshold mismatch, which sets that offset. The design review lists it as R25, still
 open.
+
+### I/Q balance
+
+The review bench balance runs the agreement bench's transistor conversion of the whole receiver
+without its trim logic, with every cell drawn and extracted and both channels at mid-scale code,
+for 8 mismatch samples at tt (`make review-runs`, outside CI, on the circuit of commit 916b16e).
+Each sample's I and Q outputs are correlated with the 5 MHz tone over one IF period after 100 ns
+of settling.
+
+| figure | 8 samples at tt |
+|---|---|
+| conversion gain, I (dB) | 28.4 to 29.1 |
+| conversion gain, Q (dB) | 28.4 to 29.2 |
+| amplitude imbalance, Q over I (dB) | -0.020 to +0.071, sigma 0.029 |
+| phase error from 90 degrees (deg) | -0.21 to +0.21, sigma 0.16 |
+
+The LO phases in the benches are ideal, so these figures hold only the receiver's own imbalance,
+from the mismatch of the drawn mixers, TIAs and LNA and from their wiring.
 
 ### Model and agreement
 
@@ -149,11 +167,15 @@ opens and ready closes.
 
 The whole-circuit decks that run the trim logic in d_cosim set ngspice's trtol to 7 in place of
 the 1 that its XSPICE devices impose, after a comparison with and without it that each deck
-records. In the same run the chain deck took 625 to 690 s of ngspice analysis time per corner, the
-wake deck 20 to 50 s per run over its 84 runs, the receive deck 177 to 214 s per sample and the
-drift deck 5 to 9 s, on a machine that ran eight ngspice processes on its 8 cores for most of the
-run. The whole of `.ci/run` took 1,674 s. A later run on commit 344988e, whose circuit and
-figures are the same, took 1,779 s, so CI keeps little room under its 30 minutes.
+records. In the same run, with all six cells extracted, the chain deck took 602 to 649 s of ngspice
+analysis time per corner, the wake deck 24 to 47 s per run over its 84 runs, the receive deck 169
+to 274 s per sample and the drift deck 5 to 6 s, on a machine that ran eight ngspice processes on
+its 8 cores for most of the run. The whole of `.ci/run` took 1,798 s of wall time and 12,230 s
+(204 CPU minutes) of user and system time, measured with /usr/bin/time over the run. The wall
+time meets the 30 minutes only just, and the CPU time misses the 200 CPU minutes that would let
+CI finish within 120 minutes on a 2-core machine. The receive deck (54 CPU minutes), the chain
+(42), the wake deck (41) and the comparator's 85 offset searches are the largest items, and no
+saving was made in them yet.
 
 ![wake-up and trim at tt](doc/wake_tt.png)
 

@@ -226,8 +226,9 @@ mixer's four switches form one row of 44 fingers in four segments whose centroid
 cell's axis, with the rf and baseband tracks nested below the row and the LO tracks above it, so
 that each LO line loads rfp and rfn alike (0.43 and 0.44 fF) and both mixers of the receiver see
 the same wiring. The drawn mixer's gate load is 119 to 130 fF per LO phase over the corners
-(switch bench, printed without a row), against about 100 fF in the plan, since the LO lines add
-25 to 31 fF. The bias's core pair and mirrors are common-centroid with dummy fingers, its
+(switch bench, printed without a row), against about 100 fF in the plan. The switches alone give
+88 to 104 fF (the same bench on the schematic, outside CI, on the mixer of commit 916b16e), so the
+LO lines add 25 to 31 fF. The bias's core pair and mirrors are common-centroid with dummy fingers, its
 resistors form one group of 1 um units with dummies at each row's ends, and each output mirror
 sits above the pin of the block that it feeds. The TIA's input pair is 480 um by 1 um and its
 first-stage loads 20 um by 2.5 um, so that its input-referred offset is small against the noise

@@ -14,9 +14,9 @@ xlsn sourcen vss vss coil l=0.9n q=10
 xlbp vdd foldp vss coil l=4n q=10
 xlbn vdd foldn vss coil l=4n q=10
 
-* output tanks, the dc path of m2, resonant with the drain's capacitance near 5.25 ghz. A tank that
-* is not real at the lo divides the current between the lna and the mixers differently on the two
-* sidebands, which tilted the gain across the channel with 3 nh.
-xldp drainp vss vss coil l=7n q=10
-xldn drainn vss vss coil l=7n q=10
+* output tanks, the dc path of m2. A tank resonant at the lo (7 nh) raised the running mixers'
+* noise gain from 3.5 to 6.0 and the coupling between the channels from 0.05 to 4.4, since the
+* rf nodes then carry charge from one channel's switches to the other's, so it stays inductive.
+xldp drainp vss vss coil l=3n q=10
+xldn drainn vss vss coil l=3n q=10
 .ends

@@ -69,7 +69,8 @@ review-runs: build
 	signoff sim benches/review/review.toml tia_offset --corner tt --samples 16 -j 2 --out build/review/tia_offset
 	signoff sim benches/review/review.toml mixer_dc --corner tt --samples 16 -j 2 --out build/review/mixer_dc
 	signoff sim benches/review/review.toml balance --corner tt --samples 8 -j 2 --out build/review/balance \
-		--at f_rf=5.205g --at f_lo=5.2g --at incident=2m --at lo_start=1n
+		--at f_rf=5.205g --at f_lo=5.2g --at incident=2m --at lo_start=1n \
+		--at lower_incident=0 --at f_lower=5.19g
 
 # each block's shortest bench once at the crossings of the specification's ranges, kept out of ci
 CROSSINGS := ss_cold ff_hot ss_cold_bcs ff_hot_wcs

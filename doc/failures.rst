@@ -377,3 +377,29 @@ merge now drops every shorted dummy, as LVS does, which also removes the same do
 from the TIA's and comparator's tails. The operating point still fails at other nodes, so the sleep
 bench now starts each run from a 100 ns supply ramp, as a chip powers up, and reads 0.84 uA at tt
 and 3.76 uA at ff_cold and 85 C (runs outside CI on commit 9db8420).
+
+Output tank resonant at the LO
+------------------------------
+
+The LNA's output tanks of 3 nH resonate with the drain near 9 GHz, so the LNA's output impedance
+at 5.2 GHz is inductive, 55 + j259 ohm at tt. Retuned to 7 nH, it resonates near 5.25 GHz and is
+real at about 2.5 kohm, which was meant to give both sidebands the same current division. The
+model bench at tt (outside CI, circuit of commit b3b147c) then read a noise gain while receiving of
+6.0 in place of 3.5 and a coupling between the channels of 4.4 in place of 0.05, since the
+high-impedance rf nodes carry the charge of one channel's switches into the other's. The
+receiver's model noise figure rose from 4.4 to 7.3 dB and its sigma while receiving from 3.8 to
+5.0 mV, and the transistors' conversion fell to 28.0 dB on the upper sideband and 24.9 dB on the
+lower (agreement bench at tt). The tanks are back at 3 nH.
+
+Mixer block counted the TIA input's circulating current
+--------------------------------------------------------
+
+The model's mixer block loads each baseband terminal with the TIA's input impedance as a series
+resistor and inductor, with the TIA's RF bypass capacitance beside them, and read the baseband
+current in the series branch alone. The inductive branch and the capacitor circulate current
+between them, so that branch carries more than the mixer delivers, while the TIA's transimpedance
+is taken against the whole current into its input. The model read 0.3 dB high at 5 MHz and, once
+it carried a lower-sideband tone, 1.5 dB high at 10 MHz (agreement bench at tt outside CI, circuit
+of commit b3b147c). This was also most of the 0.70 dB by which the model read high at ss_cold in
+CI, where the TIA's loop gain is lowest and its input most inductive. The block now senses the
+whole current into each input.

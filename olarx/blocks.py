@@ -7,11 +7,12 @@ import numpy as np
 
 from olarx.fingers import NetlistError, number
 from olarx.model import Device, interpolate, lna_current
-from olarx.spectrum import tone_amplitude
+from olarx.spectrum import tone_phasor
 from olarx.waves import MeasurementError, column, read_table, window_mean
 
 TONE = 5.205e9
 LO = 5.2e9
+LOWER_TONE = 5.19e9
 INCIDENT = 2e-3
 SETTLE = 100e-9
 RECORD = 200e-9
@@ -24,6 +25,10 @@ RECEIVE_LO_START = 0.2e-9
 RECEIVE_SETTLE = 1.5e-9
 RECEIVE_PERIODS = 4
 RECEIVE_MAX_STEP = 2e-12
+
+# mixers' own offset while receiving: fixed-seed mismatch samples of the kit's sections that have them
+MIXER_OFFSET_SAMPLES = 16
+MISMATCH_SECTIONS = ("mos", "res", "cap", "hbt")
 
 # the lowest wlan subcarrier, where the tia's flicker noise counts
 LOW_INTERMEDIATE = 312.5e3
@@ -108,9 +113,9 @@ class Runner:
     def path(self, name):
         return os.path.join(self.folder, name)
 
-    def run(self, name, body, parameters=None, netlist=True):
+    def run(self, name, body, parameters=None, netlist=True, header=None):
         """Write a deck around one block deck or body, run it, and return its log."""
-        lines = [f"olarx model block {name}", f".include {self.header}"]
+        lines = [f"olarx model block {name}", f".include {header or self.header}"]
         if netlist:
             lines.append(f".include {self.netlist}")
         for key, value in (parameters or {}).items():
@@ -139,6 +144,24 @@ class Runner:
 
     def table(self, name, axis, least=2):
         return read_table(self.path(name), axis, least)
+
+    def mismatch_header(self, seed):
+        """The corner's header with the kit's mismatch sections and another seed."""
+        lines = open(self.header).read().splitlines()
+        seeded = 0
+        for index, line in enumerate(lines):
+            words = line.split()
+            if len(words) == 3 and words[0].lower() == ".lib" and words[2].split("_")[0] in MISMATCH_SECTIONS:
+                lines[index] = f"{words[0]} {words[1]} {words[2]}_mismatch"
+            elif re.match(r"\.option\s.*\bseed=\d+", line):
+                lines[index] = re.sub(r"\bseed=\d+", f"seed={seed}", line)
+                seeded += 1
+        if seeded != 1:
+            raise MeasurementError(f"{self.header} has {seeded} seed options, not one")
+        path = self.path(f"header_seed_{seed}.spice")
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return path
 
 
 def complex_column(table, name):
@@ -198,8 +221,15 @@ def parallel_network(impedance_1, frequency_1, impedance_3, frequency_3):
     return 1 / y1.real, 1 / inverse_inductance, capacitance
 
 
+def network_admittance(network, frequency):
+    omega = 2 * np.pi * frequency
+    return (1 / network["source_r"] + 1 / (1j * omega * network["source_l"])
+            + 1j * omega * network["source_c"])
+
+
 def mixer_block(runner, blocks):
-    """Both mixers switching between the lna's norton network and the tias' input impedance."""
+    """Both mixers switching between the lna's norton network and the tias' input impedance, with
+    an upper and a lower sideband tone at two intermediate frequencies."""
     intermediate = abs(TONE - LO)
     source_r, source_l, source_c = parallel_network(
         interpolate(blocks["rf_frequency"], blocks["output_impedance"], TONE), TONE,
@@ -210,19 +240,32 @@ def mixer_block(runner, blocks):
     bypass = -1 / (2 * np.pi * blocks["rf_input_frequency"] * (blocks["rf_input_impedance"] / 2).imag)
     if bypass <= 0:
         raise MeasurementError("the tia inputs are not capacitive at the lo frequency")
-    source_current = abs(lna_current(blocks, TONE)) * INCIDENT
+    currents = {"upper": abs(lna_current(blocks, TONE)) * INCIDENT,
+                "lower": abs(lna_current(blocks, LOWER_TONE)) * INCIDENT}
     parameters = {
-        "f_rf": TONE, "f_lo": LO, "lo_start": LO_START, "source_current": source_current,
+        "f_rf": TONE, "f_lower": LOWER_TONE, "f_lo": LO, "lo_start": LO_START,
+        "source_current": currents["upper"], "lower_current": currents["lower"],
         "source_r": source_r, "source_l": source_l, "source_c": source_c, "hold_r": 1e6,
         "baseband_r": side.real, "baseband_l": max(side.imag / (2 * np.pi * intermediate), 1e-12),
         "baseband_c": bypass, "input_cm": blocks["input_cm_v"],
     }
     runner.run("mixer", "benches/model/mixer.sp", parameters)
     table = runner.table("mixer.txt", "time")
+    time_axis = column(table, "time")
     start = LO_START + SETTLE
-    shares = [tone_amplitude(column(table, "time"), column(table, name), intermediate, start, start + RECORD)
-              / source_current for name in ("baseband_i", "baseband_q")]
-    blocks["mixer_conversion"] = min(shares)
+    stop = start + RECORD
+
+    # each source is a sine from lo_start into rfp, and the network takes its share of the rf voltage
+    for name, tone in (("upper", TONE), ("lower", LOWER_TONE)):
+        drive = currents[name] * np.exp(-1j * (np.pi / 2 + 2 * np.pi * tone * LO_START))
+        voltage = tone_phasor(time_axis, column(table, "rf"), tone, start, stop)
+        into_mixers = drive - voltage * network_admittance(parameters, tone)
+        baseband = [abs(tone_phasor(time_axis, column(table, channel), abs(tone - LO), start, stop))
+                    for channel in ("baseband_i", "baseband_q")]
+        blocks[f"mixer_impedance_{name}"] = voltage / into_mixers
+        blocks[f"mixer_switching_{name}"] = min(baseband) / abs(into_mixers)
+        if name == "upper":
+            blocks["mixer_conversion"] = min(baseband) / currents[name]
     blocks["mixer_network"] = parameters
 
 
@@ -288,13 +331,36 @@ def receive_block(runner, blocks):
     period = 1 / LO
     parameters = {
         "f_lo": LO, "lo_start": RECEIVE_LO_START, "input_cm": blocks["input_cm_v"], "step": RECEIVE_STEP,
-        "settle": RECEIVE_SETTLE, "periods": RECEIVE_PERIODS, "max_step": RECEIVE_MAX_STEP,
+        "settle": RECEIVE_SETTLE, "periods": RECEIVE_PERIODS, "max_step": RECEIVE_MAX_STEP, "windows": 4,
     }
     runner.run("receive", "benches/model/receive.sp", parameters)
     table = runner.table("receive.txt", "time")
     window = RECEIVE_SETTLE + RECEIVE_PERIODS * period
     blocks["receive_admittance"] = window_admittance(table, RECEIVE_LO_START, window, period,
                                                      RECEIVE_PERIODS, RECEIVE_STEP)
+
+
+def mixer_offset_block(runner, blocks, samples=MIXER_OFFSET_SAMPLES):
+    """Current out of each channel's held baseband terminals with the lo running, p less n, for
+    mismatch samples of the lna and both mixers. It settles within the first nanosecond."""
+    period = 1 / LO
+    parameters = {
+        "f_lo": LO, "lo_start": RECEIVE_LO_START, "input_cm": blocks["input_cm_v"], "step": 0,
+        "settle": RECEIVE_SETTLE, "periods": RECEIVE_PERIODS, "max_step": RECEIVE_MAX_STEP, "windows": 1,
+    }
+    currents = np.empty((samples, 2))
+    for sample in range(samples):
+        name = f"mixer_offset_{sample + 1}"
+        runner.run(name, "benches/model/receive.sp", parameters, header=runner.mismatch_header(sample + 1))
+        os.replace(runner.path("receive.txt"), runner.path(f"{name}.txt"))
+        table = runner.table(f"{name}.txt", "time")
+        time_axis = column(table, "time")
+        end = RECEIVE_LO_START + RECEIVE_SETTLE + RECEIVE_PERIODS * period
+        start = end - RECEIVE_PERIODS * period
+        for channel, (positive, negative) in enumerate((("bbip", "bbin"), ("bbqp", "bbqn"))):
+            currents[sample, channel] = (window_mean(time_axis, column(table, positive), start, end)
+                                         - window_mean(time_axis, column(table, negative), start, end))
+    blocks["mixer_offset_a"] = currents
 
 
 def receive_noise_block(runner, blocks):
@@ -332,6 +398,7 @@ def simulate_blocks(root=".", receiving=True):
     device_block(runner, blocks)
     if receiving:
         receive_block(runner, blocks)
+        mixer_offset_block(runner, blocks)
         receive_noise_block(runner, blocks)
         comparator_block(runner, blocks)
     return runner, blocks

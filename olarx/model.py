@@ -76,11 +76,30 @@ def transimpedance(blocks, frequency):
     return interpolate(figure(blocks, "baseband_frequency"), figure(blocks, "transimpedance"), frequency)
 
 
+def sideband(tone, lo):
+    return "upper" if tone >= lo else "lower"
+
+
+def running_share(blocks, tone, lo):
+    """Share of the lna current that enters the running mixers. Their rf-side impedance is the
+    baseband impedance moved up to the lo, and its conjugate on the lower sideband, so where the
+    lna's output is not real the two sidebands divide the current differently."""
+    output = interpolate(figure(blocks, "rf_frequency"), figure(blocks, "output_impedance"), tone)
+    mixer = figure(blocks, f"mixer_impedance_{sideband(tone, lo)}")
+    return output / (output + mixer)
+
+
+def mixer_conversion(blocks, tone, lo):
+    """Baseband current of the worse channel per ampere of the lna's norton current."""
+    return abs(running_share(blocks, tone, lo)) * figure(blocks, f"mixer_switching_{sideband(tone, lo)}")
+
+
 def conversion_gain(blocks, tone, lo):
-    """Differential output over the incident wave: the lna's current, the switching mixer's share of
-    it at the intermediate frequency, and the tia's transimpedance there."""
+    """Differential output over the incident wave: the lna's current, the share of it that the
+    running mixers take on the tone's sideband and switch to the intermediate frequency, and the
+    tia's transimpedance there."""
     intermediate = abs(tone - lo)
-    current = abs(lna_current(blocks, tone)) * figure(blocks, "mixer_conversion")
+    current = abs(lna_current(blocks, tone)) * mixer_conversion(blocks, tone, lo)
     return current * abs(transimpedance(blocks, intermediate))
 
 
@@ -105,7 +124,7 @@ def noise_figure_db(blocks, tone, lo, noise="tia_noise", axis="noise_frequency")
     tia = interpolate(figure(blocks, axis), figure(blocks, noise), intermediate).real
     if not tia >= 0:
         raise MeasurementError(f"the {noise} curve gives no noise at {intermediate:g} Hz")
-    current_per_source_volt = abs(lna_current(blocks, tone)) / 2 * figure(blocks, "mixer_conversion")
+    current_per_source_volt = abs(lna_current(blocks, tone)) / 2 * mixer_conversion(blocks, tone, lo)
     return 10 * np.log10(1 + lna / source + tia / (2 * source * current_per_source_volt**2))
 
 
@@ -277,10 +296,31 @@ def input_offset_mv(tia_mv, spare, blocks):
     return share / gain
 
 
+def mixer_offset_moment(blocks):
+    """Second moment about zero of the mixers' offset currents of both channels, in A^2, from the
+    block's mismatch samples; the mean of a few samples is taken as part of the spread."""
+    currents = np.asarray(figure(blocks, "mixer_offset_a"), dtype=float)
+    if currents.ndim != 2 or currents.shape[1] != 2 or currents.shape[0] < 2 or not np.all(np.isfinite(currents)):
+        raise MeasurementError(f"the mixers' offset samples are no column of current pairs: {currents}")
+    return currents.T @ currents / currents.shape[0]
+
+
+def mixer_offset_sigma_mv(blocks):
+    """Each channel's output offset sigma from its mixers' own current, through one feedback resistor."""
+    return 1e3 * feedback_ohm(blocks) * np.sqrt(np.diag(mixer_offset_moment(blocks)))
+
+
+def mixer_offset_mv(blocks, count, generator):
+    """Output offsets of both channels from their mixers' own currents. They are independent of the
+    tias' and dacs' mismatch, so their sign against the other parts does not matter."""
+    currents = generator.multivariate_normal(np.zeros(2), mixer_offset_moment(blocks), count)
+    return 1e3 * feedback_ohm(blocks) * currents
+
+
 def receive_draws(blocks, count=1000, seed=1):
     """Both channels' residuals with the lo parked, and their mean outputs while receiving. The i
     channel is residual_draws with the same seed, returned whole as "parked"; the q channel and
-    the split of each tia's offset take a generator of their own."""
+    the split of each tia's offset take a generator of their own, and the mixers' offsets another."""
     first = channel_draws(blocks, count, np.random.default_rng(seed))
     other = np.random.default_rng((seed, 1))
     second = channel_draws(blocks, count, other)
@@ -288,8 +328,9 @@ def receive_draws(blocks, count=1000, seed=1):
     tia = np.column_stack([first["tia_mv"], second["tia_mv"]])
     inputs = input_offset_mv(tia, spare, blocks)
     residual = np.column_stack([first["residual_mv"], second["residual_mv"]])
-    return {"parked": first, "residual_mv": residual, "input_mv": inputs,
-            "receive_mv": residual + receive_shift_mv(blocks, inputs)}
+    mixers = mixer_offset_mv(blocks, count, np.random.default_rng((seed, 2)))
+    return {"parked": first, "residual_mv": residual, "input_mv": inputs, "mixer_mv": mixers,
+            "receive_mv": residual + receive_shift_mv(blocks, inputs) + mixers}
 
 
 def receive_yield(receive_mv, limit_mv=OFFSET_LIMIT_MV):

@@ -4,11 +4,19 @@ import os
 import numpy as np
 
 from olarx import model
-from olarx.blocks import LO, LOW_INTERMEDIATE, TONE, simulate_blocks
+from olarx.blocks import LO, LOW_INTERMEDIATE, LOWER_TONE, TONE, simulate_blocks
 from olarx.waves import main_guard, report
 
 DRAWS = 1000
 SEED = 1
+
+# the channel's shape: tones about the lo at the centre and both edges of the band
+CHANNEL_OFFSETS = (-10e6, -5e6, -2.5e6, 2.5e6, 5e6, 10e6)
+CHANNEL_LOS = {"low": 5.15e9, "centre": 5.2e9, "high": 5.35e9}
+
+
+def channel_gains_db(blocks, lo):
+    return [model.conversion_gain_db(blocks, lo + offset, lo) for offset in CHANNEL_OFFSETS]
 
 
 def figures(blocks):
@@ -16,8 +24,14 @@ def figures(blocks):
     draws = receiving["parked"]
     worse = model.worse_channel(receiving["receive_mv"])
     low, high = model.group_spread_mv(receiving["receive_mv"][:, worse])
+    shape = {name: channel_gains_db(blocks, lo) for name, lo in CHANNEL_LOS.items()}
+    mixer_sigma = model.mixer_offset_sigma_mv(blocks)
     return {
         "gain_db": model.conversion_gain_db(blocks, TONE, LO),
+        "lower_gain_db": model.conversion_gain_db(blocks, LOWER_TONE, LO),
+        "channel_db": max(shape["centre"]) - min(shape["centre"]),
+        "channel_low_db": max(shape["low"]) - min(shape["low"]),
+        "channel_high_db": max(shape["high"]) - min(shape["high"]),
         "nf_db": model.noise_figure_db(blocks, TONE, LO, "receive_noise", "receive_noise_frequency"),
         "nf_low_db": model.noise_figure_db(blocks, LO + LOW_INTERMEDIATE, LO, "receive_noise", "receive_noise_frequency"),
         "nf_parked_db": model.noise_figure_db(blocks, TONE, LO),
@@ -37,6 +51,11 @@ def figures(blocks):
         "comparator_offset_mv": blocks["comparator_offset_mv"],
         "receive_yield": model.receive_yield(receiving["receive_mv"]),
         "receive_sigma_mv": float(np.std(receiving["receive_mv"][:, worse])),
+        "receive_sigma_i_mv": float(np.std(receiving["receive_mv"][:, 0])),
+        "receive_sigma_q_mv": float(np.std(receiving["receive_mv"][:, 1])),
+        "mixer_offset_sigma_mv": max(mixer_sigma),
+        "mixer_offset_i_mv": mixer_sigma[0],
+        "mixer_offset_q_mv": mixer_sigma[1],
         "receive_low16_mv": low,
         "receive_high16_mv": high,
         "receive_noise_gain": 1 + model.feedback_ohm(blocks) * model.receive_admittance(blocks)[0, 0],
@@ -52,6 +71,8 @@ def save(runner, blocks, values, draws, receiving):
     baseband = np.asarray(blocks["baseband_frequency"])
     response = [model.conversion_gain_db(blocks, TONE, TONE - f) for f in baseband]
     record = {
+        "channel_offset_hz": list(CHANNEL_OFFSETS),
+        "channel_db": {name: channel_gains_db(blocks, lo) for name, lo in CHANNEL_LOS.items()},
         "frequency_hz": frequency.tolist(),
         "gain_db": gain,
         "intermediate_hz": baseband.tolist(),
@@ -63,6 +84,7 @@ def save(runner, blocks, values, draws, receiving):
         "comparator_sigma_mv": values["comparator_sigma_mv"],
         "receive_mv": receiving["receive_mv"].tolist(),
         "receive_admittance_s": np.asarray(blocks["receive_admittance"]).tolist(),
+        "mixer_offset_a": np.asarray(blocks["mixer_offset_a"]).tolist(),
         "block_seconds": runner.seconds,
     }
     with open(runner.path("model.json"), "w") as handle:

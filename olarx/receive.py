@@ -1,4 +1,20 @@
+import numpy as np
+
+from olarx.spectrum import tone_phasor
 from olarx.waves import MeasurementError, column, crossing, main_guard, parameter, post, window_mean
+
+SOURCE_OHM = 50.0
+
+
+def power_dbm(peak_volts, load_ohm):
+    return 10 * np.log10(abs(peak_volts) ** 2 / (2 * load_ohm) / 1e-3)
+
+
+def lo_at_antenna(time, positive, negative, lo, start, stop):
+    """The lo's power delivered into the 50 ohm legs of the source, differential and common mode."""
+    differential = tone_phasor(time, positive - negative, lo, start, stop)
+    common = tone_phasor(time, (positive + negative) / 2, lo, start, stop)
+    return power_dbm(differential, 2 * SOURCE_OHM), power_dbm(common, SOURCE_OHM / 2)
 
 
 def receive(table, values):
@@ -28,6 +44,9 @@ def receive(table, values):
         shifts.append(abs(mean - parked))
     figures["offset_mv"] = max(running) * 1e3
     figures["shift_mv"] = max(shifts) * 1e3
+
+    figures["lo_antenna_dbm"], figures["lo_antenna_cm_dbm"] = lo_at_antenna(
+        time, column(table, "rfp"), column(table, "rfn"), parameter(values, "f_lo"), start, stop)
     return figures
 
 

@@ -20,3 +20,13 @@ def tone_phasor(time, value, frequency, start, stop):
 
 def tone_amplitude(time, value, frequency, start, stop):
     return abs(tone_phasor(time, value, frequency, start, stop))
+
+
+def sideband_phasor(i_phasor, q_phasor, offset):
+    """One sideband's share of the complex baseband I + jQ, from the I and Q phasors of its tone at
+    the intermediate frequency. The lo's q phases lag its i phases by a quarter period, so a tone
+    above the lo turns I + jQ clockwise and one below it anticlockwise; a balanced pair gives the
+    amplitude of either channel, and the other sideband's share is the image."""
+    if offset > 0:
+        return (i_phasor - 1j * q_phasor) / 2
+    return (i_phasor + 1j * q_phasor) / 2

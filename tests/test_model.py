@@ -19,7 +19,10 @@ def flat_blocks(short_circuit=5e-3, conversion=0.4, transimpedance=4000.0, step_
         "short_circuit": np.full(2, short_circuit, dtype=complex),
         "output_impedance": np.full(2, 200.0 + 0j),
         "mixer_impedance": np.full(2, 50.0 + 0j),
-        "mixer_conversion": conversion,
+        "mixer_impedance_upper": 50.0 + 0j,
+        "mixer_impedance_lower": 50.0 + 0j,
+        "mixer_switching_upper": conversion / 0.8,
+        "mixer_switching_lower": conversion / 0.8,
         "baseband_frequency": baseband,
         "transimpedance": np.full(2, transimpedance, dtype=complex),
         "lna_noise": np.zeros(2),
@@ -44,9 +47,28 @@ def test_gain_follows_each_block_figure():
 
 def test_gain_without_a_block_figure_fails():
     blocks = flat_blocks()
-    del blocks["mixer_conversion"]
+    del blocks["mixer_switching_upper"]
     with pytest.raises(MeasurementError):
         model.conversion_gain_db(blocks, 5.205e9, 5.2e9)
+
+
+def test_reactive_lna_output_tilts_the_sidebands():
+    # the running mixers' impedance and its conjugate against an inductive lna output
+    blocks = flat_blocks()
+    blocks["output_impedance"] = np.full(2, 55.0 + 260.0j)
+    blocks["mixer_impedance_upper"] = 64.0 + 15.0j
+    blocks["mixer_impedance_lower"] = 64.0 - 15.0j
+    upper = model.conversion_gain_db(blocks, 5.205e9, 5.2e9)
+    lower = model.conversion_gain_db(blocks, 5.195e9, 5.2e9)
+    expected = 20 * np.log10(abs(119.0 + 275.0j) / abs(119.0 + 245.0j))
+    assert lower - upper == pytest.approx(expected, abs=1e-9)
+    assert expected > 0.5
+
+    # a real output divides both sidebands alike to first order
+    blocks["output_impedance"] = np.full(2, 2500.0 + 0j)
+    upper = model.conversion_gain_db(blocks, 5.205e9, 5.2e9)
+    lower = model.conversion_gain_db(blocks, 5.195e9, 5.2e9)
+    assert abs(lower - upper) < 0.01
 
 
 def test_tone_outside_the_simulated_band_fails():
@@ -185,6 +207,7 @@ def receiving_blocks(matrix, park_ohm=1e15):
     blocks = drawn_blocks()
     blocks["park_ohm"] = park_ohm
     blocks["receive_admittance"] = np.array(matrix, dtype=float)
+    blocks["mixer_offset_a"] = np.zeros((16, 2))
     return blocks
 
 
@@ -260,6 +283,23 @@ def test_receive_draws_keep_the_parked_channel_and_add_the_shift():
     spread = 1e3 * model.tia_offset_parts(blocks)[0] * 2000 * np.hypot(change[:, 0], change[:, 1])
     assert np.std(draws["receive_mv"] - draws["residual_mv"], axis=0) == pytest.approx(spread, rel=0.06)
     assert not np.array_equal(draws["residual_mv"][:, 0], draws["residual_mv"][:, 1])
+
+
+def test_mixer_offsets_join_the_receive_draws():
+    # 1 uA rms on i alone through 2 kohm is 2 mV, independent of the rest
+    blocks = receiving_blocks([[1.2e-3, 0.0], [0.0, 1.2e-3]])
+    blocks["mixer_offset_a"] = np.array([[1e-6, 0.0], [-1e-6, 0.0]] * 8)
+    assert model.mixer_offset_sigma_mv(blocks) == pytest.approx([2.0, 0.0])
+    draws = model.receive_draws(blocks, 4000, seed=3)
+    assert np.std(draws["mixer_mv"], axis=0) == pytest.approx([2.0, 0.0], abs=0.1)
+    assert draws["receive_mv"] - draws["residual_mv"] - draws["mixer_mv"] == pytest.approx(
+        model.receive_shift_mv(blocks, draws["input_mv"]))
+    assert abs(np.corrcoef(draws["mixer_mv"][:, 0], draws["input_mv"][:, 0])[0, 1]) < 0.05
+
+    for garbled in (np.zeros(16), np.zeros((1, 2)), np.zeros((16, 3)), np.full((16, 2), np.nan)):
+        blocks["mixer_offset_a"] = garbled
+        with pytest.raises(MeasurementError):
+            model.mixer_offset_sigma_mv(blocks)
 
 
 def test_receive_yield_needs_both_channels():

@@ -5,10 +5,10 @@ from olarx.receive import receive
 from olarx.waves import MeasurementError, window_mean
 
 VALUES = {"vdd": 1.2, "en_start": 10e-9, "lo_start": 1.5e-6, "park_start": 1.4e-6, "settle": 60e-9,
-          "record": 40e-9}
+          "record": 40e-9, "f_lo": 5.2e9}
 
 
-def record(parked_i, running_i, parked_q, running_q, ready_at=1.3e-6):
+def record(parked_i, running_i, parked_q, running_q, ready_at=1.3e-6, antenna=(0.0, 0.0)):
     rng = np.random.default_rng(3)
     parked = np.sort(rng.uniform(0, 1.5e-6, 5000))
     running = np.arange(1.5e-6, 1.7e-6, 1 / 5.2e9 / 24)
@@ -20,8 +20,11 @@ def record(parked_i, running_i, parked_q, running_q, ready_at=1.3e-6):
         return np.where(on, running, parked) + on * ripple
 
     i, q = output(parked_i, running_i), output(parked_q, running_q)
+    lo = on * np.cos(2 * np.pi * 5.2e9 * time)
+    differential, common = antenna
     return {"time": time, "ip": 0.35 + i / 2, "in": 0.35 - i / 2, "qp": 0.35 + q / 2, "qn": 0.35 - q / 2,
-            "ready": np.where(time > ready_at, 1.2, 0.0)}
+            "ready": np.where(time > ready_at, 1.2, 0.0),
+            "rfp": (common + differential / 2) * lo, "rfn": (common - differential / 2) * lo}
 
 
 def test_window_mean_ignores_uneven_steps():
@@ -56,6 +59,14 @@ def test_offsets_and_shift_known():
     assert figures["ready_us"] == pytest.approx(1.29, abs=0.01)
 
 
+def test_lo_at_the_antenna_into_the_source():
+    # 1 mV peak across 100 ohm is -53 dBm; 0.1 mV on both legs into 25 ohm is -67 dBm
+    figures = receive(record(0.0, 1e-3, 0.0, 1e-3, antenna=(1e-3, 0.1e-3)), VALUES)
+    assert figures["lo_antenna_dbm"] == pytest.approx(10 * np.log10(1e-6 / 200 / 1e-3), abs=0.05)
+    assert figures["lo_antenna_cm_dbm"] == pytest.approx(10 * np.log10(1e-8 / 50 / 1e-3), abs=0.05)
+    assert figures["lo_antenna_dbm"] == pytest.approx(-53.0, abs=0.05)
+
+
 def test_worse_channel_in_both_orders():
     for first, second in ((4e-3, -7e-3), (-7e-3, 4e-3)):
         figures = receive(record(0.0, first, 0.0, second), VALUES)
@@ -79,9 +90,10 @@ def test_no_figure_when_ready_is_late_or_missing():
 
 
 def test_missing_column_and_short_record_fail():
-    table = record(0.0, 1e-3, 0.0, 1e-3)
-    del table["qn"]
-    with pytest.raises(MeasurementError):
-        receive(table, VALUES)
+    for name in ("qn", "rfp"):
+        table = record(0.0, 1e-3, 0.0, 1e-3)
+        del table[name]
+        with pytest.raises(MeasurementError):
+            receive(table, VALUES)
     with pytest.raises(MeasurementError):
         receive(record(0.0, 1e-3, 0.0, 1e-3), dict(VALUES, record=200e-9))

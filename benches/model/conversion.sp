@@ -1,5 +1,5 @@
 * transistor conversion of the receiver without its trim logic: both channels at mid-scale with
-* the centring unit joined, en high from the operating point, the lo and the tone from lo_start
+* the centring unit joined, en high from the operating point, the lo and the tones from lo_start
 .include benches/channels.inc
 .include benches/lo.inc
 
@@ -8,7 +8,15 @@ vground vss 0 0
 venable enable 0 {vdd}
 renable enable en 1k
 
-.include benches/rf_source.inc
+* rf source, 100 ohm differential with the pad allowance, an upper and a lower sideband tone
+vrf_p rf_source_p lower_p sin(0 {incident} {f_rf} {lo_start})
+vrf_n rf_source_n lower_n sin(0 {-incident} {f_rf} {lo_start})
+vlower_p lower_p 0 sin(0 {lower_incident} {f_lower} {lo_start})
+vlower_n lower_n 0 sin(0 {-lower_incident} {f_lower} {lo_start})
+rrf_p rf_source_p rfp 50
+rrf_n rf_source_n rfn 50
+cpad_p rfp 0 80f
+cpad_n rfn 0 80f
 
 xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
 xi vdd vss mixp mixn lo_ip lo_in bias_ok ibp_tia_i ibn_tia_i ibp_dac_i ibp_cmp_i vocm

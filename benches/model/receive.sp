@@ -41,7 +41,7 @@ vbbqp bbqp vss pwl(0 {input_cm} {w2} {input_cm} {w2 + edge} {input_cm + step/2}
 vbbqn bbqn vss pwl(0 {input_cm} {w2} {input_cm} {w2 + edge} {input_cm - step/2}
 + {w3} {input_cm - step/2} {w3 + edge} {input_cm + step/2})
 
-.csparam stop={lo_start + 4 * window + edge}
+.csparam stop={lo_start + windows * window + edge}
 
 .control
 set num_threads=1

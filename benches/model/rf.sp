@@ -55,7 +55,7 @@ op
 let switch_ohm = 1m / abs(i(vswitch_bb))
 print switch_ohm
 
-ac lin 25 5.0g 5.6g
+ac lin 49 5.0g 5.6g
 let short_re = real(v(sense)) / 2
 let short_im = imag(v(sense)) / 2
 let mixer_re = real(v(mixp) - v(mixn))
@@ -66,7 +66,7 @@ alter vinput acmag=0
 alter iinject_lna acmag=1
 alter rterminalp resistance=1g
 alter rterminaln resistance=1g
-ac lin 25 5.0g 5.6g
+ac lin 49 5.0g 5.6g
 let output_re = real(v(lnap) - v(lnan))
 let output_im = imag(v(lnap) - v(lnan))
 wrdata rf_output.txt output_re output_im
@@ -80,7 +80,7 @@ wrdata rf_harmonic.txt output_re output_im
 alter iinject_lna acmag=0
 alter rterminalp resistance=1
 alter rterminaln resistance=1
-noise v(sense) vinput lin 25 5.0g 5.6g
+noise v(sense) vinput lin 49 5.0g 5.6g
 setplot previous
 let lna_noise = inoise_spectrum^2
 wrdata rf_noise.txt lna_noise

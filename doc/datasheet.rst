@@ -113,21 +113,27 @@ admittance.
 Gain and the model
 ------------------
 
-The model in ``olarx/model.py`` takes the conversion gain as the product of three block figures.
-The LNA's loop current into a short, per volt of the incident wave, comes from an AC run of the
-LNA alone. The switching mixers' share of that current at the intermediate frequency comes from a
-transient of both mixers alone, between the LNA's output impedance (a parallel RLC that meets the
-simulated impedance at the tone and at the LO's third harmonic) and the TIA's simulated input
-impedance at the intermediate frequency. The TIA's transimpedance at the intermediate frequency
-comes from an AC run of the channel with its 2 pF loads. A static current division with square
-25 % switching overstates the mixers' share by 1.0 to 2.1 dB over the corners (model bench, the
-same CI run), most at the slow corners, where the switches are weakest. The switching transient
-recovers that loss.
+The model in ``olarx/model.py`` takes the conversion gain as the product of four block figures.
+The LNA's loop current into a short, per volt of the incident wave, and its output impedance come
+from AC runs of the LNA alone. A transient of both mixers alone, switching between the LNA's output
+impedance (a parallel RLC that meets the simulated impedance at 5.205 GHz and at the LO's third
+harmonic) and the TIA's simulated input impedance, carries an upper-sideband tone at 5.205 GHz and
+a lower-sideband tone at 5.19 GHz. It gives the running mixers' rf-side impedance on each sideband
+and the share of the current into them that reaches each baseband input at the intermediate
+frequency. The passive mixers move the baseband impedance up to the LO and its conjugate to the
+lower sideband, so the LNA's output current divides differently on the two sidebands wherever that
+output is not real. The model takes each sideband's division from the LNA's output impedance and
+the mixers' impedance on that side. The TIA's transimpedance at the intermediate frequency comes
+from an AC run of the channel with its 2 pF loads. A static current division with square 25 %
+switching overstates the mixers' share, most at the slow corners, where the switches are weakest.
+The switching transient recovers that loss.
 
 The agreement bench compares the model with a transistor conversion of the whole receiver without
-its trim logic, both channels at mid-scale code. The two share the tone (5.205 GHz at an incident
-2 mV, LO at 5.2 GHz with the benches' tanh edges), the 100 ns of settling after the LO starts and
-the 200 ns window of one IF period.
+its trim logic, both channels at mid-scale code. The run carries both tones at an incident 2 mV
+each, with the LO at 5.2 GHz and the benches' tanh edges, and reads them after 100 ns of settling
+over a 200 ns window, one period of the 5 MHz IF and two of the 10 MHz one. The I and Q gains of
+each tone are read at its own IF, and the complex baseband I + jQ separates the two sidebands,
+which the bench prints as a check of the I/Q balance.
 
 The offset model draws the TIA input pair and loads, the common-mode return pair, every DAC unit
 and the comparator's preamplifier pair and latch from the kit's Pelgrom coefficients, with each
@@ -144,9 +150,15 @@ terminals. With the LO parked the same terminals see only the off switches, abou
 input offset that the trim nulled at the parked noise gain therefore returns while receiving as
 the feedback resistor times the change of admittance times the input offsets of both channels.
 The model draws both channels, runs the search on each with the LO parked, and adds that shift.
-The coupling terms of the matrix are as large as the diagonal ones and of opposite sign in the two
-directions, so an input offset in one channel moves the other channel's output by a similar amount
-as its own.
+With the drawn mixers and the LNA's inductive output the coupling terms of the matrix are small
+beside the diagonal ones. They grow with the impedance of the rf nodes at the LO.
+
+The mixers also give an offset of their own while the LO runs, since a switch whose threshold is
+mismatched pumps part of its channel charge from one baseband terminal to the other at each LO
+edge. The same transient, with both baseband terminals of each channel held at one voltage, gives
+each channel's current for 16 fixed-seed mismatch samples of the LNA and both mixers at each
+corner. The model draws both channels' currents from their second moments, through the feedback
+resistors, independently of the TIAs' and DACs' draws.
 
 The receiver noise figure while receiving takes the TIA's input noise from a noise analysis of both
 channels with the measured admittance matrix, written as noiseless controlled sources, in place of

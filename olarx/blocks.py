@@ -7,7 +7,7 @@ import numpy as np
 
 from olarx.fingers import NetlistError, number
 from olarx.model import Device, interpolate, lna_current
-from olarx.spectrum import tone_amplitude
+from olarx.spectrum import tone_amplitude, tone_phasor
 from olarx.waves import MeasurementError, column, read_table, window_mean
 
 TONE = 5.205e9
@@ -321,6 +321,101 @@ def comparator_block(runner, blocks):
     blocks["comparator_offset_mv"] = comparator_threshold_mv(log)
 
 
+# compression block: a tone at the lo stepped through geometric levels of the incident wave, each
+# read over whole lo periods once settled
+COMPRESSION_SMALLEST = 1e-3
+COMPRESSION_LARGEST = 80e-3
+COMPRESSION_COUNT = 12
+COMPRESSION_LEAD = 4e-9
+COMPRESSION_SETTLE = 2.5e-9
+COMPRESSION_PERIODS = 4
+COMPRESSION_RISE = 50e-12
+
+# baseband tones block: two tones whose third-order products fall at 5 and 12.5 MHz, then a single
+# tone, each level given as the incident wave whose current it is in the small-signal model. Every
+# window is read over whole periods of all four frequencies.
+SINGLE_INTERMEDIATE = 5e6
+LOW_INTERMEDIATE_TONE = 7.5e6
+HIGH_INTERMEDIATE_TONE = 10e6
+SINGLE_SMALLEST = 1e-3
+SINGLE_LARGEST = 80e-3
+SINGLE_COUNT = 17
+DOUBLE_SMALLEST = 1e-3
+DOUBLE_LARGEST = 32e-3
+DOUBLE_COUNT = 11
+TONES_SETTLE = 150e-9
+TONES_RECORD = 400e-9
+TONES_RISE = 5e-9
+TONES_MAX_STEP = 0.5e-9
+
+
+def geometric_levels(smallest, largest, count):
+    return smallest * (largest / smallest) ** (np.arange(count) / (count - 1))
+
+
+def compression_block(runner, blocks):
+    """The lna's fundamental current into both running mixers, p less n over two, at each level of
+    a tone at the lo frequency."""
+    period = 1 / LO
+    parameters = {
+        "f_rf": LO, "f_lo": LO, "lo_start": RECEIVE_LO_START, "input_cm": blocks["input_cm_v"],
+        "baseband_r": blocks["mixer_network"]["baseband_r"], "baseband_c": blocks["mixer_network"]["baseband_c"],
+        "smallest": COMPRESSION_SMALLEST, "largest": COMPRESSION_LARGEST, "count": COMPRESSION_COUNT,
+        "lead": COMPRESSION_LEAD, "settle": COMPRESSION_SETTLE, "periods": COMPRESSION_PERIODS,
+        "rise": COMPRESSION_RISE,
+        "max_step": RECEIVE_MAX_STEP,
+    }
+    runner.run("compression", "benches/model/compression.sp", parameters)
+    table = runner.table("compression.txt", "time")
+    time_axis, current = column(table, "time"), column(table, "current")
+    window = COMPRESSION_SETTLE + COMPRESSION_PERIODS * period
+    phasors = []
+    for level in range(COMPRESSION_COUNT):
+        start = RECEIVE_LO_START + COMPRESSION_LEAD + level * window + COMPRESSION_SETTLE
+        phasors.append(tone_phasor(time_axis, current, LO, start, start + COMPRESSION_PERIODS * period))
+    blocks["compression_incident"] = geometric_levels(COMPRESSION_SMALLEST, COMPRESSION_LARGEST, COMPRESSION_COUNT)
+    blocks["compression_current"] = np.array(phasors)
+
+
+def baseband_tones_block(runner, blocks):
+    """The i channel's output and the current into its tia's inputs, p less n over two, at each
+    level of two tones and of a single tone, from a norton source with the running mixers'
+    conductance across it."""
+    per_incident = abs(lna_current(blocks, TONE)) * blocks["mixer_conversion"]
+    parameters = {
+        "g_ii": blocks["receive_admittance"][0][0],
+        "f_single": SINGLE_INTERMEDIATE, "f_low": LOW_INTERMEDIATE_TONE, "f_high": HIGH_INTERMEDIATE_TONE,
+        "single_smallest": SINGLE_SMALLEST * per_incident, "single_largest": SINGLE_LARGEST * per_incident,
+        "single_count": SINGLE_COUNT,
+        "double_smallest": DOUBLE_SMALLEST * per_incident, "double_largest": DOUBLE_LARGEST * per_incident,
+        "double_count": DOUBLE_COUNT,
+        "settle": TONES_SETTLE, "record": TONES_RECORD, "rise": TONES_RISE, "max_step": TONES_MAX_STEP,
+    }
+    runner.run("baseband_tones", "benches/model/baseband_tones.sp", parameters)
+    table = runner.table("baseband_tones.txt", "time")
+    time_axis, output, current = column(table, "time"), column(table, "output"), column(table, "current")
+    window = TONES_SETTLE + TONES_RECORD
+
+    def phasors(value, slot, frequencies):
+        start = slot * window + TONES_SETTLE
+        return [tone_phasor(time_axis, value, f, start, start + TONES_RECORD) for f in frequencies]
+
+    tones = (LOW_INTERMEDIATE_TONE, HIGH_INTERMEDIATE_TONE)
+    products = (2 * LOW_INTERMEDIATE_TONE - HIGH_INTERMEDIATE_TONE,
+                2 * HIGH_INTERMEDIATE_TONE - LOW_INTERMEDIATE_TONE)
+    double = range(DOUBLE_COUNT)
+    single = range(DOUBLE_COUNT, DOUBLE_COUNT + SINGLE_COUNT)
+    blocks["tone_frequency"] = SINGLE_INTERMEDIATE
+    blocks["two_tone_frequency"] = tones
+    blocks["tone_source"] = geometric_levels(SINGLE_SMALLEST, SINGLE_LARGEST, SINGLE_COUNT) * per_incident
+    blocks["two_tone_source"] = geometric_levels(DOUBLE_SMALLEST, DOUBLE_LARGEST, DOUBLE_COUNT) * per_incident
+    blocks["tone_current"] = np.array([phasors(current, k, [SINGLE_INTERMEDIATE])[0] for k in single])
+    blocks["tone_output"] = np.array([phasors(output, k, [SINGLE_INTERMEDIATE])[0] for k in single])
+    blocks["two_tone_current"] = np.array([phasors(current, k, tones) for k in double])
+    blocks["two_tone_output"] = np.array([phasors(output, k, tones) for k in double])
+    blocks["two_tone_product"] = np.array([phasors(output, k, products) for k in double])
+
+
 def simulate_blocks(root=".", receiving=True):
     """The block runs; those of the receiving state and the comparator's threshold feed only the
     offset and noise figures, so the gain alone can do without them."""
@@ -334,4 +429,6 @@ def simulate_blocks(root=".", receiving=True):
         receive_block(runner, blocks)
         receive_noise_block(runner, blocks)
         comparator_block(runner, blocks)
+        compression_block(runner, blocks)
+        baseband_tones_block(runner, blocks)
     return runner, blocks

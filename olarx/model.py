@@ -317,3 +317,163 @@ def group_spread_mv(values, size=16):
         raise MeasurementError(f"{values.size} draws make no group of {size}")
     grouped = values[:groups * size].reshape(groups, size)
     return float(np.median(grouped.min(axis=1))), float(np.median(grouped.max(axis=1)))
+
+
+# large signal
+
+# the per-tone level of the intercept, where the composed third-order product must grow at 3 dB/dB
+# within the tolerance over 3 dB either side
+INTERCEPT_INCIDENT = 2e-3
+INTERCEPT_SLOPE_TOLERANCE = 0.2
+
+# geometric steps of the incident wave in the search for 1 dB of compression
+COMPRESSION_SEARCH_STEPS = 400
+
+
+def dbm(incident):
+    """Available power of the 100 ohm source whose incident wave has this peak amplitude."""
+    return 10 * np.log10(incident**2 / (2 * SOURCE_OHM) / 1e-3)
+
+
+def gain_along(levels, gains, at, run):
+    """Gain at one level of a curve over rising levels, straight between its points against the
+    square of the level, as a cubic stage's gain runs; a level outside the run fails."""
+    levels = np.abs(np.asarray(levels))
+    gains = np.abs(np.asarray(gains))
+    if levels.size < 2 or levels.shape != gains.shape or not np.all(gains > 0):
+        raise MeasurementError(f"the {run} run gives no curve to read")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError(f"the {run} run's levels do not rise")
+    if not levels[0] <= at <= levels[-1]:
+        raise MeasurementError(f"{at:.4g} lies outside the {run} run's levels, {levels[0]:.4g} to {levels[-1]:.4g}")
+    return float(np.interp(at**2, levels**2, gains))
+
+
+def along_levels(levels, values, at, run):
+    """Magnitude at one level of a curve of a stage's output over its input levels."""
+    levels = np.abs(np.asarray(levels))
+    return at * gain_along(levels, np.abs(np.asarray(values)) / levels, at, run)
+
+
+def lna_compression(blocks, incident):
+    """The lna's fundamental current at an incident level over its share at the compression run's
+    smallest level, which counts as small-signal."""
+    levels = np.asarray(figure(blocks, "compression_incident"), dtype=float)
+    gain = np.abs(figure(blocks, "compression_current")) / levels
+    return gain_along(levels, gain / gain[0], incident, "compression")
+
+
+def lna_cubic(blocks):
+    """Third-order coefficient, over the linear one, of a memoryless cubic fitted to the lna's
+    compression curve where it lies within 1 dB of the small-signal gain, whose single tone gains
+    1 + 3/4 k a^2."""
+    levels = np.asarray(figure(blocks, "compression_incident"), dtype=float)
+    gain = np.abs(figure(blocks, "compression_current")) / levels
+    inside = np.abs(20 * np.log10(gain / gain[0])) < 1
+    if inside.sum() < 3 or not np.all(inside[:3]):
+        raise MeasurementError("the lna's gain moves by 1 dB within its three smallest levels")
+    slope, intercept = np.polyfit(levels[inside] ** 2, gain[inside], 1)
+    return 4 / 3 * slope / intercept
+
+
+def tia_current(blocks, tone, incident):
+    """Current into the tias from one tone: the lna's small-signal current and its compression, and
+    the mixer's conversion taken as linear."""
+    return (abs(lna_current(blocks, tone)) * incident * lna_compression(blocks, incident)
+            * figure(blocks, "mixer_conversion"))
+
+
+def channel_axis(blocks, source, current, side=None):
+    """Levels of a channel run's norton source, scaled by the share of it that enters the tia at
+    the smallest level. The mixer's conversion gives the current into the tia at small signal, so
+    it maps onto these levels, and the share lost to the mixers' conductance as the tia's input
+    swings counts as the channel's compression."""
+    source = np.asarray(figure(blocks, source), dtype=float)
+    current = np.abs(np.asarray(figure(blocks, current)))
+    smallest = current[0] if side is None else current[0, side]
+    return source * smallest / source[0]
+
+
+def channel_output(blocks, current):
+    """Output amplitude of the channel for a single tone of current into its tia."""
+    return along_levels(channel_axis(blocks, "tone_source", "tone_current"), figure(blocks, "tone_output"),
+                        current, "single tone")
+
+
+def channel_gain(blocks):
+    """Small-signal output over current into the tia at the single tone, from its smallest level."""
+    return abs(figure(blocks, "tone_output")[0]) / abs(figure(blocks, "tone_current")[0])
+
+
+def large_signal_gain(blocks, lo, incident):
+    """Differential output over the incident wave at one level of the single tone."""
+    tone = lo + figure(blocks, "tone_frequency")
+    return channel_output(blocks, tia_current(blocks, tone, incident)) / incident
+
+
+def input_p1db(blocks, lo):
+    """Incident amplitude where the composed gain has fallen 1 dB below that at the compression
+    run's smallest level."""
+    levels = figure(blocks, "compression_incident")
+    grid = np.geomspace(levels[0], levels[-1], COMPRESSION_SEARCH_STEPS)
+    small = large_signal_gain(blocks, lo, grid[0])
+    before, fall_before = grid[0], 0.0
+    for level in grid[1:]:
+        fall = 20 * np.log10(large_signal_gain(blocks, lo, level) / small)
+        if fall <= -1:
+            share = (-1 - fall_before) / (fall - fall_before)
+            return float(np.exp(np.log(before) + share * (np.log(level) - np.log(before))))
+        before, fall_before = level, fall
+    raise MeasurementError(f"the composed gain changes by {fall_before:.3g} dB up to the compression run's "
+                           "largest level, short of 1 dB of compression")
+
+
+def input_p1db_dbm(blocks, lo):
+    return dbm(input_p1db(blocks, lo))
+
+
+def third_order_outputs(blocks, lo, incident):
+    """Output of each tone and of its third-order product, lower then upper, for two tones of one
+    incident level each. Each tone's lna current is the single tone's, changed by the other tone
+    through the lna's cubic.
+    The lna's own product is that of its memoryless cubic, carried by the mixer and the channel's
+    small-signal gain, and is added in magnitude to the channel's own product, which bounds their
+    sum from above. The channel's gain at the upper product is its gain at the single tone scaled
+    by the transimpedance curve."""
+    low, high = figure(blocks, "two_tone_frequency")
+    cubic = lna_cubic(blocks)
+    single = figure(blocks, "tone_frequency")
+    conversion = figure(blocks, "mixer_conversion")
+    tones = np.abs(figure(blocks, "two_tone_output"))
+    products = np.abs(figure(blocks, "two_tone_product"))
+    outputs = []
+    for side, (tone, product) in enumerate(((low, 2 * low - high), (high, 2 * high - low))):
+        lna = abs(lna_current(blocks, lo + tone)) * incident
+        current = lna * lna_compression(blocks, incident) * (1 + 3 / 2 * cubic * incident**2) * conversion
+        lna_product = lna * 3 / 4 * abs(cubic) * incident**2 * conversion
+        gain = channel_gain(blocks) * abs(transimpedance(blocks, product) / transimpedance(blocks, single))
+        axis = channel_axis(blocks, "two_tone_source", "two_tone_current", side)
+        fundamental = along_levels(axis, tones[:, side], current, "two tone")
+        own = along_levels(axis, products[:, side], current, "two tone")
+        outputs.append((fundamental, own + lna_product * gain))
+    return outputs
+
+
+def input_ip3(blocks, lo, incident=INTERCEPT_INCIDENT):
+    """In-band input intercept per tone, the lower of the two sides, from two tones at one incident
+    level where the composed product grows at 3 dB/dB; elsewhere it fails."""
+    spread = np.sqrt(2)
+    below = third_order_outputs(blocks, lo, incident / spread)
+    above = third_order_outputs(blocks, lo, incident * spread)
+    intercepts = []
+    for side, (fundamental, product) in enumerate(third_order_outputs(blocks, lo, incident)):
+        slope = np.log10(above[side][1] / below[side][1]) / np.log10(spread**2)
+        if abs(slope - 3) > INTERCEPT_SLOPE_TOLERANCE:
+            raise MeasurementError(f"the composed third-order product grows at {slope:.3g} dB/dB at "
+                                   f"{incident:g} V a tone, so no intercept is taken there")
+        intercepts.append(incident * np.sqrt(fundamental / product))
+    return min(intercepts)
+
+
+def input_ip3_dbm(blocks, lo, incident=INTERCEPT_INCIDENT):
+    return dbm(input_ip3(blocks, lo, incident))

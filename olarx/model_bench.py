@@ -32,6 +32,8 @@ def figures(blocks):
         "channel_db": max(shape["centre"]) - min(shape["centre"]),
         "channel_low_db": max(shape["low"]) - min(shape["low"]),
         "channel_high_db": max(shape["high"]) - min(shape["high"]),
+        "p1db_dbm": model.input_p1db_dbm(blocks, LO),
+        "iip3_dbm": model.input_ip3_dbm(blocks, LO),
         "nf_db": model.noise_figure_db(blocks, TONE, LO, "receive_noise", "receive_noise_frequency"),
         "nf_low_db": model.noise_figure_db(blocks, LO + LOW_INTERMEDIATE, LO, "receive_noise", "receive_noise_frequency"),
         "nf_parked_db": model.noise_figure_db(blocks, TONE, LO),

@@ -483,8 +483,8 @@ def baseband_tones_block(runner, blocks):
 
 
 def simulate_blocks(root=".", receiving=True):
-    """The block runs; those of the receiving state and the comparator's threshold feed only the
-    offset and noise figures, so the gain alone can do without them."""
+    """The block runs; the gain alone needs only the first four, and the rest feed the offset, noise
+    and large-signal figures."""
     runner = Runner(root)
     blocks = {}
     rf_block(runner, blocks)

@@ -10,17 +10,19 @@ xbias vdd vss en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_
 
 * inputs driven as the tia outputs drive them, with their 2 pF
 * the overdrive steps from below the threshold to above it before the second strobe
-vinp inp_source vss pwl(0 {cm + diff/2 - overdrive/4} 374n {cm + diff/2 - overdrive/4} 375n {cm + diff/2 + overdrive/4})
-vinn inn_source vss pwl(0 {cm - diff/2 + overdrive/4} 374n {cm - diff/2 + overdrive/4} 375n {cm - diff/2 - overdrive/4})
+vinp inp_source vss pwl(0 {cm + diff/2 - overdrive/4} 274n {cm + diff/2 - overdrive/4} 275n {cm + diff/2 + overdrive/4})
+vinn inn_source vss pwl(0 {cm - diff/2 + overdrive/4} 274n {cm - diff/2 + overdrive/4} 275n {cm - diff/2 - overdrive/4})
 rinp inp_source inp 100
 rinn inn_source inn 100
 cinp inp vss 2p
 cinn inn vss 2p
 
 * strobes of 50 ns, as the logic gives them, from a kit buffer's edge through 50 ohm
-* the first comes at 300 ns, once the bias has started, since a decision taken while the
-* reference still settles depends on the operating point that ngspice found
-vclk clk_source vss pulse(0 {vdd} 300n 50p 50p 50n 100n)
+* the first comes at 200 ns, once the bias has started (at most 137 ns to 2 % drawn), since a
+* decision taken while the reference still settles depends on the operating point that ngspice found.
+* Against a first strobe at 300 ns it gave the same thresholds, and decision times within 0.011 ns,
+* without mismatch and in samples 1 to 4 at tt, ss_cold and ff_hot.
+vclk clk_source vss pulse(0 {vdd} 200n 50p 50p 50n 100n)
 rclk clk_source clk 50
 
 xdut vdd vss en ibp_cmp_i inp inn clk outp outn comparator
@@ -43,7 +45,7 @@ foreach level 0.25 0.45
     let middle = (low + high) / 2
     alterparam diff = $&middle
     reset
-    tran 0.2n 349n
+    tran 0.2n 249n
     let outputs = v(outp) - v(outn)
     let last = length(outputs) - 1
     if outputs[last] > 0
@@ -67,16 +69,16 @@ foreach level 0.25 0.45
   alterparam diff = $&threshold
   alterparam overdrive = 2m
   reset
-  tran 0.2n 449n
+  tran 0.2n 349n
   let outputs = v(outp) - v(outn)
-  meas tran first find outputs at=348n
-  meas tran flipped when outputs=0 rise=1 from=400n
+  meas tran first find outputs at=248n
+  meas tran flipped when outputs=0 rise=1 from=300n
   if first > 0
     echo the decision 1 mV below the threshold came out high
     quit 1
   end
-  if (flipped - 400n) * 1e9 > decision_ns
-    let decision_ns = (flipped - 400n) * 1e9
+  if (flipped - 300n) * 1e9 > decision_ns
+    let decision_ns = (flipped - 300n) * 1e9
   end
   alterparam overdrive = 0
 end

@@ -9,7 +9,10 @@ crossings of the specification's ranges and a reading of its netlists found R8 t
 for R8 and R9 found R14 and R15 in it. A reviewer who had no part in the change of the trim logic's
 clock gates for R1 and R13 worked it through in Icarus and found R16 to R19. Runs of the drawn core
 with the LO running after ready, and a reading of its netlists, benches and model by a reviewer who
-had no part in the design, found R20 to R24, and the runs that closed R20 found R25. The state
+had no part in the design, found R20 to R24, and the runs that closed R20 found R25. Runs of the
+circuit of commit 681edeb and a reading of the plan's sections on large-signal behaviour, the
+low-gain setting and the assembled core, by a reviewer who had no part in them, found R26 to R32.
+The state
 column says what has been run. Figures marked CI come from the CI run that the README names. The
 review runs are `make review-runs`: two whole-circuit wake runs at ss_cold on the circuit of
 commit 061dc5d, and the decks tia_offset and mixer_dc with 16 samples at tt on the circuit that
@@ -269,16 +272,83 @@ the README names.
        pumps part of its channel charge from one baseband terminal to the other at every LO edge
        when its threshold is mismatched.
      - medium
-     - Open. The mixer is drawn with its four switches as one common-centroid row, which removes
-       any systematic share from the wiring but leaves the threshold mismatch of the 44 um by
-       0.13 um switches as it was. The model leaves this offset out.
-     - Review deck mixer_dc, the mixers with the LO running and the baseband terminals held, 16
-       samples at tt.
-     - Open. 2.18 mV sigma on the I output and 1.41 mV on the Q output over 16 samples at tt with
-       the schematic mixers, against about 1.2 mV sigma that the TIAs' 0.31 mV of input offset
-       gives through the change of noise gain and the coupling at tt. With every cell drawn the
-       receive bench's worse channel reads 0.26 to 8.79 mV over its 16 samples in CI, with a sigma
-       of 2.26 mV on I and 3.22 mV on Q. The row of 12 mV holds.
+     - The model takes the mixers' own offset from 16 fixed-seed mismatch samples of the LNA and
+       both mixers at each corner, with the LO running and each channel's baseband terminals held
+       at one voltage, and draws it into both channels through the feedback resistors. The drawn
+       mixer's common-centroid row removes any systematic share from the wiring but leaves the
+       threshold mismatch of the 44 um by 0.13 um switches as it was.
+     - Model bench at every corner, and the receive bench's 16 transistor samples at tt.
+     - Modelled. {R25_STATE}
+   * - R26
+     - In the low-gain setting each cascode segment carries an eighth of M2's bias and of its
+       signal, so the folded cascode cuts off near 33 mV incident per side and the setting's P1dB
+       lies near -16 dBm, not the -12 dBm first planned.
+     - high
+     - The plan's target for the low setting is -16 dBm. More would need about 2 mA more in M2
+       per side.
+     - The model's P1dB in each setting at every corner, and the transistor tone sweep at tt.
+     - Open. The low-gain setting is not built yet.
+   * - R27
+     - Sixteen receive runs in the low setting and a settling run would add about 60 CPU minutes
+       to CI, beyond its bound.
+     - high
+     - One whole-receiver run at tt trims, receives, changes the setting and reads the settling and
+       the low setting's offset. The model gives the low setting's offset from each setting's
+       running admittance, and a make target runs 16 transistor samples outside CI.
+     - The README records CI's whole CPU time.
+     - Open. The low-gain setting is not built yet. {R27_STATE}
+   * - R28
+     - A change of setting moves about 0.6 pC on the switched cascode gate lines, which the 10 uA
+       cascode diode needs about 60 ns to take away, so the LNA is nearly off meanwhile.
+     - medium
+     - The switched gate lines are driven by a bias leg of about 100 uA or a follower.
+     - A change-of-setting run reads the LNA's current into the mixers after each edge and the
+       baseband's return to within 1 mV.
+     - Open. The low-gain setting is not built yet.
+   * - R29
+     - With the Q channel mirrored about the I/Q axis, the assembled core balances I against Q but
+       not rf_p against rf_n, and the LO drives a current into the rf pair in proportion to
+       (a - b - e + f) of the couplings, about 1.3 mV of DC at each output per 0.1 fF, which the
+       parked trim cannot remove.
+     - medium
+     - Each rf line couples equally to both lines of each LO pair, crossing at right angles or
+       with the pair swapped at mid-length, and the extraction's term stays under 0.1 fF.
+     - A figure from the core's extraction, and the receive bench on the assembled core.
+     - Open. The core is not yet assembled. The receive bench now prints the LO at the antenna,
+       {R29_STATE}
+   * - R30
+     - A DC sweep overstates the TIA's linearity while receiving, since its loop gain at the
+       third-order products of a few MHz is only 19 to 32 dB, and a model built on it would give
+       an IIP3 15 to 20 dB too high.
+     - medium
+     - The model's large-signal part is two stages at each corner: the LNA's fundamental current
+       into the running mixers against the incident wave, from a stepped tone at the LO, and the
+       channel's output against current at one and two tones of IF, driven through the running
+       mixers' conductance with no LO. The mixer is taken as linear.
+     - Rows model_p1db, at least -27 dBm, and model_iip3, at least -17 dBm, at every corner; the
+       transistor runs of `make linearity` at tt outside CI.
+     - {R30_STATE}
+   * - R31
+     - In the low setting the output segment's source sees the dump devices, so most of its
+       channel noise reaches the output and the LNA's noise figure comes near 9 dB.
+     - low
+     - The specification's rows describe the receiver with low_gain low, and the low setting's
+       noise figure is reported.
+     - The noise bench in each setting at every corner.
+     - Open. The low-gain setting is not built yet.
+   * - R32
+     - The conversion gain tilted by about 1.9 dB across a 20 MHz channel on the schematic LNA and
+       mixers, and the model, which took the current division at one frequency, was 0.96 dB under
+       the transistors on the lower sideband.
+     - medium
+     - The model takes each sideband's current division from the LNA's output impedance and the
+       running mixers' rf-side impedance on that side. The agreement bench converts a
+       lower-sideband tone at 5.19 GHz in the same run as the 5.205 GHz tone. Output tanks tuned
+       to resonate at the LO left the lower-sideband tone 3.1 dB under the upper one and coupled
+       the running channels (see the failure notes), so they stay at 3 nH.
+     - Row model_agreement_lower, at most 1 dB at every corner; `make linearity` records the
+       channel's shape about LOs at 5.15, 5.2 and 5.35 GHz.
+     - {R32_STATE}
 
 Findings of the drawn front end
 -------------------------------

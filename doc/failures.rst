@@ -403,3 +403,21 @@ it carried a lower-sideband tone, 1.5 dB high at 10 MHz (agreement bench at tt o
 of commit b3b147c). This was also most of the 0.70 dB by which the model read high at ss_cold in
 CI, where the TIA's loop gain is lowest and its input most inductive. The block now senses the
 whole current into each input.
+
+Channel compression read against the sensed current
+---------------------------------------------------
+
+The model's first channel stage read the output against the current sensed at the TIA's inputs.
+As the TIA's input swings, more of the Norton current flows into the running mixers' conductance
+instead, and that loss did not show: at tt the composed gain fell 1.47 dB at 40 mV incident
+against 2.28 dB on transistors (output tanks of 7 nH). The stage now reads the output against the
+Norton source, scaled by the share that enters the TIA at the smallest level.
+
+Third-order products on the phasor's interpolation
+--------------------------------------------------
+
+With a 1 ns largest step, the channel stage's smallest third-order products grew at 2.8 to 2.9
+dB/dB, since the correlation interpolates linearly between the simulator's points. A 0.5 ns run
+thinned to 1 ns reproduced the floor. The block runs with a 0.5 ns largest step. Its single tone
+at 5 MHz, clipped at its last level, also leaked into the lower product's window that followed
+it, so the two tones now step first.

@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.t
 DRAWN := tia dac comparator bias lna mixer
 MERGED := $(DRAWN:%=build/extracted/merged/%.spice)
 
-.PHONY: all install build netlists layout merged test pytest signoff chain review-runs crossings plots channel-header clean
+.PHONY: all install build netlists layout merged test pytest signoff chain review-runs linearity crossings plots channel-header clean
 
 all: install build chain
 
@@ -70,6 +70,21 @@ review-runs: build
 	signoff sim benches/review/review.toml mixer_dc --corner tt --samples 16 -j 2 --out build/review/mixer_dc
 	signoff sim benches/review/review.toml balance --corner tt --samples 8 -j 2 --out build/review/balance \
 		--at f_rf=5.205g --at f_lo=5.2g --at incident=2m --at lo_start=1n
+
+# large-signal runs of the whole receiver at tt, kept out of ci for their seven cpu hours. A run
+# that fails leaves its folder for the summary to list, so each sweep may fail and the rest go on.
+LINEARITY := signoff sim benches/linearity/linearity.toml
+LINEARITY_CORES ?= 5
+LINEARITY_RUN = $(LINEARITY) $(1) --corner tt -j $(LINEARITY_CORES) --out build/linearity/$(2)
+linearity: build
+	@mkdir -p build/linearity
+	git describe --always --dirty > build/linearity/commit
+	-$(call LINEARITY_RUN,compression,compression) --at incident=2m,5m,10m,20m,28m,40m,56m,80m
+	-$(call LINEARITY_RUN,two_tone,two_tone) --at incident=5m,10m,20m,28m
+	-$(call LINEARITY_RUN,channel,channel) --at f_lo=5.15g,5.2g,5.35g --at sideband=-1,1
+	-$(call LINEARITY_RUN,two_tone_trtol,two_tone_trtol) --at incident=5m
+	-$(call LINEARITY_RUN,two_tone,two_tone_samples) --samples 8 --at incident=10m,20m
+	$(PYTHON) -m olarx.linearity build/linearity
 
 # each block's shortest bench once at the crossings of the specification's ranges, kept out of ci
 CROSSINGS := ss_cold ff_hot ss_cold_bcs ff_hot_wcs

@@ -54,8 +54,6 @@ def sideband_amplitudes(time, i, q, offset, start, stop):
     baseband = i + 1j * q
     tone = abs(signed_phasor(time, baseband, -offset, start, stop)) / 2
     image = abs(signed_phasor(time, baseband, offset, start, stop)) / 2
-    if image > tone:
-        raise MeasurementError(f"the image of the tone at {offset / 1e6:+g} MHz is larger than the tone itself")
     return tone, image
 
 
@@ -131,6 +129,9 @@ def channel_windows(table, values):
             for channel, output in channels.items():
                 readings[channel].append(db(abs(tone_phasor(time, output, abs(offset), start, stop)) / incident))
             tone, image = sideband_amplitudes(time, channels["i"], channels["q"], offset, start, stop)
+            if image > tone:
+                raise MeasurementError(f"the tone at {offset / 1e6:+g} MHz reads larger at its image, so i + jq "
+                                       "holds its sidebands the other way round")
             readings["iq"].append(db(tone / incident))
             readings["image_dbc"].append(db(image / tone))
         tones[float(offset)] = readings

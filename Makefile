@@ -78,7 +78,7 @@ LINEARITY_CORES ?= 5
 LINEARITY_RUN = $(LINEARITY) $(1) --corner tt -j $(LINEARITY_CORES) --out build/linearity/$(2)
 linearity: build
 	@mkdir -p build/linearity
-	git describe --always --dirty > build/linearity/commit
+	{ git describe --always --dirty; git status --short --untracked-files=no; } > build/linearity/commit
 	-$(call LINEARITY_RUN,compression,compression) --at incident=2m,5m,10m,20m,28m,40m,56m,80m
 	-$(call LINEARITY_RUN,two_tone,two_tone) --at incident=5m,10m,20m,28m
 	-$(call LINEARITY_RUN,channel,channel) --at f_lo=5.15g,5.2g,5.35g --at sideband=-1,1

@@ -357,6 +357,8 @@ def number(value, form="{:.2f}"):
 
 def print_summary(summary):
     print(f"linearity of the receiver at tt, commit {summary['commit']}")
+    if summary["changed"]:
+        print(f"files changed from the commit: {', '.join(summary['changed'])}")
     compressed = summary["compression"]
     if compressed:
         print(f"\ncompression, one tone at 5 MHz if: small-signal gain {compressed['small_signal_gain_db']:.2f} dB, "
@@ -459,12 +461,14 @@ def plot_channel(shapes, target):
 
 def summarise(base):
     commit_file = os.path.join(base, "commit")
-    commit = open(commit_file).read().strip() if os.path.isfile(commit_file) else "unknown"
+    lines = open(commit_file).read().split("\n") if os.path.isfile(commit_file) else ["unknown"]
+    commit, changed = lines[0].strip(), [line.strip() for line in lines[1:] if line.strip()]
     groups = {"compression": "compression", "two_tone": "two_tone", "two_tone_trtol": "two_tone",
               "two_tone_samples": "two_tone", "channel": "channel"}
     runs = {group: find_runs(base, group, kind) for group, kind in groups.items()}
     summary = {
         "commit": commit,
+        "changed": changed,
         "compression": compression_summary(runs["compression"]),
         "two_tone": two_tone_summary(runs["two_tone"]),
         "trtol": trtol_summary(runs["two_tone"], runs["two_tone_trtol"]),

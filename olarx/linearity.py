@@ -8,7 +8,7 @@ import numpy as np
 from olarx.blocks import SETTLE
 from olarx.spectrum import tone_phasor
 from olarx.waves import (MeasurementError, analysis_seconds, column, deck_parameters, main_guard, parameter, post,
-                         read_table, report)
+                         read_table)
 
 COMPRESSION_RECORD = 200e-9
 TWO_TONE_RECORD = 400e-9
@@ -172,19 +172,22 @@ def intercepts(powers, products, fundamentals, order, tolerance=SLOPE_TOLERANCE)
     """Intercept or floor at each level of a sweep.
 
     powers are the incident powers per tone in dBm, products and fundamentals the output levels in dB. A level
-    has an intercept where the product grows at its own slope, within the tolerance, to an adjacent level; the
-    others hold a floor, the product in dBc."""
+    has an intercept where the product grows at its own slope, within the tolerance, to an adjacent level and
+    the fundamentals of both stand less than 1 dB under the gain of the sweep's lowest level; the others hold a
+    floor, the product in dBc."""
     powers, products, fundamentals = (np.asarray(x, dtype=float) for x in (powers, products, fundamentals))
     order_of = np.argsort(powers)
     powers, products, fundamentals = powers[order_of], products[order_of], fundamentals[order_of]
+    compressed = (powers - powers[0]) - (fundamentals - fundamentals[0])
     slopes = np.diff(products) / np.diff(powers)
-    fits = np.abs(slopes - order) <= tolerance
+    linear = compressed < COMPRESSION_DB
+    fits = (np.abs(slopes - order) <= tolerance) & linear[:-1] & linear[1:]
     rows = []
     for index, power in enumerate(powers):
         dbc = products[index] - fundamentals[index]
         below = fits[index - 1] if index > 0 else False
         above = fits[index] if index < len(fits) else False
-        row = {"p_in_dbm": float(power), "dbc": float(dbc),
+        row = {"p_in_dbm": float(power), "dbc": float(dbc), "compressed_db": float(compressed[index]),
                "slope_db_per_db": float(slopes[index]) if index < len(slopes) else None}
         if below or above:
             row["intercept_dbm"] = float(power - dbc / (order - 1))
@@ -222,13 +225,18 @@ class Run:
         self.failure = None
 
     def measure(self, kind):
+        log = os.path.join(self.folder, "run.log")
         try:
-            self.seconds = analysis_seconds(os.path.join(self.folder, "run.log"))
+            self.seconds = analysis_seconds(log)
+        except MeasurementError:
+            self.failure = f"ngspice did not finish{ngspice_error(log)}"
+            return self
+        try:
             table = read_table(os.path.join(self.folder, RECORDS[kind]))
             self.figures = {"two_tone": two_tone, "compression": compression,
                             "channel": channel_windows}[kind](table, self.values)
         except MeasurementError as error:
-            self.failure = f"{error}{ngspice_error(os.path.join(self.folder, 'run.log'))}"
+            self.failure = str(error)
         return self
 
     def name(self):
@@ -240,16 +248,26 @@ def ngspice_error(log):
         return ""
     for line in open(log, errors="replace"):
         if re.match(r"\s*(Error|.*simulation\(s\) aborted|.*[Tt]imestep too small)", line):
-            return f"; ngspice: {line.strip()}"
-    return ""
+            return f": {line.strip()}"
+    return ", and its log names no error"
 
 
-def find_runs(base, group, kind):
-    runs = []
-    for root, _, files in os.walk(os.path.join(base, group)):
-        if "run.sp" in files:
-            runs.append(Run(root).measure(kind))
-    return sorted(runs, key=lambda run: (run.sample or 0, sorted(run.values.items())))
+def find_runs(base):
+    """Every run folder under the base, grouped by its bench, with the mismatch samples of the two-tone bench
+    apart from its nominal runs."""
+    kinds = {"compression": "compression", "two_tone": "two_tone", "two_tone_samples": "two_tone",
+             "two_tone_trtol": "two_tone", "channel": "channel"}
+    runs = {group: [] for group in kinds}
+    for root, _, files in sorted(os.walk(base)):
+        if "run.sp" not in files:
+            continue
+        run = Run(root)
+        group = "two_tone_samples" if run.bench == "two_tone" and run.sample is not None else run.bench
+        if group in kinds:
+            runs[group].append(run.measure(kinds[group]))
+    for group in runs:
+        runs[group].sort(key=lambda run: (run.sample or 0, sorted(run.values.items())))
+    return runs
 
 
 def compression_summary(runs):
@@ -287,8 +305,10 @@ def two_tone_summary(runs):
 
 
 def lowest(products, prefix):
-    found = [row["intercept_dbm"] for name, rows in products.items() if name.startswith(prefix)
-             for row in rows if "intercept_dbm" in row]
+    """Lowest intercept over the levels at which every product of the order, on both channels, has one."""
+    tables = [rows for name, rows in products.items() if name.startswith(prefix)]
+    found = [min(rows[index]["intercept_dbm"] for rows in tables) for index in range(len(tables[0]))
+             if all("intercept_dbm" in rows[index] for rows in tables)]
     return min(found) if found else None
 
 
@@ -368,16 +388,18 @@ def print_summary(summary):
             print(f"{level['incident_mv']:12.1f} {level['p_in_dbm']:9.2f} {level['gain_i_db']:7.2f} "
                   f"{level['gain_q_db']:7.2f}")
 
-    for title, key in (("intermodulation, tones at 7.5 and 10 MHz if", "two_tone"),):
+    for title, key in (("intermodulation, tones at 7.5 and 10 MHz if", "two_tone"),
+                       ("intermodulation at trtol 1", "two_tone_trtol")):
         found = summary[key]
         if not found:
             continue
         print(f"\n{title}: IIP3 {number(found['iip3_dbm'])} dBm, IIP2 {number(found['iip2_dbm'])} dBm")
-        print(f"{'product':>12} {'incident mV':>12} {'P_in dBm':>9} {'dBc':>8} {'slope':>6} {'intercept dBm':>14}")
+        print(f"{'product':>12} {'incident mV':>12} {'P_in dBm':>9} {'compressed':>10} {'dBc':>8} {'slope':>6} "
+              f"{'intercept dBm':>14}")
         for name, rows in found["products"].items():
             for mv, row in zip(found["incident_mv"], rows):
                 intercept = number(row.get("intercept_dbm")) if "intercept_dbm" in row else "floor"
-                print(f"{name:>12} {mv:12.1f} {row['p_in_dbm']:9.2f} {row['dbc']:8.2f} "
+                print(f"{name:>12} {mv:12.1f} {row['p_in_dbm']:9.2f} {row['compressed_db']:10.2f} {row['dbc']:8.2f} "
                       f"{number(row['slope_db_per_db']):>6} {intercept:>14}")
 
     if summary["trtol"]:
@@ -459,18 +481,20 @@ def plot_channel(shapes, target):
     plt.close(figure)
 
 
-def summarise(base):
+def summarise(base, *more):
     commit_file = os.path.join(base, "commit")
     lines = open(commit_file).read().split("\n") if os.path.isfile(commit_file) else ["unknown"]
     commit, changed = lines[0].strip(), [line.strip() for line in lines[1:] if line.strip()]
-    groups = {"compression": "compression", "two_tone": "two_tone", "two_tone_trtol": "two_tone",
-              "two_tone_samples": "two_tone", "channel": "channel"}
-    runs = {group: find_runs(base, group, kind) for group, kind in groups.items()}
+    runs = find_runs(base)
+    for folder in more:
+        for group, found in find_runs(folder).items():
+            runs[group] += found
     summary = {
         "commit": commit,
         "changed": changed,
         "compression": compression_summary(runs["compression"]),
         "two_tone": two_tone_summary(runs["two_tone"]),
+        "two_tone_trtol": two_tone_summary(runs["two_tone_trtol"]),
         "trtol": trtol_summary(runs["two_tone"], runs["two_tone_trtol"]),
         "samples": samples_summary(runs["two_tone_samples"]) if runs["two_tone_samples"] else None,
         "channel": channel_summary(runs["channel"]),
@@ -479,7 +503,7 @@ def summarise(base):
         "failures": [{"group": group, "run": run.name(), "reason": run.failure}
                      for group, found in runs.items() for run in found if run.failure],
     }
-    summary["failures"] += [{"group": group, "run": "", "reason": f"no run folder under {os.path.join(base, group)}"}
+    summary["failures"] += [{"group": group, "run": "", "reason": f"no run folder of {group}"}
                             for group, found in runs.items() if not found]
     summary["cpu_seconds"] = sum(row["seconds"] or 0 for row in summary["seconds"])
 
@@ -497,10 +521,10 @@ def main(arguments):
     if len(arguments) == 1 and arguments[0] in RECORDS:
         kind = arguments[0]
         post({"compression": compression, "two_tone": two_tone, "channel": channel}[kind], RECORDS[kind])
-    elif len(arguments) == 1 and os.path.isdir(arguments[0]):
-        summarise(arguments[0])
+    elif arguments and all(os.path.isdir(folder) for folder in arguments):
+        summarise(*arguments)
     else:
-        raise MeasurementError(f"usage: python3 -m olarx.linearity {'|'.join(RECORDS)}|FOLDER")
+        raise MeasurementError(f"usage: python3 -m olarx.linearity {'|'.join(RECORDS)}|FOLDER [MORE FOLDERS]")
 
 
 if __name__ == "__main__":

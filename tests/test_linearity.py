@@ -94,6 +94,16 @@ def test_floor_where_the_product_does_not_grow():
     assert rows[3]["intercept_dbm"] == pytest.approx(-22.0 + (8.0 - -72.0) / 2)
 
 
+def test_no_intercept_from_compressed_fundamentals():
+    powers = [-30.0, -27.0, -24.0]
+    fundamentals = [0.0, 2.5, 4.0]
+    products = [-60.0, -51.0, -42.0]
+    rows = intercepts(powers, products, fundamentals, 3)
+    assert rows[1]["compressed_db"] == pytest.approx(0.5)
+    assert "intercept_dbm" in rows[0] and "intercept_dbm" in rows[1]
+    assert "floor_dbc" in rows[2]
+
+
 def test_slope_tolerance_is_inclusive_and_narrow():
     powers = [-30.0, -20.0]
     assert "intercept_dbm" in intercepts(powers, [-80.0, -57.0], [0.0, 10.0], 2)[0]

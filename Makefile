@@ -83,7 +83,7 @@ linearity: build
 	-$(call LINEARITY_RUN,compression,compression) --at incident=2m,5m,10m,20m,28m,40m,56m,80m
 	-$(call LINEARITY_RUN,two_tone,two_tone) --at incident=5m,10m,20m,28m
 	-$(call LINEARITY_RUN,channel,channel) --at f_lo=5.15g,5.2g,5.35g --at sideband=-1,1
-	-$(call LINEARITY_RUN,two_tone_trtol,two_tone_trtol) --at incident=5m
+	-$(call LINEARITY_RUN,two_tone_trtol,two_tone_trtol) --at incident=2.5m,5m,7m
 	-$(call LINEARITY_RUN,two_tone,two_tone_samples) --samples 8 --at incident=10m,20m
 	$(PYTHON) -m olarx.linearity build/linearity
 

@@ -71,7 +71,7 @@ review-runs: build
 	signoff sim benches/review/review.toml balance --corner tt --samples 8 -j 2 --out build/review/balance \
 		--at f_rf=5.205g --at f_lo=5.2g --at incident=2m --at lo_start=1n
 
-# large-signal runs of the whole receiver at tt, kept out of ci for their seven cpu hours. A run
+# large-signal runs of the whole receiver at tt, kept out of ci for their eight cpu hours. A run
 # that fails leaves its folder for the summary to list, so each sweep may fail and the rest go on.
 LINEARITY := signoff sim benches/linearity/linearity.toml
 LINEARITY_CORES ?= 5
@@ -82,7 +82,7 @@ linearity: build
 	-$(call LINEARITY_RUN,compression,compression) --at incident=2m,5m,10m,20m,28m,40m,56m,80m
 	-$(call LINEARITY_RUN,two_tone,two_tone) --at incident=5m,10m,20m,28m
 	-$(call LINEARITY_RUN,channel,channel) --at f_lo=5.15g,5.2g,5.35g --at sideband=-1,1
-	-$(call LINEARITY_RUN,two_tone_trtol,two_tone_trtol) --at incident=5m
+	-$(call LINEARITY_RUN,two_tone_trtol,two_tone_trtol) --at incident=2.5m,5m,7m
 	-$(call LINEARITY_RUN,two_tone,two_tone_samples) --samples 8 --at incident=10m,20m
 	$(PYTHON) -m olarx.linearity build/linearity
 

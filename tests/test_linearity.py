@@ -47,6 +47,11 @@ class Cubic:
         return incident_dbm(self.gain / abs(self.second))
 
 
+class Found:
+    def __init__(self, figures, level):
+        self.figures, self.values = figures, {"incident": level}
+
+
 def test_incident_power():
     assert incident_dbm(28e-3) == pytest.approx(-24.07, abs=0.01)
     assert dbm_incident(incident_dbm(13e-3)) == pytest.approx(13e-3)
@@ -115,10 +120,6 @@ def test_second_order_intercept_of_a_stage():
     levels = [2e-3, 4e-3]
     runs = [two_tone(stage.record(level), TWO_TONE_VALUES | {"incident": level}) for level in levels]
 
-    class Found:
-        def __init__(self, figures, level):
-            self.figures, self.values = figures, {"incident": level}
-
     summary = two_tone_summary([Found(run, level) for run, level in zip(runs, levels)])
     assert summary["iip2_dbm"] == pytest.approx(stage.iip2_dbm(), abs=0.1)
     assert summary["iip3_dbm"] is None
@@ -173,3 +174,15 @@ def test_channel_windows_and_settling():
     figures = channel(differential(time, i * envelope, q * envelope), values)
     assert 0 < figures["settled_ns"] <= 100
     assert figures["gain_q_lower_10m_db"] == pytest.approx(20 * np.log10(0.03 / 2e-3), abs=1e-3)
+
+
+def test_receiver_intercept_needs_every_product_of_its_order():
+    stage = Cubic(gain=20.0, third=-400.0)
+    levels = [2e-3, 4e-3]
+    runs = [two_tone(stage.record(level), TWO_TONE_VALUES | {"incident": level}) for level in levels]
+    runs[1]["im3_high_q_dbv"] = runs[0]["im3_high_q_dbv"]
+
+    summary = two_tone_summary([Found(run, level) for run, level in zip(runs, levels)])
+    assert "intercept_dbm" in summary["products"]["im3_low_i"][0]
+    assert "floor_dbc" in summary["products"]["im3_high_q"][0]
+    assert summary["iip3_dbm"] is None

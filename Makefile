@@ -72,7 +72,7 @@ review-runs: build
 		--at f_rf=5.205g --at f_lo=5.2g --at incident=2m --at lo_start=1n \
 		--at lower_incident=0 --at f_lower=5.19g
 
-# large-signal runs of the whole receiver at tt, kept out of ci for their seven cpu hours. A run
+# large-signal runs of the whole receiver at tt, kept out of ci for their eight cpu hours. A run
 # that fails leaves its folder for the summary to list, so each sweep may fail and the rest go on.
 LINEARITY := signoff sim benches/linearity/linearity.toml
 LINEARITY_CORES ?= 5

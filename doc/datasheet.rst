@@ -166,6 +166,93 @@ the mixers. It leaves out the switches' own noise and uses the DC admittance at 
 frequency. The noise figure with the LO parked, which the model printed before, is kept as
 ``nf_parked_db`` for comparison.
 
+Large-signal behaviour
+----------------------
+
+The transistor figures come from `make linearity`, which runs the whole receiver without its trim
+logic at tt, every cell extracted, both channels at mid-scale code, on the circuit of commit
+77d3a60 (later commits leave the circuit as it is). Each run reads the outputs after 100 ns of
+settling. The model's figures come from its two large-signal stages at every corner of the CI run
+that the README names. One stage is the LNA's fundamental current into the running mixers against
+the incident wave, from a tone at the LO stepped through 12 levels in one transient. The other is
+the channel's output against current at one tone of 5 MHz and at two tones of 7.5 and 10 MHz,
+driven through the running mixers' conductance with no LO. The mixer between them is taken as
+linear, and the LNA's own third-order product as that of a memoryless cubic fitted to its
+compression. The input power is that of the incident wave per tone, available from the
+100 ohm source.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Figure
+     - Conditions
+     - Value
+     - From
+   * - Input P1dB
+     - 5.205 GHz tone, LO 5.2 GHz, lower of I and Q
+     - -23.2 dBm (30.9 mV incident)
+     - transistors, tt
+   * - Input P1dB
+     - the same tone, every corner
+     - -24.0 to -21.3 dBm, -23.0 dBm at tt
+     - model
+   * - In-band IIP3, per tone
+     - tones at 7.5 and 10 MHz above a 5.2 GHz LO, trtol 1
+     - -4.4 to -6.9 dBm on I's lower product and Q's upper product, which grow at 2.76 and 3.14
+       dB/dB from 2.5 to 5 mV. The other two grow at 2.67 and 1.97 dB/dB there, so the receiver as a
+       whole has no intercept. At 5 mV (-39 dBm) the four read -64 to -71 dBc, and from 5 to 7 mV
+       all grow at 3.5 to 4.0 dB/dB
+     - transistors, tt
+   * - In-band IIP3, per tone
+     - the same tones, lower of the two products, every corner
+     - -13.4 to -4.7 dBm, -7.8 dBm at tt
+     - model
+   * - Second-order product
+     - the same tones at 10 mV incident each (-33 dBm), 8 mismatch samples
+     - -55 to -76 dBc, growing by 23 to 42 dB for 6 dB more input, so no intercept. Without mismatch
+       and at trtol 1, IIP2 is +31.2 dBm, the lower of I (+33.4 dBm) and Q where both grow at 2
+       dB/dB
+     - transistors, tt
+   * - LO power at the antenna
+     - receiving, no tone, differential and common mode, 16 mismatch samples
+     - at most -92.2 dBm differential and -96.9 dBm common mode
+     - transistors, tt
+   * - Gain across the channel, largest less smallest
+     - tones 2.5, 5 and 10 MHz either side of the LO, LO at 5.15, 5.2 and 5.35 GHz
+     - 0.74, 0.70 and 0.94 dB
+     - transistors, tt
+   * - Gain across the channel, largest less smallest
+     - the same tones, LO at 5.2 GHz, every corner
+     - 0.20 to 0.78 dB, 0.20 dB at tt
+     - model
+
+The gain holds within 0.07 dB up to 20 mV incident and then falls as the TIA's output reaches the
+end of its swing: 28.94 dB at 2 mV, 28.87 dB at 20 mV, 28.45 dB at 28 mV, 26.60 dB at 40 mV and
+21.24 dB at 80 mV. The LNA itself expands slightly rather than compresses, by 0.03 dB at 28 mV at
+tt in the model's stage. Since the channel clips hard, the third-order products grow faster than
+three times the input once the tones reach a few mV. An intercept is given only where a product
+grows at its own slope within 0.3 dB/dB between two levels that are both less than 1 dB
+compressed, and otherwise the product is reported at its level. At ngspice's default trtol of 7
+the products at 5 mV per tone read -54 to -73 dBc, with I and Q up to 19 dB apart, which is the
+solver's own error. With trtol 1 they read -64 to -71 dBc, so the runs below 10 mV use trtol 1.
+
+The channel's shape is the TIA's roll-off, symmetric about the LO. The model reads it flatter than
+the transistors, 0.20 against 0.70 dB at tt, since its gain 10 MHz from the LO is 0.31 to 0.39 dB
+high at every corner (agreement bench). Each run carries three tones of
+one sideband, separated in the complex baseband I + jQ, where the other sideband's image of each
+tone lies 52 to 69 dB down. Every gain settled within 0.05 dB 25 ns after the LO started, and one
+(the upper tones about 5.35 GHz) within 50 ns.
+
+.. figure:: gain_level.png
+
+   Conversion gain against incident power at tt, transistors (`make linearity`).
+
+.. figure:: channel_shape.png
+
+   Conversion gain against offset from the LO, for LOs at 5.15, 5.2 and 5.35 GHz, transistors at
+   tt (`make linearity`).
+
 Wake-up and trim
 ----------------
 
@@ -203,7 +290,7 @@ offset while receiving in the electrical characteristics is measured that way.
 Curves
 ------
 
-The curves are drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 916b16e, and
+The curves are drawn by ``doc/plots.py`` (``make plots``) from the CI run of commit 59282b3, and
 the layouts from the GDS of the same build.
 
 .. figure:: front_end.png

@@ -278,7 +278,11 @@ the README names.
        mixer's common-centroid row removes any systematic share from the wiring but leaves the
        threshold mismatch of the 44 um by 0.13 um switches as it was.
      - Model bench at every corner, and the receive bench's 16 transistor samples at tt.
-     - Modelled. {R25_STATE}
+     - Modelled. At tt the model's sigma while receiving is 2.92 mV on I and 3.83 mV on Q, of which
+       the mixers' own share is 2.37 and 3.34 mV, against 2.26 and 3.22 mV over the receive bench's
+       16 transistor samples in CI. That is 19 % high on the worse channel and 29 % high on I, where
+       the model without the mixers' offset was 41 % low. The receive row of 12 mV holds, with the
+       worse channel at 0.26 to 8.80 mV.
    * - R26
      - In the low-gain setting each cascode segment carries an eighth of M2's bias and of its
        signal, so the folded cascode cuts off near 33 mV incident per side and the setting's P1dB
@@ -296,7 +300,8 @@ the README names.
        the low setting's offset. The model gives the low setting's offset from each setting's
        running admittance, and a make target runs 16 transistor samples outside CI.
      - The README records CI's whole CPU time.
-     - Open. The low-gain setting is not built yet. {R27_STATE}
+     - Open. The low-gain setting is not built yet. In the CI run that the README names, CI took 270
+       CPU minutes and 43 minutes of wall time, above both bounds before any run of the low setting.
    * - R28
      - A change of setting moves about 0.6 pC on the switched cascode gate lines, which the 10 uA
        cascode diode needs about 60 ns to take away, so the LNA is nearly off meanwhile.
@@ -315,7 +320,8 @@ the README names.
        with the pair swapped at mid-length, and the extraction's term stays under 0.1 fF.
      - A figure from the core's extraction, and the receive bench on the assembled core.
      - Open. The core is not yet assembled. The receive bench now prints the LO at the antenna,
-       {R29_STATE}
+       at most -92.2 dBm differentially and -96.9 dBm in common mode over 16 samples at tt in CI, on
+       the drawn cells without the core's wiring.
    * - R30
      - A DC sweep overstates the TIA's linearity while receiving, since its loop gain at the
        third-order products of a few MHz is only 19 to 32 dB, and a model built on it would give
@@ -327,7 +333,11 @@ the README names.
        mixers' conductance with no LO. The mixer is taken as linear.
      - Rows model_p1db, at least -27 dBm, and model_iip3, at least -17 dBm, at every corner; the
        transistor runs of `make linearity` at tt outside CI.
-     - {R30_STATE}
+     - Met in CI: the model's P1dB is -24.0 to -21.3 dBm and its IIP3 -13.4 to -4.7 dBm over the
+       corners. At tt the transistors give a P1dB of -23.2 dBm against the model's -23.0 dBm, and
+       intercepts of -4.4 to -6.9 dBm on the two products that grow at 3 dB/dB, against the model's
+       -7.8 dBm. The other two products do not follow their slope, so the transistors give no
+       intercept for the receiver as a whole.
    * - R31
      - In the low setting the output segment's source sees the dump devices, so most of its
        channel noise reaches the output and the LNA's noise figure comes near 9 dB.
@@ -348,7 +358,11 @@ the README names.
        the running channels (see the failure notes), so they stay at 3 nH.
      - Row model_agreement_lower, at most 1 dB at every corner; `make linearity` records the
        channel's shape about LOs at 5.15, 5.2 and 5.35 GHz.
-     - {R32_STATE}
+     - Met in CI: at every corner the model is within 0.21 dB of the transistors on the upper
+       sideband and within 0.39 dB on the lower. With every cell drawn the tilt is gone. About a 5.2
+       GHz LO the transistors' gain from -10 to +10 MHz spans 0.70 dB, symmetric within 0.04 dB,
+       which is the TIA's roll-off, and about 5.15 and 5.35 GHz it spans 0.74 and 0.94 dB (make
+       linearity at tt).
 
 Findings of the drawn front end
 -------------------------------
@@ -388,6 +402,39 @@ the cases below. Each is in `doc/failures.rst` with its cause.
    * - Magic exits 0 after an error in a layout script, so a stale GDS was judged once.
      - The layout rule deletes the GDS before Magic runs.
      - Every layout build.
+
+Findings of the large-signal work
+---------------------------------
+
+Measuring the large-signal behaviour and adding it to the model found the cases below. Each is in
+`doc/failures.rst` with its cause.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - Fix
+     - Test or run
+   * - Output tanks of 7 nH, resonant at the LO, raised the running mixers' noise gain from 3.5
+       to 6.0 and the coupling between the channels from 0.05 to 4.4, and left the lower-sideband
+       tone 3.1 dB under the upper one.
+     - The tanks stay at 3 nH, inductive at the LO.
+     - Model and agreement benches at tt, outside CI, circuit of commit b3b147c.
+   * - The mixer block counted the current that circulates between the TIA input's inductive
+       branch and its RF bypass, 0.3 dB at 5 MHz and 1.5 dB at 10 MHz, and most of the model's
+       0.70 dB excess at ss_cold.
+     - The block senses the whole current into each TIA input.
+     - Rows model_agreement and model_agreement_lower at every corner.
+   * - The channel stage read against the current sensed at the TIA's inputs hid the current that
+       the running mixers take as the input swings, and understated compression.
+     - The stage reads against the Norton source.
+     - Model P1dB at tt, -23.0 dBm against -23.2 dBm on transistors.
+   * - At ngspice's default trtol of 7 the receiver's third-order products at 5 mV per tone read
+       near -55 dBc, a numerical floor.
+     - `make linearity` runs the low levels at trtol 1, and the model's channel stage runs at a
+       reltol of 1e-5 with a 0.5 ns largest step.
+     - Two-tone runs at 2.5, 5 and 7 mV with trtol 1, -64 to -71 dBc at 5 mV.
 
 Departures from the plan
 ------------------------

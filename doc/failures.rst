@@ -421,3 +421,13 @@ dB/dB, since the correlation interpolates linearly between the simulator's point
 thinned to 1 ns reproduced the floor. The block runs with a 0.5 ns largest step. Its single tone
 at 5 MHz, clipped at its last level, also leaked into the lower product's window that followed
 it, so the two tones now step first.
+
+Intermodulation at the solver's floor
+-------------------------------------
+
+The first two-tone runs of `make linearity` at ngspice's default trtol of 7 read the third-order
+products at 5 mV per tone as -54 to -73 dBc, with I and Q up to 19 dB apart on a receiver without
+mismatch, and no product grew at its own slope between 5 and 10 mV. With trtol 1 the same level
+read -64 to -71 dBc and I and Q agreed within a few dB. The products below about -55 dBc at trtol
+7 were the solver's error. The low levels now run at trtol 1, at about 1,700 s a run against
+650 s.

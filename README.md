@@ -33,7 +33,7 @@ datasheet is `doc/datasheet.rst`.
 ## Results
 
 Every figure below comes from one CI run, `bash .ci/run` in a fresh clone with an empty HOME,
-which runs `make test` on commit 916b16e and ends SIGNOFF PASS on all seven configurations. Every
+which runs `make test` on commit 59282b3 and ends SIGNOFF PASS on all seven configurations. Every
 analog cell is drawn in Magic and simulated from its extraction with wiring capacitance: the bias,
 the LNA core, and the mixer, TIA, DAC and comparator of both channels. The coils are SPICE models
 outside the drawn core, and the logic's buffers stay schematics.
@@ -48,13 +48,16 @@ the logic's buffers in those decks are schematics, and every other row of the re
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | from |
 |---|---|---|---|---|---|---|
 | conversion gain, lower of I and Q (dB) | at least 20 dB | 28.9 | 28.3 | 27.4 | 29.1 | transistors, extracted |
-| conversion gain (dB) | at least 20 dB | 29.3 | 28.9 | 28.0 | 29.3 | model, extracted blocks |
-| model less transistor conversion gain (dB) | at most 1 dB | 0.33 | 0.53 | 0.70 | 0.20 | model and transistors, extracted |
+| conversion gain (dB) | at least 20 dB | 29.0 | 28.4 | 27.5 | 29.2 | model, extracted blocks |
+| model less transistor conversion gain (dB) | at most 1 dB | 0.025 | 0.049 | 0.21 | 0.020 | model and transistors, extracted |
+| the same for a lower-sideband tone at 5.19 GHz (dB) | at most 1 dB | 0.39 | 0.31 | 0.33 | 0.34 | model and transistors, extracted |
+| input P1dB (dBm) | at least -27 dBm | -23.0 | -24.0 | -21.3 | -22.2 | model, extracted blocks |
+| in-band IIP3 per tone (dBm) | at least -17 dBm | -7.8 | -12.4 | -13.4 | -4.7 | model, extracted blocks |
 | mean output while converting, worse of I and Q (mV) | at most 12 mV | 0.16 | 0.21 | 0.19 | 0.17 | transistors, extracted |
 | active power (mW) | at most 16 mW | 11.7 |  |  |  | transistors, extracted |
 | LNA noise figure at 5.2 GHz (dB) | at most 5 dB | 2.92 | 3.83 | 3.20 | 2.25 | small-signal .noise, extracted |
-| receiver noise figure while receiving, 5 MHz IF (dB) | | 4.31 | 5.35 | 4.48 | 3.58 | model estimate, extracted blocks |
-| receiver noise figure while receiving, 312.5 kHz IF (dB) | | 4.95 | 5.82 | 4.91 | 4.32 | model estimate, extracted blocks |
+| receiver noise figure while receiving, 5 MHz IF (dB) | | 4.41 | 5.53 | 4.66 | 3.63 | model estimate, extracted blocks |
+| receiver noise figure while receiving, 312.5 kHz IF (dB) | | 5.08 | 6.04 | 5.12 | 4.39 | model estimate, extracted blocks |
 | worst S11, 5.15 to 5.35 GHz (dB) | at most -8 dB | -27.2 | -19.3 | -17.8 | -18.1 | small-signal, extracted |
 | residual offset after trim (mV) | at most 12 mV | 0.0037 | 0.010 | 0.013 | 0.0015 | transistors, extracted |
 | offset before trim (mV) | reported | 3.03 | 3.00 | 2.06 | 3.13 | transistors, extracted |
@@ -92,21 +95,25 @@ The trim runs with the LO parked, where each TIA input sees the off mixer switch
 400 kohm. Once the LO runs, the on switches and the other channel load the same inputs, so the
 TIA's own input offset returns at a higher noise gain and also reaches the other channel. The
 receive bench wakes and trims with the LO parked, starts the LO at 1.5 us with no tone, 0.2 us
-after ready, and averages each channel's output from 1.55 to 1.60 us. Over its 16 samples at tt
-the worse channel reads 0.26 to 8.79 mV against the 12 mV limit, and the change from the parked
-residual is at most 8.03 mV. The TIA's input-referred offset is 0.31 mV sigma extracted (review
+after ready, and averages each channel's output from 1.55 to 1.57 us. Over its 16 samples at tt
+the worse channel reads 0.26 to 8.80 mV against the 12 mV limit, and the change from the parked
+residual is at most 8.04 mV. The TIA's input-referred offset is 0.31 mV sigma extracted (review
 deck tia_offset, 16 samples at tt, `make review-runs` outside CI on the circuit of commit
-8af23e8), against 1.22 mV with the previous TIA on the circuit of commit 1818ba9.
+8af23e8), against 1.22 mV with the previous TIA on the circuit of commit 1818ba9. The same runs
+print the LO power that reaches the antenna and is delivered into the source: at most -92.2 dBm
+differentially and -96.9 dBm in common mode, against the project's rows of -65 dBm.
 
-The model predicts the offset while receiving from the running mixers' admittance matrix and
-the TIAs' input offsets. Over its 1000 draws at tt the worse channel's sigma while receiving is
-1.89 mV. Every draw stays within 12 mV at every corner (receive_yield 1.000), with sigmas of 1.51
-to 2.01 mV. The transistors spread wider, with a sigma of 2.26 mV on I and 3.22 mV on Q over
-their 16 samples, since the mixers' own switches add an offset while the LO runs that the model
-leaves out. The drawn mixer places its four switches as one common-centroid row, which the
-extraction shows with the two LO phases loading the rf nodes alike, but it does not change the
-switches' threshold mismatch, which sets that offset. The design review lists it as R25, still
-open.
+The model predicts the offset while receiving from the running mixers' admittance matrix, the
+TIAs' input offsets and the mixers' own offsets. A switch whose threshold is mismatched pumps part
+of its channel charge from one baseband terminal to the other at each LO edge, so the mixers give
+an offset of their own while the LO runs. The model takes it from 16 fixed-seed mismatch samples
+of the LNA and both mixers at each corner, with each channel's baseband terminals held at one
+voltage. Over its 1000 draws at tt the sigma while receiving is 2.92 mV on I and 3.83 mV on Q, of
+which the mixers' own share is 2.37 and 3.34 mV, against 2.26 and 3.22 mV over the transistors'
+16 samples: 19 % high on the worse channel and 29 % high on I. Without the mixers' offset the
+model's worse channel was 1.89 mV, 41 % low. The share of draws with both channels within 12 mV
+is 0.990 to 1.000 over the corners, lowest at ff_cold, where the mixers' own sigma is largest
+(4.18 mV on Q).
 
 ### I/Q balance
 
@@ -130,27 +137,67 @@ from the mismatch of the drawn mixers, TIAs and LNA and from their wiring.
 
 The model (`olarx/model.py`, bench `model`) takes its parameters from block runs that it makes at
 each corner on the same netlists: the LNA's current into a short and its output impedance, the
-switching mixers' share of that current from a transient of both mixers between the LNA's and the
-TIAs' impedances, the TIA's transimpedance and noise, the DAC's levels, gm over Id of each matched
-device, the running mixers' baseband admittance matrix, and the drawn comparator's offset without
-mismatch. It draws 1000 seeded mismatch samples through the trim logic's own search. At tt it gives
-a DAC step of 6.05 mV, a residual offset sigma of 1.66 mV and a yield of 1.000 against the 12 mV
-limit (the specification's stretch row asks for 0.99). The receiver noise figure while receiving
-is 4.31 dB at a 5 MHz IF and 4.95 dB at 312.5 kHz at tt, against 3.49 dB with the LO parked. With
-the schematic mixers the same figures were 5.44 and 6.21 dB (CI run of commit 8af23e8). The drawn
-mixers' baseband coupling between the channels is far smaller in the model's admittance block
-run, which lowers the TIA's noise gain while receiving. The cause of that drop was not traced
-further. `doc/datasheet.rst` describes the model and its curves.
+running mixers' rf-side impedance on each sideband and their share of the current from a
+transient of both mixers between the LNA's and the TIAs' impedances, the TIA's transimpedance and
+noise, the DAC's levels, gm over Id of each matched device, the running mixers' baseband
+admittance matrix and their own offsets, the drawn comparator's offset without mismatch, and the
+two large-signal stages below. It draws 1000 seeded mismatch samples through the trim logic's own
+search. At tt it gives a DAC step of 6.05 mV, a residual offset sigma of 1.66 mV and a yield of
+1.000 against the 12 mV limit (the specification's stretch row asks for 0.99). The receiver noise
+figure while receiving is 4.41 dB at a 5 MHz IF and 5.08 dB at 312.5 kHz at tt, against 3.54 dB
+with the LO parked. `doc/datasheet.rst` describes the model and its curves.
 
-The agreement bench runs the model's block runs again and a transistor conversion of the whole
-receiver without its trim logic, both channels at mid-scale code. The model and the transistors
-share the tone (5.205 GHz at an incident 2 mV, LO at 5.2 GHz with the benches' tanh edges), the
-100 ns of settling after the LO starts and the 200 ns window of one IF period. With every cell
-drawn the worst agreement is 0.70 dB at ss_cold, within the 1 dB row. The planted feedback
-resistors at a third of their length fail the model's gain row, which then reads 18.9 to 20.6 dB
-over the corners, below 20 dB at two of the four, and the run caught it. The planted swap of the
-DAC's bit 4 steering pair leaves a residual of 65.5 to 100.0 mV, and the planted SAR that keeps a
-bit fails 1,778 checks of the logic bench.
+The running mixers' coupling between the channels depends on the LNA's output impedance at the
+LO. With the output tanks of 3 nH that impedance is inductive, 55 + j259 ohm at tt, and the
+coupling is 0.05 of the diagonal term at tt. Tanks of 7 nH, resonant at the LO, made it 2.5 kohm
+and real, and raised the coupling to 4.4 and the TIA's noise gain while receiving from 3.5 to 6.0
+(model bench at tt outside CI, circuit of commit b3b147c), so the tanks stay at 3 nH.
+
+The agreement bench runs the model's gain blocks again and a transistor conversion of the whole
+receiver without its trim logic, both channels at mid-scale code. The run carries a 5.205 GHz and
+a 5.19 GHz tone at an incident 2 mV each, 5 MHz above and 10 MHz below the 5.2 GHz LO, and the
+model and the transistors share the 100 ns of settling after the LO starts and the 200 ns window.
+The model is within 0.21 dB of the transistors on the upper sideband and within 0.39 dB on the
+lower at every corner. Before the mixer block sensed the whole current into each TIA input, the
+model read up to 0.70 dB high at ss_cold (`doc/failures.rst`). The planted feedback resistors at a
+third of their length fail the model's gain row, which then reads 18.6 to 20.5 dB over the
+corners, below 20 dB at two of the four, and the run caught it. The planted swap of the DAC's bit
+4 steering pair leaves a residual of 65.5 to 100.0 mV, and the planted SAR that keeps a bit fails
+1,780 checks of the logic bench.
+
+### Large-signal behaviour
+
+`make linearity` runs the whole receiver without its trim logic at tt, with every cell extracted,
+outside CI. The runs recorded here were made on the circuit of commit 77d3a60, which later
+commits leave as it is, and took 7.7 CPU hours.
+
+| figure | transistors at tt | model, tt | model, every corner |
+|---|---|---|---|
+| input P1dB, 5.205 GHz tone (dBm) | -23.2 (30.9 mV incident) | -23.0 | -24.0 to -21.3 |
+| in-band IIP3 per tone, 7.5 and 10 MHz IF (dBm) | -4.4 to -6.9 on two of four products, none for the receiver | -7.8 | -13.4 to -4.7 |
+| second-order product at 10 mV per tone, 8 samples (dBc) | -55 to -76, no intercept | | |
+| gain from -10 to +10 MHz, largest less smallest, LO at 5.2 GHz (dB) | 0.70 | 0.20 | 0.20 to 0.78 |
+| the same about 5.15 and 5.35 GHz (dB) | 0.74 and 0.94 | 0.11 and 0.46 | |
+| LO at the antenna, 16 samples (dBm) | at most -92.2 differential, -96.9 common mode | | |
+
+The gain holds within 0.07 dB up to 20 mV incident and falls once the TIA's output reaches the
+end of its swing. The channel clips hard, so the third-order products grow faster than three
+times the input above a few mV. An intercept is taken only where a product grows at its own slope
+within 0.3 dB/dB between two levels that are both less than 1 dB compressed, and otherwise the
+product is reported at its level. At ngspice's default trtol of 7 the products at 5 mV per tone
+are the solver's own error, with I and Q up to 19 dB apart, so the low levels run at trtol 1. The
+mismatch samples of the second-order product ran at 10 and 20 mV per tone, where the products
+grew by 23 to 42 dB for 6 dB more input, so they give no intercept. Without mismatch and at trtol
+1 the IIP2 is +31.2 dBm. The channel's shape is the TIA's roll-off, symmetric about the LO within
+0.04 dB at 5.2 GHz. The tilt of about 1.9 dB that the design review measured on the schematic LNA
+and mixers is not there with every cell drawn. The model reads the channel flatter, since its
+gain 10 MHz from the LO is 0.31 to 0.39 dB high.
+
+![gain against incident power at tt](doc/gain_level.png)
+
+![gain across the channel at tt](doc/channel_shape.png)
+
+The plots are drawn by `olarx/linearity.py` from the runs of `make linearity`.
 
 ### Trim logic
 
@@ -167,15 +214,27 @@ opens and ready closes.
 
 The whole-circuit decks that run the trim logic in d_cosim set ngspice's trtol to 7 in place of
 the 1 that its XSPICE devices impose, after a comparison with and without it that each deck
-records. In the same run, with all six cells extracted, the chain deck took 602 to 649 s of ngspice
-analysis time per corner, the wake deck 24 to 47 s per run over its 84 runs, the receive deck 169
-to 274 s per sample and the drift deck 5 to 6 s, on a machine that ran eight ngspice processes on
-its 8 cores for most of the run. The whole of `.ci/run` took 1,798 s of wall time and 12,230 s
-(204 CPU minutes) of user and system time, measured with /usr/bin/time over the run. The wall
-time meets the 30 minutes only just, and the CPU time misses the 200 CPU minutes that would let
-CI finish within 120 minutes on a 2-core machine. The receive deck (54 CPU minutes), the chain
-(42), the wake deck (41) and the comparator's 85 offset searches are the largest items, and no
-saving was made in them yet.
+records. In the same run, with all six cells extracted, the chain deck took 740 to 819 s of ngspice
+analysis time per corner, the wake deck 33 to 67 s per run over its 84 runs, the receive deck 159
+to 226 s per sample, the agreement bench's conversion 496 to 565 s per corner, the model bench's
+block runs 290 to 391 s per corner and the drift deck 7 to 11 s. The whole of `.ci/run` took
+2,579 s of wall time and 16,187 s (270 CPU minutes) of user and system time, measured with
+/usr/bin/time over the run. Both miss their bounds, 30 minutes on 8 cores and 200 CPU minutes,
+which would let CI finish within 120 minutes on a 2-core machine. In the previous CI run, on
+commit 916b16e, the same measure gave 1,798 s and 204 CPU minutes.
+
+The receive deck now reads its mean over 20 ns in place of 50 ns, which moved no sample's mean by
+more than 0.022 mV and cut its time points by about a third, and the comparator's offset search
+strobes from 200 ns in place of 300 ns, with the same thresholds. The model bench's new block
+runs (the mixers' 16 offset samples and the two large-signal stages) added about 200 s per corner,
+and the planted feedback-resistor fault runs the whole model bench again at every corner, 642 s
+of wall time at the end of the run. The largest part of the rise is in decks that did not change:
+the wake deck took 3,680 s in all against about 2,450 s before, and the chain 3,133 s against
+2,500 s, on the same circuit and netlists, which suggests that the machine gave each process less
+in this run.
+The largest items are the wake deck (61 CPU minutes), the chain (52), the receive deck (49), the
+agreement bench (35) and the comparator's offset searches (about 32). The bounds stay open as an
+entry of `signoff/pending`.
 
 ![wake-up and trim at tt](doc/wake_tt.png)
 
@@ -283,8 +342,8 @@ The build places and routes the trim logic through the kit's stock flow, which t
 minute, extracts the six drawn cells and merges their fingers.
 
 Rows that are not met yet, and parts not built yet, are listed in `signoff/pending`, which `make
-test` prints. Every row of the specification is met and every cell is drawn, so the list is
-empty. The design review table is in `doc/design_review.rst`, and the design failures met
+test` prints. Every row of the specification is met and every cell is drawn. The list holds one
+entry of the project's own, CI's time against its bounds. The design review table is in `doc/design_review.rst`, and the design failures met
 so far are in `doc/failures.rst`.
 
 ## Layout of the repository

@@ -230,8 +230,10 @@ runs (the mixers' 16 offset samples and the two large-signal stages) added about
 and the planted feedback-resistor fault runs the whole model bench again at every corner, 642 s
 of wall time at the end of the run. The largest part of the rise is in decks that did not change:
 the wake deck took 3,680 s in all against about 2,450 s before, and the chain 3,133 s against
-2,500 s, on the same circuit and netlists, which suggests that the machine gave each process less
-in this run.
+2,500 s, on the same circuit and netlists. The wake deck's run at tt without mismatch took 27.5 s
+alone on the otherwise idle machine against 40.8 s in the CI run (signoff sim, outside CI, commit
+bf49155), so on this machine a fully loaded run costs each process about half as much CPU time
+again.
 The largest items are the wake deck (61 CPU minutes), the chain (52), the receive deck (49), the
 agreement bench (35) and the comparator's offset searches (about 32). The bounds stay open as an
 entry of `signoff/pending`.

@@ -6,7 +6,7 @@ import time
 import numpy as np
 
 from olarx.fingers import NetlistError, number
-from olarx.model import Device, interpolate, lna_current
+from olarx.model import Device, interpolate, lna_current, mixer_conversion
 from olarx.spectrum import tone_amplitude, tone_phasor
 from olarx.waves import MeasurementError, column, read_table, window_mean
 
@@ -311,17 +311,21 @@ def device_block(runner, blocks, cells="build/cells"):
     blocks["return_current"] = currents["tia_return"]
 
 
+def held_currents(table, start, end):
+    """Each channel's mean current out of its held terminals over a window, p less n."""
+    time_axis = column(table, "time")
+    return np.array([window_mean(time_axis, column(table, positive), start, end)
+                     - window_mean(time_axis, column(table, negative), start, end)
+                     for positive, negative in (("bbip", "bbin"), ("bbqp", "bbqn"))])
+
+
 def window_admittance(table, lo_start, window, period, periods, step):
     """Admittance matrix from the receive block's four windows: +step and -step on i, then on q.
     Each channel's current is the mean over the last whole lo periods of a window, p less n."""
-    time_axis = column(table, "time")
     currents = np.empty((4, 2))
     for window_index in range(4):
         end = lo_start + (window_index + 1) * window
-        start = end - periods * period
-        for channel, (positive, negative) in enumerate((("bbip", "bbin"), ("bbqp", "bbqn"))):
-            currents[window_index, channel] = (window_mean(time_axis, column(table, positive), start, end)
-                                               - window_mean(time_axis, column(table, negative), start, end))
+        currents[window_index] = held_currents(table, end - periods * period, end)
     # each pair of windows moves the driven channel by two steps
     return np.column_stack([currents[0] - currents[1], currents[2] - currents[3]]) / (2 * step)
 
@@ -353,13 +357,8 @@ def mixer_offset_block(runner, blocks, samples=MIXER_OFFSET_SAMPLES):
         name = f"mixer_offset_{sample + 1}"
         runner.run(name, "benches/model/receive.sp", parameters, header=runner.mismatch_header(sample + 1))
         os.replace(runner.path("receive.txt"), runner.path(f"{name}.txt"))
-        table = runner.table(f"{name}.txt", "time")
-        time_axis = column(table, "time")
         end = RECEIVE_LO_START + RECEIVE_SETTLE + RECEIVE_PERIODS * period
-        start = end - RECEIVE_PERIODS * period
-        for channel, (positive, negative) in enumerate((("bbip", "bbin"), ("bbqp", "bbqn"))):
-            currents[sample, channel] = (window_mean(time_axis, column(table, positive), start, end)
-                                         - window_mean(time_axis, column(table, negative), start, end))
+        currents[sample] = held_currents(runner.table(f"{name}.txt", "time"), end - RECEIVE_PERIODS * period, end)
     blocks["mixer_offset_a"] = currents
 
 
@@ -447,7 +446,7 @@ def baseband_tones_block(runner, blocks):
     """The i channel's output and the current into its tia's inputs, p less n over two, at each
     level of two tones and of a single tone, from a norton source with the running mixers'
     conductance across it."""
-    per_incident = abs(lna_current(blocks, TONE)) * blocks["mixer_conversion"]
+    per_incident = abs(lna_current(blocks, TONE)) * mixer_conversion(blocks, TONE, LO)
     parameters = {
         "g_ii": blocks["receive_admittance"][0][0],
         "f_single": SINGLE_INTERMEDIATE, "f_low": LOW_INTERMEDIATE_TONE, "f_high": HIGH_INTERMEDIATE_TONE,

@@ -417,11 +417,11 @@ def lna_cubic(blocks):
     return 4 / 3 * slope / intercept
 
 
-def tia_current(blocks, tone, incident):
+def tia_current(blocks, tone, lo, incident):
     """Current into the tias from one tone: the lna's small-signal current and its compression, and
-    the mixer's conversion taken as linear."""
+    the mixer's conversion on the tone's sideband taken as linear."""
     return (abs(lna_current(blocks, tone)) * incident * lna_compression(blocks, incident)
-            * figure(blocks, "mixer_conversion"))
+            * mixer_conversion(blocks, tone, lo))
 
 
 def channel_axis(blocks, source, current, side=None):
@@ -449,7 +449,7 @@ def channel_gain(blocks):
 def large_signal_gain(blocks, lo, incident):
     """Differential output over the incident wave at one level of the single tone."""
     tone = lo + figure(blocks, "tone_frequency")
-    return channel_output(blocks, tia_current(blocks, tone, incident)) / incident
+    return channel_output(blocks, tia_current(blocks, tone, lo, incident)) / incident
 
 
 def input_p1db(blocks, lo):
@@ -484,12 +484,12 @@ def third_order_outputs(blocks, lo, incident):
     low, high = figure(blocks, "two_tone_frequency")
     cubic = lna_cubic(blocks)
     single = figure(blocks, "tone_frequency")
-    conversion = figure(blocks, "mixer_conversion")
     tones = np.abs(figure(blocks, "two_tone_output"))
     products = np.abs(figure(blocks, "two_tone_product"))
     outputs = []
     for side, (tone, product) in enumerate(((low, 2 * low - high), (high, 2 * high - low))):
         lna = abs(lna_current(blocks, lo + tone)) * incident
+        conversion = mixer_conversion(blocks, lo + tone, lo)
         current = lna * lna_compression(blocks, incident) * (1 + 3 / 2 * cubic * incident**2) * conversion
         lna_product = lna * 3 / 4 * abs(cubic) * incident**2 * conversion
         gain = channel_gain(blocks) * abs(transimpedance(blocks, product) / transimpedance(blocks, single))

@@ -221,7 +221,11 @@ block runs 290 to 391 s per corner and the drift deck 7 to 11 s. The whole of `.
 2,579 s of wall time and 16,187 s (270 CPU minutes) of user and system time, measured with
 /usr/bin/time over the run. Both miss their bounds, 30 minutes on 8 cores and 200 CPU minutes,
 which would let CI finish within 120 minutes on a 2-core machine. In the previous CI run, on
-commit 916b16e, the same measure gave 1,798 s and 204 CPU minutes.
+commit 916b16e, the same measure gave 1,798 s and 204 CPU minutes. A second run of `.ci/run` in a fresh clone with
+an empty HOME, on commit c765800, which changes only how the model's large-signal stages take the
+mixers' conversion, also ended SIGNOFF PASS on all seven configurations, in 2,128 s of wall time and
+13,017 s (217 CPU minutes), still above both bounds. The figures of this README come from the
+first run.
 
 The receive deck now reads its mean over 20 ns in place of 50 ns, which moved no sample's mean by
 more than 0.022 mV and cut its time points by about a third, and the comparator's offset search

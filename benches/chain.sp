@@ -1,5 +1,5 @@
 olarx conversion after its own wake-up and trim
-.param supply_start=1 supply_ramp=1n en_edge=1n
+.param supply_start=1 supply_ramp=1n en_edge=1n low_start=1 low_stop=2
 .param en_start=10n lo_start=2u incident=2m f_rf=5.205g f_lo=5.2g
 .param settle=100n record=200n
 .include benches/receiver.inc

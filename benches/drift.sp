@@ -16,7 +16,7 @@ ren en_source en 50
 
 * the receiver as in the wake bench, with both codes held at mid-scale from enable and the
 * comparators idle, so that only the analog blocks' own settling moves the outputs
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn vss lna_coils
 xi vdd vss mixp mixn lo_ip lo_in bias_ok ibp_tia_i ibn_tia_i ibp_dac_i ibp_cmp_i vocm
 + b0 b0 b0 b0 b0 b5 centre strobe cmp_en ip in decision_i channel
 

@@ -1,4 +1,5 @@
-olarx noise: lna noise figure at 5.2 ghz loaded by both channels
+olarx noise: lna noise figure at 5.2 ghz loaded by both channels, in each setting
+.param low_setting=0
 .include benches/channels.inc
 
 * supplies and enable
@@ -16,7 +17,11 @@ rfloat drive_n vss 1g noisy=0
 cpad1 rfp vss 80f
 cpad2 rfn vss 80f
 
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan low_gain lna_coils
+
+* gain setting through 50 ohm: high gain at low_setting 0, low gain at 1
+vlow_gain low_gain_source vss {low_setting*vdd}
+rlow_gain low_gain_source low_gain 50
 
 * differential current into the mixers, 1 v per ampere at the output node
 rsensep lnap mixp 1 noisy=0
@@ -52,6 +57,20 @@ print nf_db
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt figure_db
+
+* low setting
+alterparam low_setting=1
+reset
+noise v(differential) vinput lin 21 5.0g 5.5g
+setplot previous
+let density_low_gain = inoise_spectrum^2
+if length(density_low_gain) < 21 or vecmin(density_low_gain) <= 0
+  echo noise analysis in the low setting gave no input-referred density
+  quit 1
+end
+let figure_low_gain_db = 10*log10(1 + density_low_gain/(4*1.380649e-23*290*100))
+let low_gain_nf_db = figure_low_gain_db[8]
+print low_gain_nf_db
 .endc
 
 .end

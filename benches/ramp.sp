@@ -1,5 +1,5 @@
 olarx wake-up and offset trim from a supply ramp with en high
-.param supply_start=0 supply_ramp=1u en_edge=1u
+.param supply_start=0 supply_ramp=1u en_edge=1u low_start=1 low_stop=2
 .param en_start=1p lo_start=10u incident=0 f_rf=5.205g f_lo=5.2g
 .param ready_from=1u settle_band=12m mean_start=3.6u mean_stop=4.0u
 .include benches/receiver.inc

@@ -1,5 +1,5 @@
 olarx offset while receiving, lo started after ready with no tone
-.param supply_start=1 supply_ramp=1n en_edge=1n
+.param supply_start=1 supply_ramp=1n en_edge=1n low_start=1 low_stop=2
 .param en_start=10n lo_start=1.5u incident=0 f_rf=5.205g f_lo=5.2g
 .param park_start=1.4u settle=50n record=20n
 .include benches/receiver.inc

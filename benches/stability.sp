@@ -6,7 +6,7 @@ vground vss 0 0
 ven en_source 0 {vdd}
 ren en_source en 50
 
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn vss lna_coils
 rrf_p rfp vss 50
 rrf_n rfn vss 50
 cpad_p rfp vss 80f

@@ -8,7 +8,7 @@ vground vss 0 0
 ven en_source 0 pwl(0 0 {ramp} {vdd} {en_low} {vdd} {en_low+1n} 0 {en_high} 0 {en_high+1n} {vdd})
 ren en_source en 50
 
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn vss lna_coils
 xi vdd vss mixp mixn lo_ip lo_in bias_ok ibp_tia_i ibn_tia_i ibp_dac_i ibp_cmp_i vocm
 + b0 b0 b0 b0 b0 b5 centre strobe cmp_en ip in decision_i channel
 

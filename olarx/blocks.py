@@ -118,7 +118,8 @@ class Runner:
         lines = [f"olarx model block {name}", f".include {header or self.header}"]
         if netlist:
             lines.append(f".include {self.netlist}")
-        for key, value in (parameters or {}).items():
+        # the high-gain setting unless a block asks for the low one
+        for key, value in {"low_setting": 0, **(parameters or {})}.items():
             lines.append(f".param {key}={value:.9g}")
         if os.path.isfile(os.path.join(self.root, body)):
             lines.append(f".include {os.path.join(self.root, body)}")

@@ -7,6 +7,7 @@ import skrf
 BAND = (5.15e9, 5.35e9)
 REFERENCE_OHMS = 50.0
 FILES = ("sparam_port1.txt", "sparam_port2.txt")
+LOW_FILES = ("sparam_low_port1.txt", "sparam_low_port2.txt")
 NAMES = ("v(source1)", "v(source2)", "v(rfp)", "v(rfn)")
 
 
@@ -86,8 +87,8 @@ def worst_differential_reflection_db(network, band=BAND):
     return float(20 * np.log10(np.max(magnitude)))
 
 
-def measure(folder):
-    paths = [os.path.join(folder, name) for name in FILES]
+def measure(folder, files=FILES):
+    paths = [os.path.join(folder, name) for name in files]
     tables = [read_ac_table(path) for path in paths]
     return worst_differential_reflection_db(two_port(*tables, paths=paths))
 
@@ -98,6 +99,7 @@ def main():
         if not folder:
             raise MeasurementError("SIGNOFF_DIR is not set")
         print(f"s11_db = {measure(folder):.6g}")
+        print(f"low_gain_s11_db = {measure(folder, LOW_FILES):.6g}")
     except MeasurementError as error:
         print(f"sparam measurement failed: {error}")
         sys.exit(1)

@@ -1,10 +1,10 @@
 .include spice/channel.spice
 .include spice/lna_coils.spice
 
-.subckt olarx vdd vss rfp rfn lo_ip lo_qp lo_in lo_qn clk en ip in qp qn ready
+.subckt olarx vdd vss rfp rfn lo_ip lo_qp lo_in lo_qn clk en low_gain ip in qp qn ready
 xbias vdd vss en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_tia_q
 + ibp_dac_i ibp_dac_q ibp_cmp_i ibp_cmp_q bias
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn rf_p rf_n lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn rf_p rf_n low_gain lna_coils
 
 * the tias and dacs wake on bias_ok, so a supply ramp with en high cannot start them before the bias.
 * ready joins each dac's fixed unit, which centres the truncation of the search.

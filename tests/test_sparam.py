@@ -6,16 +6,17 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from olarx.sparam import FILES, MeasurementError, measure, read_ac_table
+from olarx.sparam import FILES, LOW_FILES, MeasurementError, measure, read_ac_table
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = np.linspace(5.0e9, 5.5e9, 11)
 EMF = 0.7
 
 
-def write_runs(folder, s, frequency=FREQUENCY, emf=EMF, order=("v(source1)", "v(source2)", "v(rfp)", "v(rfn)")):
+def write_runs(folder, s, frequency=FREQUENCY, emf=EMF, order=("v(source1)", "v(source2)", "v(rfp)", "v(rfn)"),
+               files=FILES):
     """Port voltages that a deck would write for the S-matrices s, one run per driven pin."""
-    for j, name in enumerate(FILES):
+    for j, name in enumerate(files):
         vectors = {
             "v(source1)": np.full(len(frequency), emf if j == 0 else 0.0, dtype=complex),
             "v(source2)": np.full(len(frequency), emf if j == 1 else 0.0, dtype=complex),
@@ -149,11 +150,20 @@ def run_module(folder):
 
 def test_module_prints_figure(tmp_path):
     write_runs(tmp_path, floating_load(np.full(len(FREQUENCY), 300.0)))
+    write_runs(tmp_path, floating_load(np.full(len(FREQUENCY), 100.0)), files=LOW_FILES)
     result = run_module(tmp_path)
     assert result.returncode == 0
-    name, _, value = result.stdout.strip().partition(" = ")
-    assert name == "s11_db"
-    assert float(value) == pytest.approx(-6.0206, abs=1e-3)
+    lines = [line.partition(" = ") for line in result.stdout.strip().splitlines()]
+    assert [name for name, _, _ in lines] == ["s11_db", "low_gain_s11_db"]
+    assert float(lines[0][2]) == pytest.approx(-6.0206, abs=1e-3)
+    assert float(lines[1][2]) < -60
+
+
+def test_module_fails_without_the_low_setting(tmp_path):
+    write_runs(tmp_path, floating_load(np.full(len(FREQUENCY), 300.0)))
+    result = run_module(tmp_path)
+    assert result.returncode != 0
+    assert "sparam_low_port1.txt is missing" in result.stdout
 
 
 def test_module_fails_on_missing_input(tmp_path):

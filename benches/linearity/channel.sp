@@ -1,6 +1,6 @@
 * channel shape: three tones of one sideband at 2.5, 5 and 10 MHz from the lo, read in 400 ns
 * windows from the lo's start; sideband=-1 puts them below the lo
-.param f_lo=5.2g sideband=1 incident=2m lo_start=1n
+.param f_lo=5.2g sideband=1 incident=2m lo_start=1n low_setting=0
 .include benches/linearity/receiver.inc
 
 vrf_p1 rf_source_p tone_p1 sin(0 {incident} {f_lo + sideband*2.5meg} {lo_start})

@@ -1,5 +1,5 @@
 * compression: one tone 5 MHz above the lo, the gain read over one if period after 100 ns
-.param f_lo=5.2g f_rf=5.205g incident=2m lo_start=1n
+.param f_lo=5.2g f_rf=5.205g incident=2m lo_start=1n low_setting=0
 .include benches/linearity/receiver.inc
 
 vrf_p rf_source_p 0 sin(0 {incident} {f_rf} {lo_start})

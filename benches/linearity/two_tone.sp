@@ -1,5 +1,5 @@
 * intermodulation: tones at 7.5 and 10 MHz if, read over one 2.5 MHz period after 100 ns
-.param f_lo=5.2g f_one=5.2075g f_two=5.21g incident=5m lo_start=1n
+.param f_lo=5.2g f_one=5.2075g f_two=5.21g incident=5m lo_start=1n low_setting=0
 .include benches/linearity/receiver.inc
 .include benches/linearity/two_tones.inc
 

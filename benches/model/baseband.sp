@@ -8,7 +8,11 @@ venable enable 0 {vdd}
 renable enable en 1k
 
 * lna terminated, driving both mixers
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn low_gain lna_coils
+
+* gain setting through 50 ohm: high gain at low_setting 0, low gain at 1
+vlow_gain low_gain_source vss {low_setting*vdd}
+rlow_gain low_gain_source low_gain 50
 rrfp rfp vss 50
 rrfn rfn vss 50
 cpad1 rfp vss 80f

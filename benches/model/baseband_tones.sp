@@ -13,7 +13,11 @@ xbias vdd vss en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_
 
 * lna terminated, its outputs free, so that the bias carries its usual load. The q channel is
 * left out: with it, the outputs moved by 0.02 dB at most and the run took twice as long.
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan low_gain lna_coils
+
+* gain setting through 50 ohm: high gain at low_setting 0, low gain at 1
+vlow_gain low_gain_source vss {low_setting*vdd}
+rlow_gain low_gain_source low_gain 50
 rrfp rfp vss 50
 rrfn rfn vss 50
 

@@ -29,7 +29,11 @@ cpad_p rfp 0 80f
 cpad_n rfn 0 80f
 
 * lna outputs sensed into both mixers
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan low_gain lna_coils
+
+* gain setting through 50 ohm: high gain at low_setting 0, low gain at 1
+vlow_gain low_gain_source vss {low_setting*vdd}
+rlow_gain low_gain_source low_gain 50
 vsense_p lnap mixp 0
 vsense_n lnan mixn 0
 

@@ -11,7 +11,11 @@ xbias vdd vss en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_
 + ibp_dac_i ibp_dac_q ibp_cmp_i ibp_cmp_q bias
 
 * lna terminated, its outputs free, so that the bias carries its usual load
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn low_gain lna_coils
+
+* gain setting through 50 ohm: high gain at low_setting 0, low gain at 1
+vlow_gain low_gain_source vss {low_setting*vdd}
+rlow_gain low_gain_source low_gain 50
 rrfp rfp vss 50
 rrfn rfn vss 50
 

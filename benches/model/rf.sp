@@ -14,7 +14,11 @@ rsourcen drive_n rfn 50 noisy=0
 rfloat drive_n vss 1g noisy=0
 cpad1 rfp vss 80f
 cpad2 rfn vss 80f
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn lnap lnan low_gain lna_coils
+
+* gain setting through 50 ohm: high gain at low_setting 0, low gain at 1
+vlow_gain low_gain_source vss {low_setting*vdd}
+rlow_gain low_gain_source low_gain 50
 
 vterminal terminal vss {input_cm}
 rterminalp lnap terminal 1 noisy=0

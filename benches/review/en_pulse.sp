@@ -1,5 +1,5 @@
 olarx wake-up with a 60 ns en pulse in mid-search
-.param supply_start=1 supply_ramp=1n en_edge=1n
+.param supply_start=1 supply_ramp=1n en_edge=1n low_start=1 low_stop=2
 .param en_start=10n lo_start=10u incident=0 f_rf=5.205g f_lo=5.2g pulse_start=0.82u pulse_length=60n
 .param ready_from=0.881u settle_band=12m mean_start=3.6u mean_stop=4.0u
 .include benches/receiver.inc

@@ -12,7 +12,7 @@ xbias vdd vss en vocm bias_ok ibn_lna ibp_lna ibn_tia_i ibp_tia_i ibn_tia_q ibp_
 + ibp_dac_i ibp_dac_q ibp_cmp_i ibp_cmp_q bias
 
 * lna terminated, driving both mixers
-xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn lna_coils
+xlna vdd vss en ibn_lna ibp_lna vocm rfp rfn mixp mixn vss lna_coils
 rrfp rfp vss 50
 rrfn rfn vss 50
 cpad1 rfp vss 80f

@@ -1,5 +1,5 @@
 olarx wake-up with every tia node starting at vdd
-.param supply_start=1 supply_ramp=1n en_edge=1n
+.param supply_start=1 supply_ramp=1n en_edge=1n low_start=1 low_stop=2
 .param en_start=10n lo_start=10u incident=0 f_rf=5.205g f_lo=5.2g
 .param ready_from=10n settle_band=12m mean_start=2.6u mean_stop=3.0u
 .include benches/receiver.inc

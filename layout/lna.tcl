@@ -51,8 +51,14 @@ proc arrange {xc segments} {
     return [list $centres [expr {$shift - 1.8}] [expr {$x - $gap + $shift + 1.8}]]
 }
 
+# nets in the given order first, the others after them as they came
+proc ranked {nets order} {
+    set first [lmap net $order {if {$net ni $nets} continue; set net}]
+    return [concat $first [lmap net $nets {if {$net in $order} continue; set net}]]
+}
+
 # device row: drain and source tracks below, gate tracks above, tap ring round
-proc row {group xc base kind body segments} {
+proc row {group xc base kind body segments {lower_order {}} {upper_order {}}} {
     global defs levels
     lassign [arrange $xc $segments] centres rx1 rx2
 
@@ -65,6 +71,8 @@ proc row {group xc base kind body segments} {
         foreach net $gates { if {$net ni $upper} { lappend upper $net } }
         set wmax [expr {max($wmax, $w)}]
     }
+    set lower [ranked $lower $lower_order]
+    set upper [ranked $upper $upper_order]
 
     set cursor [expr {$base + 1.1}]
     foreach net $lower {
@@ -100,6 +108,9 @@ proc row {group xc base kind body segments} {
             set tw [track_width $net]
             if {$tw > 0.5} {
                 set yb [expr {$yt - $tw / 2.0 + 0.05}]
+                # A fold strip ends in the top of its track, which keeps it
+                # short beside the drain strips that pass on to theirs.
+                if {[string match fold* $net]} { set yb [expr {max($yb, $yt + $tw / 2.0 - 1.05)}] }
                 rect via2 [expr {$sx - 0.1}] [expr {$yb + 0.1}] [expr {$sx + 0.1}] [expr {$yt + $tw / 2.0 - 0.15}]
             } else {
                 set yb [expr {$yt - 0.15}]
@@ -139,18 +150,80 @@ proc repeat {count items} {
     return $out
 }
 
-# finger plans: sources on the outer strips of m1, drains on those of m2
+# Finger plans. In m2 the strips between the fold strips take the drain and vss
+# in turn, so that every fold strip has one output finger and one dump finger
+# beside it. Segment 1 is the pairs around fold strips 9, 25 and 41. The n half
+# takes the plan reversed, which keeps the two halves mirror images.
 proc plan {half} {
     set m1 [list [concat [repeat 16 [list source$half fold$half]] source$half] [repeat 32 gate$half]]
-    set m2 [list [concat [repeat 12 [list drain$half fold$half]] drain$half] [repeat 24 ibp]]
-    return [list $m1 $m2]
+    set strips {}
+    for {set k 0} {$k <= 48} {incr k} {
+        lappend strips [expr {$k % 2 ? "fold$half" : ($k % 4 ? "vss" : "drain$half")}]
+    }
+    set gates {}
+    for {set k 0} {$k < 48} {incr k} {
+        set output [expr {($k + $k % 2) % 4 == 0}]
+        set first [expr {$k in {8 9 24 25 40 41}}]
+        lappend gates [lindex {gate_dump vdd gate_out ibp} [expr {2 * $output + $first}]]
+    }
+    if {$half eq "n"} {
+        set strips [lreverse $strips]
+        set gates [lreverse $gates]
+    }
+    return [list $m1 [list $strips $gates]]
+}
+
+# low_gain's inverter, the two groups' NAND2, inverter, transmission gate and
+# pull-up, and the bias legs, in three rows above the output capacitors
+set bias_n {
+    {MBN sg13_lv_nmos 1 0.13 {vss ibn} {ibn}}
+    {MNOFF sg13_lv_nmos 1 0.13 {vss ibn} {enb}}
+    {MENN sg13_lv_nmos 0.5 0.13 {vss enb} {en}}
+    {MBS sg13_lv_nmos 5 0.13 {vss ibp vss} {ibn ibn}}
+}
+set logic_n {
+    {MLOW_N sg13_lv_nmos 0.5 0.13 {vss low_gain_b} {low_gain}}
+    {MOUT_NAND_EN_N sg13_lv_nmos 1 0.13 {out_middle out_off} {en}}
+    {MOUT_NAND_LOW_N sg13_lv_nmos 1 0.13 {vss out_middle} {low_gain_b}}
+    {MOUT_ON_N sg13_lv_nmos 0.5 0.13 {vss out_on} {out_off}}
+    {MOUT_PASS_N sg13_lv_nmos 2 0.13 {ibp gate_out} {out_on}}
+    {MDUMP_PASS_N sg13_lv_nmos 2 0.13 {ibp gate_dump} {dump_on}}
+    {MDUMP_ON_N sg13_lv_nmos 0.5 0.13 {vss dump_on} {dump_off}}
+    {MDUMP_NAND_LOW_N sg13_lv_nmos 1 0.13 {vss dump_middle} {low_gain}}
+    {MDUMP_NAND_EN_N sg13_lv_nmos 1 0.13 {dump_middle dump_off} {en}}
+}
+set logic_p {
+    {MLOW_P sg13_lv_pmos 1 0.13 {vdd low_gain_b} {low_gain}}
+    {MOUT_NAND_EN_P sg13_lv_pmos 1 0.13 {vdd out_off} {en}}
+    {MOUT_NAND_LOW_P sg13_lv_pmos 1 0.13 {vdd out_off} {low_gain_b}}
+    {MOUT_ON_P sg13_lv_pmos 1 0.13 {vdd out_on} {out_off}}
+    {MOUT_PASS_P sg13_lv_pmos 4 0.13 {ibp gate_out} {out_off}}
+    {MOUT_PULL sg13_lv_pmos 2 0.13 {vdd gate_out} {out_on}}
+    {MBP sg13_lv_pmos 4.8 0.13 {vdd ibp vdd} {ibp ibp}}
+    {MPOFF sg13_lv_pmos 1 0.13 {vdd ibp} {en}}
+    {MENP sg13_lv_pmos 1 0.13 {vdd enb} {en}}
+    {MDUMP_PULL sg13_lv_pmos 2 0.13 {vdd gate_dump} {dump_on}}
+    {MDUMP_PASS_P sg13_lv_pmos 4 0.13 {ibp gate_dump} {dump_off}}
+    {MDUMP_ON_P sg13_lv_pmos 1 0.13 {vdd dump_on} {dump_off}}
+    {MDUMP_NAND_LOW_P sg13_lv_pmos 1 0.13 {vdd dump_off} {low_gain}}
+    {MDUMP_NAND_EN_P sg13_lv_pmos 1 0.13 {vdd dump_off} {en}}
 }
 
 # device cells, each drawn once
 set defs [dict create]
-foreach {device w l nf} {sg13_lv_nmos 4 0.13 32 sg13_lv_pmos 4 0.13 24 sg13_lv_nmos 1 0.13 1
-        sg13_lv_nmos 0.5 0.13 1 sg13_lv_pmos 0.87 0.13 1 sg13_lv_pmos 1 0.13 1} {
-    dict set defs [list $device $w $l $nf] [generate $device w $w l $l nf $nf topc 1 botc 0 viagate 0]
+set sizes {{sg13_lv_nmos 4 0.13 32} {sg13_lv_pmos 4 0.13 48}}
+foreach seg [concat $bias_n $logic_n $logic_p] {
+    lassign $seg name device w l strips gates
+    set size [list $device $w $l [llength $gates]]
+    if {$size ni $sizes} { lappend sizes $size }
+}
+# The cascode's strips take their vias in the bottom quarter only. Metal2 over
+# the whole of each strip added 12 fF to the 29 fF from drain to fold, which in
+# the low setting bypasses the dump fingers.
+foreach size $sizes {
+    lassign $size device w l nf
+    set vias [expr {$size eq {sg13_lv_pmos 4 0.13 48} ? {viasrc +25 viadrn +25} : {}}]
+    dict set defs $size [generate $device w $w l $l nf $nf topc 1 botc 0 viagate 0 {*}$vias]
 }
 foreach l {19 57} {
     dict set defs [list rppd $l] [generate rppd w 0.5 l $l bar 0 guard 0]
@@ -160,13 +233,15 @@ foreach size {26.16 25.46 26 12} {
     dict set defs [list cap $size] [generate cap_cmim w $size l $size]
 }
 
-# distances from the axis: the cascode inside the pair, Cex outside it, and
+# Distances from the axis: the cascode inside the pair, Cex outside it, and
 # above them the output capacitor inside the input capacitor, Rh and Rb
-# between the two
-set ring2 [expr {24 * 0.51 / 2.0 + 2.0}]
+# between the two. The cascode row grew towards the axis, so its outer side,
+# the pair and the drain's pad stay where they were.
+set ring2 [expr {48 * 0.51 / 2.0 + 2.0}]
 set ring1 [expr {32 * 0.51 / 2.0 + 2.0}]
-set cx2 [expr {17.5 + $ring2}]
+set cx2 [expr {33.74 - $ring2}]
 set cx1 [expr {$cx2 + $ring2 + 3.5 + $ring1}]
+set d_drain 25.62
 set d_cex [expr {$cx1 + $ring1 + 2.0 + 6.6}]
 set y_cex 7.2
 set d_out [expr {13.6 + 4.07 + 13.33}]
@@ -175,47 +250,43 @@ set d_rh [expr {$d_out + 14.3}]
 set d_rb [expr {$d_rh + 2.0}]
 set edge 80.5
 
-# input pair, folded cascode and the bias rows
+# input pair and folded cascode
 set extblock {}
 foreach half {p n} s {-1 1} {
     set side $s
     lassign [plan $half] m1 m2
-    set box(m2$half) [row m2$half [at $cx2] 0.0 n vdd [list [list M2$half sg13_lv_pmos 4 0.13 {*}$m2]]]
+    set box(m2$half) [row m2$half [at $cx2] 0.0 n vdd [list [list M2$half sg13_lv_pmos 4 0.13 {*}$m2]] \
+        [list vdd drain$half vss fold$half] {ibp gate_out gate_dump vdd}]
     set box(m1$half) [row m1$half [at $cx1] 0.0 p vss [list [list M1$half sg13_lv_nmos 4 0.13 {*}$m1]]]
 }
-set box(biasn) [row biasn -7.75 0.0 p vss {
-    {MBN sg13_lv_nmos 1 0.13 {vss ibn} {ibn}}
-    {MNOFF sg13_lv_nmos 1 0.13 {vss ibn} {enb}}
-    {MENN sg13_lv_nmos 0.5 0.13 {vss enb} {en}}
-}]
-set box(biasp) [row biasp 7.75 0.0 n vdd {
-    {MBP sg13_lv_pmos 0.87 0.13 {vdd ibp} {ibp}}
-    {MPOFF sg13_lv_pmos 1 0.13 {vdd ibp} {en}}
-    {MENP sg13_lv_pmos 1 0.13 {vdd enb} {en}}
-}]
 
-# channel, one track per net, above the device rows
+# channel, one track per net, above the device rows; the logic's own nets
+# run between the rows above the output capacitors only
 set band_top [tcl::mathfunc::max {*}[lmap {k v} [array get box] {lindex $v 0}]]
 set cursor [expr {$band_top + 1.2}]
-foreach net {vss vdd ibp ibn en enb vocm} {
+set long_nets {vss vdd ibp ibn en low_gain vocm gate_out gate_dump}
+set short_nets {enb low_gain_b out_off out_on dump_off dump_on}
+foreach net {vss vdd ibp ibn en low_gain enb vocm gate_out gate_dump low_gain_b out_off out_on dump_off dump_on} {
     set tw [track_width $net]
     set channel($net) [expr {$cursor + $tw / 2.0}]
     set cursor [expr {$cursor + $tw + 0.5}]
 }
 set channel_top [expr {$cursor - 0.5}]
 set guard_left [expr {-$edge + 1.4}]
-foreach net {vss vdd ibp ibn en vocm} {
+foreach net $long_nets {
     set h [expr {[track_width $net] / 2.0}]
     rect metal3 [expr {-$edge}] [expr {$channel($net) - $h}] [expr {-$guard_left}] [expr {$channel($net) + $h}]
 }
-rect metal3 -5.5 [expr {$channel(enb) - 0.2}] 5.5 [expr {$channel(enb) + 0.2}]
+foreach net $short_nets {
+    rect metal3 -44.5 [expr {$channel($net) - 0.2}] 44.5 [expr {$channel($net) + 0.2}]
+}
 
 # capacitor rows above the channel
 set yc0 [expr {$channel_top + 2.5 + 13.68}]
 set yc1 [expr {$yc0 + 29.5}]
 set yc2 [expr {$yc1 + 29.5}]
 
-# metal4 riser from the given levels of one net up to its channel track
+# metal4 riser from the given levels of one net up or down to its channel track
 proc riser {net x levels} {
     lappend levels [list $::channel($net) [track_width $net]]
     set low 1e9
@@ -228,9 +299,6 @@ proc riser {net x levels} {
     }
     rect metal4 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
 }
-
-foreach {net x} {vss -11.0 ibn -9.5 en -6.5 enb -5.0} { riser $net $x $levels(biasn,$net) }
-foreach {net x} {vdd 11.0 ibp 9.5 en 6.5 enb 5.0} { riser $net $x $levels(biasp,$net) }
 
 foreach half {p n} s {-1 1} {
     set side $s
@@ -247,8 +315,12 @@ foreach half {p n} s {-1 1} {
     set m1_outer [expr {$cx1 + $ring1}]
     set m2_outer [expr {$cx2 + $ring2}]
 
-    # fold node across the gap between the rows, out to its pin below
-    mrect metal3 $m2_outer $fold_low $m1_inner $fold_high
+    # Fold node across the gap between the rows, out to its pin below. The
+    # cascode's fold track sits above its dump track, higher than the pair's,
+    # so the link steps down clear of the dump track's end.
+    lassign [lindex $levels(m2$half,fold$half) 0] y_fold2 tw_fold2
+    mrect metal3 $m2_outer [expr {$y_fold2 - $tw_fold2 / 2.0}] $m1_inner [expr {$y_fold2 + $tw_fold2 / 2.0}]
+    mrect metal3 [expr {$m2_outer + 0.5}] $fold_low $m1_inner $fold_high
     set d_fold [expr {($m2_outer + $m1_inner) / 2.0}]
     block [expr {$d_fold - 0.9}] [expr {$fold_low + 0.1}] [expr {$d_fold + 0.9}] [expr {$fold_high - 0.1}] 3 6
     mrect metal6 [expr {$d_fold - 0.9}] -8.0 [expr {$d_fold + 0.9}] $fold_high
@@ -260,10 +332,10 @@ foreach half {p n} s {-1 1} {
     mpin source$half metal6 [expr {$cx1 - 9.3}] -8.0 [expr {$cx1 + 8.7}] -4.0
 
     # cascode drain to its pad and up to the output capacitor, on the level of the source track
-    block [expr {$cx2 - 6.22}] [expr {$source_low + 0.1}] [expr {$cx2 + 6.22}] [expr {$source_high - 0.1}] 3 6
-    mrect metal6 [expr {$cx2 - 7.12}] -8.0 [expr {$cx2 + 7.28}] $source_high
+    block [expr {$d_drain - 6.22}] [expr {$source_low + 0.1}] [expr {$d_drain + 6.22}] [expr {$source_high - 0.1}] 3 6
+    mrect metal6 [expr {$d_drain - 7.12}] -8.0 [expr {$d_drain + 7.28}] $source_high
     mrect metal6 [expr {$d_out - 9.0}] 0.0 [expr {$d_out - 3.0}] [expr {$yc0 - 10.0}]
-    mpin drain$half metal6 [expr {$cx2 - 7.12}] -8.0 [expr {$cx2 + 7.28}] -4.0
+    mpin drain$half metal6 [expr {$d_drain - 7.12}] -8.0 [expr {$d_drain + 7.28}] -4.0
 
     # Cex beside the pair, its bottom plate on the source track and its top
     # plate on the gate track, both fed from the outer side of m1
@@ -283,8 +355,13 @@ foreach half {p n} s {-1 1} {
     riser vss [at $cx1] [list [list [expr {$top - 0.3}] 0.4]]
     lassign $box(m2$half) top
     stack [at [expr {$cx2 - 3.0}]] [expr {$top - 0.3}] 1 4
-    riser vdd [at [expr {$cx2 - 3.0}]] [list [list [expr {$top - 0.3}] 0.4]]
-    riser ibp [at [expr {$cx2 + 3.0}]] $levels(m2$half,ibp)
+    riser vdd [at [expr {$cx2 - 3.0}]] [list [list [expr {$top - 0.3}] 0.4] [lindex $levels(m2$half,vdd) 1]]
+
+    # cascode gate lines, and the dump strips' vss, inside the cascode row
+    riser ibp [at 14.0] $levels(m2$half,ibp)
+    riser gate_out [at 12.5] $levels(m2$half,gate_out)
+    riser gate_dump [at 11.0] $levels(m2$half,gate_dump)
+    foreach d {9.5 6.5} { riser vss [at $d] [list [lindex $levels(m2$half,vss) 0]] }
 
     # output capacitor, two units in a column, top plates on the cascode drain
     place [dict get $defs {cap 25.46}] COUT${half}_1 [at $d_out] $yc0
@@ -330,6 +407,71 @@ foreach half {p n} s {-1 1} {
     cut via2 [at $d_rb] $channel(ibn)
     stack [at $d_rb] [expr {$cy + 9.74}] 2 5
     mrect metal5 [expr {$d_rb - 0.2}] [expr {$cy + 9.54}] [expr {$d_in - 13.0}] [expr {$cy + 9.94}]
+}
+
+# Gate line bypass capacitors above the input capacitors, gate_out on the p
+# side and gate_dump on the n side. Each plate drops to its track in Metal4
+# outside the capacitor column.
+foreach s {-1 1} net {gate_out gate_dump} name {CGATE_OUT CGATE_DUMP} {
+    set side $s
+    place [dict get $defs {cap 26}] $name [at $d_in] $yc2
+
+    set y [expr {$yc2 - 6.0}]
+    set d 75.7
+    mrect metal5 [expr {$d_in + 10.0}] [expr {$y - 0.5}] [expr {$d + 0.25}] [expr {$y + 0.5}]
+    cut via4 [at $d] $y
+    riser $net [at $d] {}
+    mrect metal4 [expr {$d - 0.25}] $channel($net) [expr {$d + 0.25}] [expr {$y + 0.25}]
+
+    set y [expr {$yc2 + 6.0}]
+    set d 76.9
+    mrect metal6 [expr {$d_in + 10.0}] [expr {$y - 2.0}] [expr {$d + 0.9}] [expr {$y + 2.0}]
+    square via5 [at $d] $y 0.5
+    square metal5 [at $d] $y 0.8
+    cut via4 [at $d] $y
+    riser vdd [at $d] {}
+    mrect metal4 [expr {$d - 0.25}] $channel(vdd) [expr {$d + 0.25}] [expr {$y + 0.25}]
+}
+
+# Logic and bias rows above the output capacitors: the n rows on the p side,
+# the p row on the n side, clear of the capacitors' columns
+proc span {segments} {
+    lassign [arrange 0.0 $segments] centres rx1 rx2
+    return [expr {$rx2 - $rx1}]
+}
+set top_base [expr {$yc1 + 17.0}]
+set inner 15.0
+set x [expr {-$inner - [span $logic_n] / 2.0}]
+set box(logic_n) [row logic_n $x $top_base p vss $logic_n]
+set x [expr {[lindex $box(logic_n) 1] - 1.0 - [span $bias_n] / 2.0}]
+set box(bias_n) [row bias_n $x $top_base p vss $bias_n]
+set x [expr {$inner + [span $logic_p] / 2.0}]
+set box(logic_p) [row logic_p $x $top_base n vdd $logic_p]
+
+# Each row's nets drop to the channel side by side from the row's inner end,
+# inside 17.5 to 43.5 um from the axis: clear of the cascode's risers and the
+# bias capacitors' vias nearer the axis, and of Rh's head further out.
+foreach group {logic_n bias_n logic_p} {
+    lassign $box($group) top rx1 rx2
+    set nets [lsort -unique [lmap key [array names levels $group,*] {
+        set net [lindex [split $key ,] 1]
+        if {![info exists channel($net)]} continue
+        set net
+    }]]
+    if {$rx2 < 0} {
+        set x [expr {min($rx2 - 1.0, -17.5)}]
+        set step -0.9
+        set last [expr {max($rx1 + 1.0, -43.5)}]
+    } else {
+        set x [expr {max($rx1 + 1.0, 17.5)}]
+        set step 0.9
+        set last [expr {min($rx2 - 1.0, 43.5)}]
+    }
+    foreach net $nets {
+        if {($x - $last) * $step > 0} { error "no room for the riser of $net in $group" }
+        riser $net $x $levels($group,$net)
+        set x [expr {$x + $step}]
+    }
 }
 
 # bias capacitors in the middle column: cbn above the channel, cbp above it
@@ -380,7 +522,7 @@ tie [expr {$guard_right - 0.3}] $channel(vss) 0.2
 
 extblock $extblock
 
-foreach net {vss vdd ibp ibn en vocm} {
+foreach net {vss vdd ibp ibn en low_gain vocm} {
     set h [expr {[track_width $net] / 2.0}]
     pin $net metal3 [expr {-$edge}] [expr {$channel($net) - $h}] [expr {-$edge + 0.6}] [expr {$channel($net) + $h}]
 }

@@ -285,7 +285,12 @@ The wiring capacitance is signoff's sum over the extracted cell. The receiver ho
 LNA core and two each of the mixer, TIA, DAC and comparator, 125,807 um2 of drawn cells in all
 before they are assembled. The LNA core's two halves are mirrored about its axis, each input
 device in 32 fingers of 4 um with its gate fed from the outer side and its source strapped wide
-to the degeneration pin on TopMetal1, and its cascode of 24 fingers beside it. Its RF and coil
+to the degeneration pin on TopMetal1, and its cascode of 48 fingers beside it. In the cascode the
+strips between the fold strips alternate between the drain and vss, so that every fold strip has
+one output finger and one dump finger beside it. The drain to fold capacitance of 29 fF a side
+bypasses the dump fingers in the low setting, and the gain step at tt is 17.1 dB with the extracted
+cells against 18.0 dB with the schematics. The low_gain logic, the bias legs and the two gate line
+capacitors sit above the output and input capacitors. Its RF and coil
 pins are on TopMetal1, where the coils join them one level up (`spice/lna_coils.spice`). The
 mixer's four switches form one row of 44 fingers in four segments whose centroids all lie on the
 cell's axis, with the rf and baseband tracks nested below the row and the LO tracks above it, so

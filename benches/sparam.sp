@@ -30,6 +30,10 @@ vloin lo_in_source vss 0
 vloqp lo_qp_source vss 0
 vloqn lo_qn_source vss 0
 
+* sparse in place of the configuration's klu: in the low setting at ss_cold the operating point
+* falls back to a transient, which with klu still ran after 5 minutes and with sparse took 20 s
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.t
 DRAWN := tia dac comparator bias lna mixer
 MERGED := $(DRAWN:%=build/extracted/merged/%.spice)
 
-.PHONY: all install build netlists layout merged test pytest signoff chain review-runs linearity crossings plots channel-header clean
+.PHONY: all install build netlists layout merged test pytest signoff chain review-runs linearity crossings plots channel-header low-gain-samples clean
 
 all: install build chain
 
@@ -86,6 +86,17 @@ linearity: build
 	-$(call LINEARITY_RUN,two_tone_trtol,two_tone_trtol) --at incident=2.5m,5m,7m
 	-$(call LINEARITY_RUN,two_tone,two_tone_samples) --samples 8 --at incident=10m,20m
 	$(PYTHON) -m olarx.linearity build/linearity
+
+# the change of setting while receiving at the 16 mismatch samples at tt, kept out of ci. The summary
+# lists every sample, and a sample without figures fails the target. LOW_GAIN_SAMPLES_VIEW=--schematic
+# runs them on the xschem netlists.
+LOW_GAIN_SAMPLES_VIEW ?=
+low-gain-samples: build
+	@mkdir -p build/low_gain_samples
+	{ git describe --always --dirty; git status --short --untracked-files=no; } > build/low_gain_samples/commit
+	-signoff sim signoff/olarx.toml setting --corner tt --samples 16 -j 3 $(LOW_GAIN_SAMPLES_VIEW) \
+		--out build/low_gain_samples/runs
+	$(PYTHON) -m olarx.setting_samples build/low_gain_samples/runs
 
 # each block's shortest bench once at the crossings of the specification's ranges, kept out of ci
 CROSSINGS := ss_cold ff_hot ss_cold_bcs ff_hot_wcs

@@ -32,9 +32,9 @@ vloin lo_in_source vss 0
 vloqp lo_qp_source vss 0
 vloqn lo_qn_source vss 0
 
-* reltol 1e-3 and trap in place of the configuration's 1e-4 and gear. Against those, in a 65 ns
-* run at tt on the schematic, both recovery times stayed within 0.2 ns and the amplitudes rose by
-* 1.3%, in a third of the analysis time.
+* reltol 1e-3, trap and 18 ps steps in place of the configuration's 1e-4 and gear. Against those
+* with 16 ps steps, at tt on the schematic, both recovery times came out 0.6 ns longer and the
+* amplitudes 0.6% higher, in a quarter of the analysis time.
 .options reltol=1e-3 method=trap
 
 * each recovery time runs from the start of its edge to the end of the first tone period after which
@@ -47,7 +47,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vsensep#branch vsensen#branch
-tran 16p $&stop 0 16p
+tran 18p $&stop 0 18p
 rusage time
 
 let current = (i(vsensep) - i(vsensen)) / 2

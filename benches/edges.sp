@@ -42,6 +42,10 @@ vloqn lo_qn_source vss 0
 * last 5 ns of its dwell. The run reads up to 40 ns, and a longer recovery fails the bench.
 .csparam stop={low_stop + dwell}
 
+* sparse in place of the configuration's klu: at ss_cold the operating point falls back to a
+* transient, and the run took 149 s with klu against 41 s with sparse, with the same figures
+.options sparse
+
 .control
 set num_threads=1
 set wr_singlescale

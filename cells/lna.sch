@@ -104,12 +104,12 @@ C {lab_pin.sym} 280 200 0 0 {name=l106 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 320 230 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {pulls m1 gates to vss when off} 330 155 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=Mbp l=0.13u w=9.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=Mbp l=0.13u w=18.4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 170 0 0 {name=l109 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 200 0 0 {name=l110 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 520 230 0 0 {name=l111 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 520 200 0 0 {name=l112 sig_type=std_logic lab=vdd}
-T {110 ua sets 1.1 ma in the eight segments} 530 155 0 0 0.2 0.2 {}
+T {210 ua sets 1.1 ma in the eight segments} 530 155 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 200 0 0 {name=Cbp model=cap_cmim w=25.46u l=25.46u m=2 spiceprefix=X}
 C {lab_pin.sym} 650 170 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 650 230 0 0 {name=l114 sig_type=std_logic lab=ibp}
@@ -169,12 +169,12 @@ C {lab_pin.sym} 1620 630 0 0 {name=l221 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1580 600 0 0 {name=l222 sig_type=std_logic lab=gate_dump}
 C {lab_pin.sym} 1620 600 0 0 {name=l223 sig_type=std_logic lab=vdd}
 T {segments 2 to 8 to vss, low gain} 1630 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=Mbs l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 850 0 0 {name=Mbs l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 820 0 0 {name=l224 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 880 0 0 {name=l225 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 850 0 0 {name=l226 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 850 0 0 {name=l227 sig_type=std_logic lab=vss}
-T {100 ua into the cascode diode, to recharge a gate line in a few ns} 30 805 0 0 0.2 0.2 {}
+T {200 ua into the cascode diode, which takes back a switched line's charge within 20 ns at ss_cold} 30 805 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 850 0 0 {name=Cgate_out model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 820 0 0 {name=l228 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 880 0 0 {name=l229 sig_type=std_logic lab=gate_out}
@@ -258,13 +258,13 @@ C {lab_pin.sym} 1420 1220 0 0 {name=l284 sig_type=std_logic lab=dump_on}
 C {lab_pin.sym} 1420 1280 0 0 {name=l285 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 1250 0 0 {name=l286 sig_type=std_logic lab=dump_off}
 C {lab_pin.sym} 1420 1250 0 0 {name=l287 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mout_pass_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=Mout_pass_n l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l288 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 1630 0 0 {name=l289 sig_type=std_logic lab=gate_out}
 C {lab_pin.sym} -20 1600 0 0 {name=l290 sig_type=std_logic lab=out_on}
 C {lab_pin.sym} 20 1600 0 0 {name=l291 sig_type=std_logic lab=vss}
 T {output line to the cascode bias} 30 1555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=Mout_pass_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1600 0 0 {name=Mout_pass_p l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1570 0 0 {name=l292 sig_type=std_logic lab=gate_out}
 C {lab_pin.sym} 220 1630 0 0 {name=l293 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 180 1600 0 0 {name=l294 sig_type=std_logic lab=out_off}
@@ -275,13 +275,13 @@ C {lab_pin.sym} 420 1630 0 0 {name=l297 sig_type=std_logic lab=gate_out}
 C {lab_pin.sym} 380 1600 0 0 {name=l298 sig_type=std_logic lab=out_on}
 C {lab_pin.sym} 420 1600 0 0 {name=l299 sig_type=std_logic lab=vdd}
 T {output line to vdd, segments off} 430 1555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=Mdump_pass_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=Mdump_pass_n l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 0 {name=l300 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 720 1630 0 0 {name=l301 sig_type=std_logic lab=gate_dump}
 C {lab_pin.sym} 680 1600 0 0 {name=l302 sig_type=std_logic lab=dump_on}
 C {lab_pin.sym} 720 1600 0 0 {name=l303 sig_type=std_logic lab=vss}
 T {dump line to the cascode bias} 730 1555 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=Mdump_pass_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1600 0 0 {name=Mdump_pass_p l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1570 0 0 {name=l304 sig_type=std_logic lab=gate_dump}
 C {lab_pin.sym} 920 1630 0 0 {name=l305 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 880 1600 0 0 {name=l306 sig_type=std_logic lab=dump_off}

@@ -179,15 +179,15 @@ set bias_n {
     {MBN sg13_lv_nmos 1 0.13 {vss ibn} {ibn}}
     {MNOFF sg13_lv_nmos 1 0.13 {vss ibn} {enb}}
     {MENN sg13_lv_nmos 0.5 0.13 {vss enb} {en}}
-    {MBS sg13_lv_nmos 5 0.13 {vss ibp vss} {ibn ibn}}
+    {MBS sg13_lv_nmos 5 0.13 {vss ibp vss ibp vss} {ibn ibn ibn ibn}}
 }
 set logic_n {
     {MLOW_N sg13_lv_nmos 0.5 0.13 {vss low_gain_b} {low_gain}}
     {MOUT_NAND_EN_N sg13_lv_nmos 1 0.13 {out_middle out_off} {en}}
     {MOUT_NAND_LOW_N sg13_lv_nmos 1 0.13 {vss out_middle} {low_gain_b}}
     {MOUT_ON_N sg13_lv_nmos 0.5 0.13 {vss out_on} {out_off}}
-    {MOUT_PASS_N sg13_lv_nmos 2 0.13 {ibp gate_out} {out_on}}
-    {MDUMP_PASS_N sg13_lv_nmos 2 0.13 {ibp gate_dump} {dump_on}}
+    {MOUT_PASS_N sg13_lv_nmos 4 0.13 {gate_out ibp gate_out ibp gate_out} {out_on out_on out_on out_on}}
+    {MDUMP_PASS_N sg13_lv_nmos 4 0.13 {gate_dump ibp gate_dump ibp gate_dump} {dump_on dump_on dump_on dump_on}}
     {MDUMP_ON_N sg13_lv_nmos 0.5 0.13 {vss dump_on} {dump_off}}
     {MDUMP_NAND_LOW_N sg13_lv_nmos 1 0.13 {vss dump_middle} {low_gain}}
     {MDUMP_NAND_EN_N sg13_lv_nmos 1 0.13 {dump_middle dump_off} {en}}
@@ -197,13 +197,13 @@ set logic_p {
     {MOUT_NAND_EN_P sg13_lv_pmos 1 0.13 {vdd out_off} {en}}
     {MOUT_NAND_LOW_P sg13_lv_pmos 1 0.13 {vdd out_off} {low_gain_b}}
     {MOUT_ON_P sg13_lv_pmos 1 0.13 {vdd out_on} {out_off}}
-    {MOUT_PASS_P sg13_lv_pmos 4 0.13 {ibp gate_out} {out_off}}
+    {MOUT_PASS_P sg13_lv_pmos 4 0.13 {ibp gate_out ibp gate_out ibp gate_out ibp gate_out ibp} {out_off out_off out_off out_off out_off out_off out_off out_off}}
     {MOUT_PULL sg13_lv_pmos 2 0.13 {vdd gate_out} {out_on}}
-    {MBP sg13_lv_pmos 4.8 0.13 {vdd ibp vdd} {ibp ibp}}
+    {MBP sg13_lv_pmos 4.6 0.13 {vdd ibp vdd ibp vdd} {ibp ibp ibp ibp}}
     {MPOFF sg13_lv_pmos 1 0.13 {vdd ibp} {en}}
     {MENP sg13_lv_pmos 1 0.13 {vdd enb} {en}}
     {MDUMP_PULL sg13_lv_pmos 2 0.13 {vdd gate_dump} {dump_on}}
-    {MDUMP_PASS_P sg13_lv_pmos 4 0.13 {ibp gate_dump} {dump_off}}
+    {MDUMP_PASS_P sg13_lv_pmos 4 0.13 {ibp gate_dump ibp gate_dump ibp gate_dump ibp gate_dump ibp} {dump_off dump_off dump_off dump_off dump_off dump_off dump_off dump_off}}
     {MDUMP_ON_P sg13_lv_pmos 1 0.13 {vdd dump_on} {dump_off}}
     {MDUMP_NAND_LOW_P sg13_lv_pmos 1 0.13 {vdd dump_off} {low_gain}}
     {MDUMP_NAND_EN_P sg13_lv_pmos 1 0.13 {vdd dump_off} {en}}

@@ -74,6 +74,8 @@ review-runs: build
 
 # large-signal runs of the whole receiver at tt, kept out of ci for their eight cpu hours. A run
 # that fails leaves its folder for the summary to list, so each sweep may fail and the rest go on.
+# With low_gain high the levels reach past the 1 dB point, near 260 mV incident at tt, and those
+# runs took 1.6 cpu hours more on the schematic netlists.
 LINEARITY := signoff sim benches/linearity/linearity.toml
 LINEARITY_CORES ?= 5
 LINEARITY_RUN = $(LINEARITY) $(1) --corner tt -j $(LINEARITY_CORES) --out build/linearity/$(2)
@@ -82,6 +84,9 @@ linearity: build
 	{ git describe --always --dirty; git status --short --untracked-files=no; } > build/linearity/commit
 	-$(call LINEARITY_RUN,compression,compression) --at incident=2m,5m,10m,20m,28m,40m,56m,80m
 	-$(call LINEARITY_RUN,two_tone,two_tone) --at incident=5m,10m,20m,28m
+	-$(call LINEARITY_RUN,compression,compression_low) --at low_setting=1 \
+		--at incident=10m,28m,40m,56m,71m,80m,100m,125m,160m,200m,250m,320m
+	-$(call LINEARITY_RUN,two_tone,two_tone_low) --at low_setting=1 --at incident=56m,80m,113m,160m
 	-$(call LINEARITY_RUN,channel,channel) --at f_lo=5.15g,5.2g,5.35g --at sideband=-1,1
 	-$(call LINEARITY_RUN,two_tone_trtol,two_tone_trtol) --at incident=2.5m,5m,7m
 	-$(call LINEARITY_RUN,two_tone,two_tone_samples) --samples 8 --at incident=10m,20m

@@ -1,3 +1,4 @@
+import copy
 import os
 import re
 import subprocess
@@ -32,6 +33,10 @@ MISMATCH_SECTIONS = ("mos", "res", "cap", "hbt")
 
 # the lowest wlan subcarrier, where the tia's flicker noise counts
 LOW_INTERMEDIATE = 312.5e3
+
+# the low-gain setting as the block decks take it, and the prefix of its folder and figures
+LOW_SETTING = 1
+LOW_PREFIX = "low_gain_"
 
 # the comparator block's search reads thresholds within 8 mV, to 0.25 mV
 COMPARATOR_RANGE_MV = 7.8
@@ -109,6 +114,8 @@ class Runner:
         if not np.isfinite(self.vdd):
             raise MeasurementError("SIGNOFF_VDD is not set")
         self.seconds = {}
+        self.setting = 0
+        self.prefix = ""
 
     def path(self, name):
         return os.path.join(self.folder, name)
@@ -118,8 +125,7 @@ class Runner:
         lines = [f"olarx model block {name}", f".include {header or self.header}"]
         if netlist:
             lines.append(f".include {self.netlist}")
-        # the high-gain setting unless a block asks for the low one
-        for key, value in {"low_setting": 0, **(parameters or {})}.items():
+        for key, value in {"low_setting": self.setting, **(parameters or {})}.items():
             lines.append(f".param {key}={value:.9g}")
         if os.path.isfile(os.path.join(self.root, body)):
             lines.append(f".include {os.path.join(self.root, body)}")
@@ -137,7 +143,7 @@ class Runner:
         with open(log, "w") as output, open(errors, "w") as notes:
             status = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=output,
                                     stderr=notes).returncode
-        self.seconds[name] = time.monotonic() - start
+        self.seconds[self.prefix + name] = time.monotonic() - start
         text = open(log, errors="replace").read() + open(errors, errors="replace").read()
         if status != 0 or re.search(r"^\s*Error", text, re.MULTILINE) or "simulation(s) aborted" in text:
             raise MeasurementError(f"the {name} deck failed, see {log} and {errors}")
@@ -145,6 +151,16 @@ class Runner:
 
     def table(self, name, axis, least=2):
         return read_table(self.path(name), axis, least)
+
+    def low_setting(self):
+        """A runner whose decks take the low-gain setting. They run in a folder of their own, since
+        a block deck writes the same tables in either setting, and their seconds join this one's."""
+        other = copy.copy(self)
+        other.folder = self.path(LOW_PREFIX.rstrip("_"))
+        os.makedirs(other.folder, exist_ok=True)
+        other.setting = LOW_SETTING
+        other.prefix = LOW_PREFIX
+        return other
 
     def mismatch_header(self, seed):
         """The corner's header with the kit's mismatch sections and another seed."""
@@ -169,20 +185,32 @@ def complex_column(table, name):
     return column(table, f"{name}_re") + 1j * column(table, f"{name}_im")
 
 
-def rf_block(runner, blocks):
-    log = runner.run("rf", "benches/model/rf.sp")
+def lna_tables(runner, blocks):
     short = runner.table("rf_short.txt", "frequency")
     output = runner.table("rf_output.txt", "frequency")
     noise = runner.table("rf_noise.txt", "frequency")
     harmonic = runner.table("rf_harmonic.txt", "frequency", 1)
     blocks["rf_frequency"] = column(short, "frequency")
     blocks["short_circuit"] = complex_column(short, "short")
-    blocks["mixer_impedance"] = complex_column(short, "mixer")
     blocks["output_impedance"] = complex_column(output, "output")
     blocks["lna_noise"] = column(noise, "lna_noise")
     blocks["harmonic_frequency"] = column(harmonic, "frequency")[0]
     blocks["harmonic_impedance"] = complex_column(harmonic, "output")[0]
+    return short
+
+
+def rf_block(runner, blocks):
+    log = runner.run("rf", "benches/model/rf.sp")
+    short = lna_tables(runner, blocks)
+    blocks["mixer_impedance"] = complex_column(short, "mixer")
     blocks["switch_ohm"] = printed(log, "switch_ohm")
+
+
+def lna_block(runner, blocks):
+    """The rf block's lna figures alone, for the low setting, where the mixers' static impedance and
+    the switch resistance stay as they are."""
+    runner.run("lna", "benches/model/lna.sp")
+    lna_tables(runner, blocks)
 
 
 def baseband_block(runner, blocks):
@@ -388,10 +416,9 @@ def comparator_block(runner, blocks):
 
 
 # compression block: a tone at the lo stepped through geometric levels of the incident wave, each
-# read over whole lo periods once settled
-COMPRESSION_SMALLEST = 1e-3
-COMPRESSION_LARGEST = 80e-3
-COMPRESSION_COUNT = 12
+# read over whole lo periods once settled. The low setting's levels start where the tias' current
+# is still inside the channel runs at a step of 21 dB, and reach past its 1 dB point.
+COMPRESSION_LEVELS = {0: (1e-3, 80e-3, 12), LOW_SETTING: (12e-3, 560e-3, 13)}
 COMPRESSION_LEAD = 4e-9
 COMPRESSION_SETTLE = 2.5e-9
 COMPRESSION_PERIODS = 4
@@ -422,24 +449,24 @@ def geometric_levels(smallest, largest, count):
 def compression_block(runner, blocks):
     """The lna's fundamental current into both running mixers, p less n over two, at each level of
     a tone at the lo frequency."""
+    smallest, largest, count = COMPRESSION_LEVELS[runner.setting]
     period = 1 / LO
     parameters = {
         "f_rf": LO, "f_lo": LO, "lo_start": RECEIVE_LO_START, "input_cm": blocks["input_cm_v"],
         "baseband_r": blocks["mixer_network"]["baseband_r"], "baseband_c": blocks["mixer_network"]["baseband_c"],
-        "smallest": COMPRESSION_SMALLEST, "largest": COMPRESSION_LARGEST, "count": COMPRESSION_COUNT,
+        "smallest": smallest, "largest": largest, "count": count,
         "lead": COMPRESSION_LEAD, "settle": COMPRESSION_SETTLE, "periods": COMPRESSION_PERIODS,
-        "rise": COMPRESSION_RISE,
-        "max_step": RECEIVE_MAX_STEP,
+        "rise": COMPRESSION_RISE, "max_step": RECEIVE_MAX_STEP,
     }
     runner.run("compression", "benches/model/compression.sp", parameters)
     table = runner.table("compression.txt", "time")
     time_axis, current = column(table, "time"), column(table, "current")
     window = COMPRESSION_SETTLE + COMPRESSION_PERIODS * period
     phasors = []
-    for level in range(COMPRESSION_COUNT):
+    for level in range(count):
         start = RECEIVE_LO_START + COMPRESSION_LEAD + level * window + COMPRESSION_SETTLE
         phasors.append(tone_phasor(time_axis, current, LO, start, start + COMPRESSION_PERIODS * period))
-    blocks["compression_incident"] = geometric_levels(COMPRESSION_SMALLEST, COMPRESSION_LARGEST, COMPRESSION_COUNT)
+    blocks["compression_incident"] = geometric_levels(smallest, largest, count)
     blocks["compression_current"] = np.array(phasors)
 
 
@@ -499,3 +526,16 @@ def simulate_blocks(root=".", receiving=True):
         compression_block(runner, blocks)
         baseband_tones_block(runner, blocks)
     return runner, blocks
+
+
+def low_setting_blocks(runner, blocks):
+    """The block runs that change with the gain setting, again with low_gain high: the lna's
+    current and output, the running mixers on it, their baseband admittance and the noise through
+    it, and the lna's compression. The baseband stage, the devices, the comparator and the mixers'
+    own offsets are the high setting's. Returns the low setting's blocks and their seconds."""
+    low = dict(blocks)
+    before = set(runner.seconds)
+    low_runner = runner.low_setting()
+    for block in (lna_block, mixer_block, receive_block, receive_noise_block, compression_block):
+        block(low_runner, low)
+    return low, sum(seconds for name, seconds in runner.seconds.items() if name not in before)

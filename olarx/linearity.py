@@ -254,15 +254,18 @@ def ngspice_error(log):
 
 def find_runs(base):
     """Every run folder under the base, grouped by its bench, with the mismatch samples of the two-tone bench
-    apart from its nominal runs."""
+    apart from its nominal runs and the low setting's runs apart from the high setting's."""
     kinds = {"compression": "compression", "two_tone": "two_tone", "two_tone_samples": "two_tone",
-             "two_tone_trtol": "two_tone", "channel": "channel"}
+             "two_tone_trtol": "two_tone", "channel": "channel", "compression_low": "compression",
+             "two_tone_low": "two_tone"}
     runs = {group: [] for group in kinds}
     for root, _, files in sorted(os.walk(base)):
         if "run.sp" not in files:
             continue
         run = Run(root)
         group = "two_tone_samples" if run.bench == "two_tone" and run.sample is not None else run.bench
+        if run.values.get("low_setting", 0) and group in ("compression", "two_tone"):
+            group += "_low"
         if group in kinds:
             runs[group].append(run.measure(kinds[group]))
     for group in runs:
@@ -379,17 +382,21 @@ def print_summary(summary):
     print(f"linearity of the receiver at tt, commit {summary['commit']}")
     if summary["changed"]:
         print(f"files changed from the commit: {', '.join(summary['changed'])}")
-    compressed = summary["compression"]
-    if compressed:
-        print(f"\ncompression, one tone at 5 MHz if: small-signal gain {compressed['small_signal_gain_db']:.2f} dB, "
-              f"input P1dB {number(compressed['p1db_dbm'])} dBm ({number(compressed['p1db_mv'], '{:.1f}')} mV)")
+    for setting, key in (("", "compression"), (", low_gain high", "compression_low")):
+        compressed = summary[key]
+        if not compressed:
+            continue
+        print(f"\ncompression, one tone at 5 MHz if{setting}: small-signal gain "
+              f"{compressed['small_signal_gain_db']:.2f} dB, input P1dB {number(compressed['p1db_dbm'])} dBm "
+              f"({number(compressed['p1db_mv'], '{:.1f}')} mV)")
         print(f"{'incident mV':>12} {'P_in dBm':>9} {'I dB':>7} {'Q dB':>7}")
         for level in compressed["levels"]:
             print(f"{level['incident_mv']:12.1f} {level['p_in_dbm']:9.2f} {level['gain_i_db']:7.2f} "
                   f"{level['gain_q_db']:7.2f}")
 
     for title, key in (("intermodulation, tones at 7.5 and 10 MHz if", "two_tone"),
-                       ("intermodulation at trtol 1", "two_tone_trtol")):
+                       ("intermodulation at trtol 1", "two_tone_trtol"),
+                       ("intermodulation with low_gain high", "two_tone_low")):
         found = summary[key]
         if not found:
             continue
@@ -493,7 +500,9 @@ def summarise(base, *more):
         "commit": commit,
         "changed": changed,
         "compression": compression_summary(runs["compression"]),
+        "compression_low": compression_summary(runs["compression_low"]),
         "two_tone": two_tone_summary(runs["two_tone"]),
+        "two_tone_low": two_tone_summary(runs["two_tone_low"]),
         "two_tone_trtol": two_tone_summary(runs["two_tone_trtol"]),
         "trtol": trtol_summary(runs["two_tone"], runs["two_tone_trtol"]),
         "samples": samples_summary(runs["two_tone_samples"]) if runs["two_tone_samples"] else None,
@@ -511,6 +520,8 @@ def summarise(base, *more):
         json.dump(summary, handle, indent=1, default=float)
     if summary["compression"]:
         plot_gain(summary["compression"], os.path.join(base, "gain_level.png"))
+    if summary["compression_low"]:
+        plot_gain(summary["compression_low"], os.path.join(base, "gain_level_low.png"))
     if summary["channel"]:
         plot_channel(summary["channel"], os.path.join(base, "channel_shape.png"))
     print_summary(summary)

@@ -367,6 +367,14 @@ def group_spread_mv(values, size=16):
 INTERCEPT_INCIDENT = 2e-3
 INTERCEPT_SLOPE_TOLERANCE = 0.2
 
+# the low setting's level, where the tias see about the current of the high setting's level, and
+# the largest level of its lna's cubic. Near 90 mV the cascode's current reaches zero on the troughs,
+# and above it the current reverses and the compression grows slower than a cubic's. A fit over
+# every level within 1 dB put the intercept 5 to 7 dB higher, and moved it by up to 4 dB with the
+# run's largest level.
+LOW_INTERCEPT_INCIDENT = 20e-3
+LOW_CUBIC_LARGEST = 80e-3
+
 # geometric steps of the incident wave in the search for 1 dB of compression
 COMPRESSION_SEARCH_STEPS = 400
 
@@ -404,13 +412,13 @@ def lna_compression(blocks, incident):
     return gain_along(levels, gain / gain[0], incident, "compression")
 
 
-def lna_cubic(blocks):
+def lna_cubic(blocks, largest=np.inf):
     """Third-order coefficient, over the linear one, of a memoryless cubic fitted to the lna's
-    compression curve where it lies within 1 dB of the small-signal gain, whose single tone gains
-    1 + 3/4 k a^2."""
+    compression curve where it lies within 1 dB of the small-signal gain and up to the largest
+    level, whose single tone gains 1 + 3/4 k a^2."""
     levels = np.asarray(figure(blocks, "compression_incident"), dtype=float)
     gain = np.abs(figure(blocks, "compression_current")) / levels
-    inside = np.abs(20 * np.log10(gain / gain[0])) < 1
+    inside = (np.abs(20 * np.log10(gain / gain[0])) < 1) & (levels <= largest)
     if inside.sum() < 3 or not np.all(inside[:3]):
         raise MeasurementError("the lna's gain moves by 1 dB within its three smallest levels")
     slope, intercept = np.polyfit(levels[inside] ** 2, gain[inside], 1)
@@ -473,7 +481,7 @@ def input_p1db_dbm(blocks, lo):
     return dbm(input_p1db(blocks, lo))
 
 
-def third_order_outputs(blocks, lo, incident):
+def third_order_outputs(blocks, lo, incident, cubic_largest=np.inf):
     """Output of each tone and of its third-order product, lower then upper, for two tones of one
     incident level each. Each tone's lna current is the single tone's, changed by the other tone
     through the lna's cubic.
@@ -482,7 +490,7 @@ def third_order_outputs(blocks, lo, incident):
     sum from above. The channel's gain at the upper product is its gain at the single tone scaled
     by the transimpedance curve."""
     low, high = figure(blocks, "two_tone_frequency")
-    cubic = lna_cubic(blocks)
+    cubic = lna_cubic(blocks, cubic_largest)
     single = figure(blocks, "tone_frequency")
     tones = np.abs(figure(blocks, "two_tone_output"))
     products = np.abs(figure(blocks, "two_tone_product"))
@@ -500,14 +508,14 @@ def third_order_outputs(blocks, lo, incident):
     return outputs
 
 
-def input_ip3(blocks, lo, incident=INTERCEPT_INCIDENT):
+def input_ip3(blocks, lo, incident=INTERCEPT_INCIDENT, cubic_largest=np.inf):
     """In-band input intercept per tone, the lower of the two sides, from two tones at one incident
     level where the composed product grows at 3 dB/dB; elsewhere it fails."""
     spread = np.sqrt(2)
-    below = third_order_outputs(blocks, lo, incident / spread)
-    above = third_order_outputs(blocks, lo, incident * spread)
+    below = third_order_outputs(blocks, lo, incident / spread, cubic_largest)
+    above = third_order_outputs(blocks, lo, incident * spread, cubic_largest)
     intercepts = []
-    for side, (fundamental, product) in enumerate(third_order_outputs(blocks, lo, incident)):
+    for side, (fundamental, product) in enumerate(third_order_outputs(blocks, lo, incident, cubic_largest)):
         slope = np.log10(above[side][1] / below[side][1]) / np.log10(spread**2)
         if abs(slope - 3) > INTERCEPT_SLOPE_TOLERANCE:
             raise MeasurementError(f"the composed third-order product grows at {slope:.3g} dB/dB at "
@@ -516,5 +524,5 @@ def input_ip3(blocks, lo, incident=INTERCEPT_INCIDENT):
     return min(intercepts)
 
 
-def input_ip3_dbm(blocks, lo, incident=INTERCEPT_INCIDENT):
-    return dbm(input_ip3(blocks, lo, incident))
+def input_ip3_dbm(blocks, lo, incident=INTERCEPT_INCIDENT, cubic_largest=np.inf):
+    return dbm(input_ip3(blocks, lo, incident, cubic_largest))

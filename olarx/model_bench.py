@@ -4,7 +4,7 @@ import os
 import numpy as np
 
 from olarx import model
-from olarx.blocks import LO, LOW_INTERMEDIATE, LOWER_TONE, TONE, simulate_blocks
+from olarx.blocks import LO, LOW_INTERMEDIATE, LOW_PREFIX, LOWER_TONE, TONE, low_setting_blocks, simulate_blocks
 from olarx.waves import main_guard, report
 
 DRAWS = 1000
@@ -65,7 +65,28 @@ def figures(blocks):
     }, draws, receiving
 
 
-def save(runner, blocks, values, draws, receiving):
+def low_setting_figures(low, values):
+    """The low setting's gain, step, large-signal points, noise and offset while receiving. Its
+    draws are the high setting's, since the trim runs with the lo parked, where the setting does
+    not reach the baseband. The mixers' own offsets are the high setting's too: with low_gain high
+    their 16 samples at tt moved by 0.09 uA at most and their rms fell by 5%."""
+    receiving = model.receive_draws(low, DRAWS, SEED)
+    worse = model.worse_channel(receiving["receive_mv"])
+    gain = model.conversion_gain_db(low, TONE, LO)
+    return {
+        f"{LOW_PREFIX}db": gain,
+        f"{LOW_PREFIX}step_db": values["gain_db"] - gain,
+        f"{LOW_PREFIX}p1db_dbm": model.input_p1db_dbm(low, LO),
+        f"{LOW_PREFIX}iip3_dbm": model.input_ip3_dbm(low, LO, model.LOW_INTERCEPT_INCIDENT, model.LOW_CUBIC_LARGEST),
+        f"{LOW_PREFIX}nf_db": model.noise_figure_db(low, TONE, LO, "receive_noise", "receive_noise_frequency"),
+        f"{LOW_PREFIX}lna_current_ms": 1e3 * abs(model.lna_current(low, TONE)),
+        f"{LOW_PREFIX}receive_sigma_mv": float(np.std(receiving["receive_mv"][:, worse])),
+        f"{LOW_PREFIX}receive_yield": model.receive_yield(receiving["receive_mv"]),
+        f"{LOW_PREFIX}receive_noise_gain": 1 + model.feedback_ohm(low) * model.receive_admittance(low)[0, 0],
+    }, receiving
+
+
+def save(runner, blocks, values, draws, receiving, low_receiving):
     """The curves that the datasheet draws and the figures of the logic's channel model."""
     frequency = np.asarray(blocks["rf_frequency"])
     intermediate = TONE - LO
@@ -86,6 +107,7 @@ def save(runner, blocks, values, draws, receiving):
         "comparator_sigma_mv": values["comparator_sigma_mv"],
         "receive_mv": receiving["receive_mv"].tolist(),
         "receive_admittance_s": np.asarray(blocks["receive_admittance"]).tolist(),
+        f"{LOW_PREFIX}receive_mv": low_receiving["receive_mv"].tolist(),
         "mixer_offset_a": np.asarray(blocks["mixer_offset_a"]).tolist(),
         "block_seconds": runner.seconds,
     }
@@ -95,9 +117,13 @@ def save(runner, blocks, values, draws, receiving):
 
 def main():
     runner, blocks = simulate_blocks()
+    low, low_seconds = low_setting_blocks(runner, blocks)
     values, draws, receiving = figures(blocks)
+    low_values, low_receiving = low_setting_figures(low, values)
+    values |= low_values
+    values[f"{LOW_PREFIX}blocks_s"] = low_seconds
     values["blocks_s"] = sum(runner.seconds.values())
-    save(runner, blocks, values, draws, receiving)
+    save(runner, blocks, values, draws, receiving, low_receiving)
     report(values)
 
 

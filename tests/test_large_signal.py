@@ -127,3 +127,62 @@ def test_lna_that_compresses_at_once_has_no_cubic():
         blocks["compression_incident"] > 1.1e-3, 0.5, 1.0)
     with pytest.raises(MeasurementError):
         model.lna_cubic(blocks)
+
+
+def low_setting(blocks, share=1 / 8, smallest=12e-3, largest=200e-3, count=10):
+    """The same stages with a share of the lna's current steered into the mixers, its compression
+    run over the low setting's levels. The lna's input stage is unchanged, so its cubic stays."""
+    low = dict(blocks)
+    cubic = model.lna_cubic(blocks) if np.any(np.diff(np.abs(blocks["compression_current"])
+                                                      / blocks["compression_incident"])) else 0.0
+    incident = np.geomspace(smallest, largest, count)
+    low["short_circuit"] = blocks["short_circuit"] * share
+    low["compression_incident"] = incident
+    low["compression_current"] = 1e-2 * share * incident * (1 + 3 / 4 * cubic * incident**2)
+    return low
+
+
+def test_an_eighth_of_the_current_is_an_18_db_step():
+    blocks = stage_blocks()
+    step = model.conversion_gain_db(blocks, LO + 5e6, LO) - model.conversion_gain_db(low_setting(blocks), LO + 5e6, LO)
+    assert step == pytest.approx(20 * np.log10(8), abs=1e-9)
+
+
+def test_low_setting_keeps_the_lna_points_at_its_own_levels():
+    # the lna compresses 1 dB at 70 mV in both settings, and the channel, which sees an eighth of the
+    # current, barely moves. The gain at the low run's smallest level is the reference, so the point
+    # lies where the cubic falls 1 dB under its gain there.
+    cubic = -(1 - ONE_DB) / (3 / 4 * 70e-3**2)
+    low = low_setting(stage_blocks(lna_cubic=cubic, channel_cubic=channel_cubic_at(30e-3) * 1e-4))
+    assert model.lna_cubic(low) == pytest.approx(cubic, rel=1e-6)
+    reference = 1 + 3 / 4 * cubic * 12e-3**2
+    point = np.sqrt((ONE_DB * reference - 1) / (3 / 4 * cubic))
+    assert model.input_p1db_dbm(low, LO) == pytest.approx(model.dbm(point), abs=0.03)
+
+    # the fundamentals at the intercept's level stand compressed by the single tone and the other
+    # tone, which lowers the intercept by half of that
+    level = model.LOW_INTERCEPT_INCIDENT
+    compressed = (1 + 3 / 4 * cubic * level**2) * (1 + 3 / 2 * cubic * level**2)
+    assert model.input_ip3_dbm(low, LO, level, model.LOW_CUBIC_LARGEST) == pytest.approx(
+        model.dbm(np.sqrt(4 / (3 * abs(cubic)) * compressed)), abs=0.03)
+
+
+def test_cubic_ends_at_its_largest_level():
+    # a cubic up to 85 mV whose compression then stops growing, as the cascode's reverse current
+    # lets it; the fit over every level within 1 dB reads a weaker cubic
+    cubic = -(1 - ONE_DB) / (3 / 4 * 200e-3**2)
+    low = low_setting(stage_blocks(lna_cubic=cubic), smallest=12e-3, largest=560e-3, count=13)
+    incident = low["compression_incident"]
+    held = np.minimum(incident, 85e-3)
+    low["compression_current"] = low["compression_current"] / (1 + 3 / 4 * cubic * incident**2) * (
+        1 + 3 / 4 * cubic * held**2)
+    assert model.lna_cubic(low, model.LOW_CUBIC_LARGEST) == pytest.approx(cubic, rel=1e-6)
+    assert abs(model.lna_cubic(low)) < abs(cubic) / 2
+
+
+def test_low_setting_is_not_read_at_the_high_setting_levels():
+    low = low_setting(stage_blocks(channel_cubic=channel_cubic_at(30e-3)))
+    with pytest.raises(MeasurementError):
+        model.input_ip3(low, LO)
+    with pytest.raises(MeasurementError):
+        model.lna_compression(low, 5e-3)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from olarx.linearity import (channel, channel_windows, compression, dbm_incident, incident_dbm, intercepts,
+from olarx.linearity import (channel, channel_windows, compression, dbm_incident, find_runs, incident_dbm, intercepts,
                              one_db_point, settled_window, sideband_amplitudes, two_tone, two_tone_summary)
 from olarx.waves import MeasurementError
 
@@ -186,3 +186,18 @@ def test_receiver_intercept_needs_every_product_of_its_order():
     assert "intercept_dbm" in summary["products"]["im3_low_i"][0]
     assert "floor_dbc" in summary["products"]["im3_high_q"][0]
     assert summary["iip3_dbm"] is None
+
+
+def test_low_setting_runs_form_groups_of_their_own(tmp_path):
+    folders = {"compression/tt_incident_10m": "incident=10m",
+               "compression/tt_incident_40m_low_setting_1.0": "incident=40m\n.param low_setting=1.0",
+               "two_tone/tt_incident_20m_low_setting_1.0": "incident=20m\n.param low_setting=1.0",
+               "two_tone/tt_sample_1": "incident=10m\n.param low_setting=0"}
+    for folder, parameters in folders.items():
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / "run.sp").write_text(f".param low_setting=0\n.param {parameters}\n.end\n")
+    runs = find_runs(tmp_path)
+    names = {group: [run.name() for run in found] for group, found in runs.items() if found}
+    assert names == {"compression": ["tt_incident_10m"], "compression_low": ["tt_incident_40m_low_setting_1.0"],
+                     "two_tone_low": ["tt_incident_20m_low_setting_1.0"], "two_tone_samples": ["tt_sample_1"]}
+    assert all(run.failure for found in runs.values() for run in found)

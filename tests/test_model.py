@@ -1,8 +1,10 @@
+import os
+
 import numpy as np
 import pytest
 
 from olarx import model
-from olarx.blocks import (comparator_threshold_mv, mirror_ratio, parallel_network, printed,
+from olarx.blocks import (Runner, comparator_threshold_mv, mirror_ratio, parallel_network, printed,
                           schematic_devices, window_admittance)
 from olarx.channel_header import header
 from olarx.waves import MeasurementError, window_mean
@@ -431,3 +433,16 @@ def test_device_without_a_bias_run_has_threshold_but_no_current_sigma():
     assert latch.threshold_sigma() == pytest.approx(2.2e-3 / np.sqrt(19.2))
     with pytest.raises(MeasurementError):
         latch.current_sigma()
+
+
+def test_low_setting_runner_keeps_its_tables_apart(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice"), ("SIGNOFF_VDD", "1.2")):
+        monkeypatch.setenv(name, str(value))
+    runner = Runner()
+    low = runner.low_setting()
+    assert (runner.setting, low.setting) == (0, 1)
+    assert os.path.dirname(low.path("rf_short.txt")) == os.path.join(str(tmp_path), "low_gain")
+    assert os.path.isdir(low.folder)
+    low.seconds["low_gain_lna"] = 1.0
+    assert runner.seconds == {"low_gain_lna": 1.0}

@@ -57,7 +57,9 @@ xbbin bbin hold baseband
 xbbqp bbqp hold baseband
 xbbqn bbqn hold baseband
 
-.csparam stop={lo_start + lead + count * window}
+* the run ends a delay after the last window, where the next edge would start, so that rounding in
+* the stop time never cuts the last read short
+.csparam stop={lo_start + lead + count * window + delay}
 .csparam largest_step={max_step}
 
 .control

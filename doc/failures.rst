@@ -431,3 +431,42 @@ mismatch, and no product grew at its own slope between 5 and 10 mV. With trtol 1
 read -64 to -71 dBc and I and Q agreed within a few dB. The products below about -55 dBc at trtol
 7 were the solver's error. The low levels now run at trtol 1, at about 1,700 s a run against
 650 s.
+
+Switched cascode lines slow to settle at the slow corners
+---------------------------------------------------------
+
+The first low-gain LNA fed each switched cascode gate line from the cascode diode through a
+transmission gate of 2 um NMOS and 4 um PMOS, with the diode at 110 uA. Near the bias level both
+devices of the gate are barely on at ss_cold, so the last 200 mV of the line drained at about
+9 mV/ns, and the line's charge lifted the diode node by about 0.1 V. After a change of setting the
+LNA's current into the mixers took 38.7 ns at ss_cold and 27.7 ns at ss_hot to come within 2% of
+its final amplitude (edges bench, schematic). The transmission gates are now 16 um and 32 um wide
+and the diode carries 210 uA, 200 uA of it from a leg mirrored from the input pair's bias. The
+edges bench gives 13.5 ns at ss_cold on the extracted LNA.
+
+Drain to fold capacitance in the first drawn cascode
+----------------------------------------------------
+
+The first drawing of the segmented cascode gave a gain step of 15.7 dB on the extracted LNA
+against 18.0 dB on the schematic. Its drain and fold strips ran side by side for their whole
+height and put 52.7 fF between drain and fold on each side, which in the low setting bypasses the
+dump fingers and carries signal past them. The dump track now lies below the fold track, the fold
+strips end short of the drain track and the cascode's vias cover only the bottom quarter of each
+strip. That leaves 29 fF, and the step is 16.8 to 17.4 dB over the corners on the extracted LNA.
+
+Operating point of the low setting with klu
+-------------------------------------------
+
+In the low setting at ss_cold the S-parameter deck's operating point failed gmin and source
+stepping on the extracted LNA, and ngspice's transient fallback with the klu solver still ran
+after 14 minutes. With the sparse solver the fallback took 20 s. The S-parameter, gain-step and
+edges decks now select sparse.
+
+S-parameter runs crossed after a reset
+--------------------------------------
+
+The S-parameter deck's first low-setting pass altered the ports' AC sources, changed the setting
+with alterparam and reset, and then wrote the run it expected to drive port 2. The reset had
+restored the deck's own sources, so port 1 was driven, and the measurement stopped on a file that
+showed no excitation on port 2. The low setting's passes now follow the reset in the deck's own
+order.

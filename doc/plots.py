@@ -128,7 +128,7 @@ def receive_plot(run, target, samples=16):
                       label=f"{channel.upper()} receiving" if sample == 1 else None)
             axis.plot(sample - 0.15, figures[f"parked_{channel}_mv"], marker, color="0.6", markersize=3,
                       label=f"{channel.upper()} parked" if sample == 1 else None)
-    record = json.load(open(run / "model" / "tt" / "model.json"))
+    record = json.load(open(run / "model_receiving" / "tt" / "model.json"))
     sigma = max(np.std(np.asarray(record["receive_mv"]), axis=0))
     axis.axhspan(-3 * sigma, 3 * sigma, color="0.92", label="model, 3 sigma")
     for edge in (-12, 12):

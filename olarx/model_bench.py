@@ -1,10 +1,12 @@
 import json
 import os
+import sys
 
 import numpy as np
 
 from olarx import model
-from olarx.blocks import LO, LOW_INTERMEDIATE, LOW_PREFIX, LOWER_TONE, TONE, low_setting_blocks, simulate_blocks
+from olarx.blocks import (LO, LOW_INTERMEDIATE, LOW_PREFIX, LOWER_TONE, TONE, comparator_block, low_setting_blocks,
+                          simulate_blocks)
 from olarx.waves import main_guard, report
 
 DRAWS = 1000
@@ -19,23 +21,16 @@ def channel_gains_db(blocks, lo):
     return [model.conversion_gain_db(blocks, lo + offset, lo) for offset in CHANNEL_OFFSETS]
 
 
-def figures(blocks):
-    receiving = model.receive_draws(blocks, DRAWS, SEED)
-    draws = receiving["parked"]
-    worse = model.worse_channel(receiving["receive_mv"])
-    low, high = model.group_spread_mv(receiving["receive_mv"][:, worse])
+def parked_figures(blocks, draws):
+    """The figures that need no run with the lo running: the gain, the trim with the lo parked and
+    the block figures behind them."""
     shape = {name: channel_gains_db(blocks, lo) for name, lo in CHANNEL_LOS.items()}
-    mixer_sigma = model.mixer_offset_sigma_mv(blocks)
     return {
         "gain_db": model.conversion_gain_db(blocks, TONE, LO),
         "lower_gain_db": model.conversion_gain_db(blocks, LOWER_TONE, LO),
         "channel_db": max(shape["centre"]) - min(shape["centre"]),
         "channel_low_db": max(shape["low"]) - min(shape["low"]),
         "channel_high_db": max(shape["high"]) - min(shape["high"]),
-        "p1db_dbm": model.input_p1db_dbm(blocks, LO),
-        "iip3_dbm": model.input_ip3_dbm(blocks, LO),
-        "nf_db": model.noise_figure_db(blocks, TONE, LO, "receive_noise", "receive_noise_frequency"),
-        "nf_low_db": model.noise_figure_db(blocks, LO + LOW_INTERMEDIATE, LO, "receive_noise", "receive_noise_frequency"),
         "nf_parked_db": model.noise_figure_db(blocks, TONE, LO),
         "step_mv": model.dac_step_mv(blocks),
         "residual_sigma_mv": float(np.std(draws["residual_mv"])),
@@ -51,6 +46,20 @@ def figures(blocks):
         "transimpedance_ohm": abs(model.transimpedance(blocks, abs(TONE - LO))),
         "preamplifier_gain": blocks["preamplifier_gain"],
         "comparator_offset_mv": blocks["comparator_offset_mv"],
+    }
+
+
+def figures(blocks):
+    receiving = model.receive_draws(blocks, DRAWS, SEED)
+    draws = receiving["parked"]
+    worse = model.worse_channel(receiving["receive_mv"])
+    low, high = model.group_spread_mv(receiving["receive_mv"][:, worse])
+    mixer_sigma = model.mixer_offset_sigma_mv(blocks)
+    return parked_figures(blocks, draws) | {
+        "p1db_dbm": model.input_p1db_dbm(blocks, LO),
+        "iip3_dbm": model.input_ip3_dbm(blocks, LO),
+        "nf_db": model.noise_figure_db(blocks, TONE, LO, "receive_noise", "receive_noise_frequency"),
+        "nf_low_db": model.noise_figure_db(blocks, LO + LOW_INTERMEDIATE, LO, "receive_noise", "receive_noise_frequency"),
         "receive_yield": model.receive_yield(receiving["receive_mv"]),
         "receive_sigma_mv": float(np.std(receiving["receive_mv"][:, worse])),
         "receive_sigma_i_mv": float(np.std(receiving["receive_mv"][:, 0])),
@@ -86,7 +95,7 @@ def low_setting_figures(low, values):
     }, receiving
 
 
-def save(runner, blocks, values, draws, receiving, low_receiving):
+def save(runner, blocks, values, draws, receiving=None, low_receiving=None):
     """The curves that the datasheet draws and the figures of the logic's channel model."""
     frequency = np.asarray(blocks["rf_frequency"])
     intermediate = TONE - LO
@@ -105,17 +114,30 @@ def save(runner, blocks, values, draws, receiving, low_receiving):
         "step_mv": values["step_mv"],
         "before_sigma_mv": values["before_sigma_mv"],
         "comparator_sigma_mv": values["comparator_sigma_mv"],
-        "receive_mv": receiving["receive_mv"].tolist(),
-        "receive_admittance_s": np.asarray(blocks["receive_admittance"]).tolist(),
-        f"{LOW_PREFIX}receive_mv": low_receiving["receive_mv"].tolist(),
-        "mixer_offset_a": np.asarray(blocks["mixer_offset_a"]).tolist(),
         "block_seconds": runner.seconds,
     }
+    if receiving is not None:
+        record |= {
+            "receive_mv": receiving["receive_mv"].tolist(),
+            "receive_admittance_s": np.asarray(blocks["receive_admittance"]).tolist(),
+            f"{LOW_PREFIX}receive_mv": low_receiving["receive_mv"].tolist(),
+            "mixer_offset_a": np.asarray(blocks["mixer_offset_a"]).tolist(),
+        }
     with open(runner.path("model.json"), "w") as handle:
         json.dump(record, handle)
 
 
-def main():
+def parked():
+    runner, blocks = simulate_blocks(receiving=False)
+    comparator_block(runner, blocks)
+    draws = model.residual_draws(blocks, DRAWS, SEED)
+    values = parked_figures(blocks, draws)
+    values["blocks_s"] = sum(runner.seconds.values())
+    save(runner, blocks, values, draws)
+    report(values)
+
+
+def receiving():
     runner, blocks = simulate_blocks()
     low, low_seconds = low_setting_blocks(runner, blocks)
     values, draws, receiving = figures(blocks)
@@ -127,5 +149,16 @@ def main():
     report(values)
 
 
+# the model bench takes the parked figures alone, so that a planted fault that reruns it stays short;
+# the receiving bench repeats them with every block run of the lo running and the low setting
+MODES = {"parked": parked, "receiving": receiving}
+
+
+def main(mode="parked"):
+    if mode not in MODES:
+        raise SystemExit(f"no mode {mode}; the modes are {', '.join(MODES)}")
+    MODES[mode]()
+
+
 if __name__ == "__main__":
-    main_guard(main)
+    main_guard(lambda: main(*sys.argv[1:]))

@@ -18,6 +18,8 @@ xlbn vdd foldn vss coil l=3.3n q=10
 * output tanks, the dc path of m2. A tank resonant at the lo (7 nh) raised the running mixers'
 * noise gain from 3.5 to 6.0 and the coupling between the channels from 0.05 to 4.4, since the
 * rf nodes then carry charge from one channel's switches to the other's, so it stays inductive.
-xldp drainp vss vss coil l=3n q=10
-xldn drainn vss vss coil l=3n q=10
+* The segmented cascode's drain capacitance tilted the model's channel to 1.1 dB at 3 nh, and
+* 2.6 nh brings it back to 0.11 dB at tt.
+xldp drainp vss vss coil l=2.6n q=10
+xldn drainn vss vss coil l=2.6n q=10
 .ends

@@ -32,6 +32,10 @@ iinject_n vss fbn dc 0 ac 0
 isignal_p vss bbp dc 0 ac 0
 isignal_n vss bbn dc 0 ac 0
 
+* sparse in place of the configuration's klu: at tt the operating point fell back to a transient,
+* which failed with klu on a step too small
+.options sparse
+
 .control
 set num_threads=1
 op

@@ -47,6 +47,10 @@ Pins
    * - en
      - input
      - high to receive, low powers every block down and resets the trim
+   * - low_gain
+     - input
+     - high selects the low-gain setting, with about 17 dB less gain. It is asynchronous and may
+       change at any time while en is high
    * - ip, in, qp, qn
      - output
      - differential I and Q baseband
@@ -84,6 +88,10 @@ Operating conditions
      - 10
      - 10
      - MHz
+   * - en and low_gain, CMOS levels through 50 ohm
+     - 1 ns edges
+     -
+     -
    * - Load on each baseband pin
      -
      - 2

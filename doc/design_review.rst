@@ -309,7 +309,11 @@ the README names.
      - The switched gate lines are driven by a bias leg of about 100 uA or a follower.
      - A change-of-setting run reads the LNA's current into the mixers after each edge and the
        baseband's return to within 1 mV.
-     - Open. The low-gain setting is not built yet.
+     - Fixed. The switched lines draw on a diode of 210 uA, 200 uA of it from a leg mirrored from
+       the input pair's bias, through transmission gates of 16 um NMOS and 32 um PMOS. With the
+       first gates, 2 and 4 um, the current took 38.7 ns at ss_cold (see the failure notes). The
+       edges bench, row current_recovery at most 20 ns at every corner, and the setting bench at
+       tt are in CI.
    * - R29
      - With the Q channel mirrored about the I/Q axis, the assembled core balances I against Q but
        not rf_p against rf_n, and the LO drives a current into the rf pair in proportion to
@@ -345,7 +349,11 @@ the README names.
      - The specification's rows describe the receiver with low_gain low, and the low setting's
        noise figure is reported.
      - The noise bench in each setting at every corner.
-     - Open. The low-gain setting is not built yet.
+     - Measured. The case understates the rise: the output segment carries an eighth of the
+       cascode's transconductance, while seven eighths of its own channel noise current reach the
+       output, so its noise referred to the input is several times the source's. The noise bench
+       gives the LNA's noise figure in the low setting at every corner, and the model the
+       receiver's.
    * - R32
      - The conversion gain tilted by about 1.9 dB across a 20 MHz channel on the schematic LNA and
        mixers, and the model, which took the current division at one frequency, was 0.96 dB under

@@ -24,8 +24,8 @@ ENTRIES = [
      "model.channel_high_db", "dB", "", "model"),
     ("Active power", "receiving, tt only", "olarx", ["active_power"], "mW", "16 max", "extracted"),
     ("LNA noise figure", "5.2 GHz, with its mixer load", "olarx", ["lna_nf"], "dB", "5 max", "extracted"),
-    ("Receiver noise figure, double sideband", "receiving, LNA and TIA noise at a 5 MHz IF", "olarx", "model_receiving.nf_db",
-     "dB", "", "model estimate"),
+    ("Receiver noise figure, double sideband", "receiving, LNA and TIA noise at a 5 MHz IF", "olarx",
+     "model_receiving.nf_db", "dB", "", "model estimate"),
     ("Receiver noise figure, double sideband", "receiving, LNA and TIA noise at a 312.5 kHz IF", "olarx",
      "model_receiving.nf_low_db", "dB", "", "model estimate"),
     ("Input reflection S11, differential", "worst from 5.15 to 5.35 GHz", "olarx", ["s11"], "dB", "-8 max",
@@ -46,8 +46,8 @@ ENTRIES = [
      ["receive_offset"], "mV", "12 max", "extracted"),
     ("Mean output while converting, magnitude", "gain window of the conversion, corners", "olarx",
      ["chain_offset"], "mV", "12 max", "extracted"),
-    ("Offset sigma while receiving, worse channel", "1000 draws at each corner", "olarx", "model_receiving.receive_sigma_mv",
-     "mV", "", "model"),
+    ("Offset sigma while receiving, worse channel", "1000 draws at each corner", "olarx",
+     "model_receiving.receive_sigma_mv", "mV", "", "model"),
     ("Draws within 12 mV while receiving, both channels", "1000 draws at each corner", "olarx",
      "model_receiving.receive_yield", "", "", "model"),
     ("Mixers' own offset sigma while receiving, worse channel", "16 block samples at each corner", "olarx",
@@ -72,6 +72,29 @@ ENTRIES = [
      "extracted"),
     ("Power-down current", "en low, clk running, ff at 85 C", "olarx", ["powerdown_current"], "uA", "10 max",
      "extracted"),
+    ("Gain step, LNA current into the mixers, high over low setting", "5.2 GHz, mixer load", "olarx",
+     ["gain_step"], "dB", "15 to 21", "extracted"),
+    ("Conversion gain, low setting", "5.205 GHz tone, LO 5.2 GHz, block runs", "olarx",
+     "model_receiving.low_gain_db", "dB", "", "model"),
+    ("Input reflection S11, differential, low setting", "worst from 5.15 to 5.35 GHz", "olarx", ["s11_low"], "dB",
+     "-8 max", "extracted"),
+    ("LNA noise figure, low setting", "5.2 GHz, with its mixer load", "olarx", "noise.low_gain_nf_db", "dB", "",
+     "extracted"),
+    ("Receiver noise figure, low setting", "receiving, 5 MHz IF", "olarx", "model_receiving.low_gain_nf_db", "dB",
+     "", "model estimate"),
+    ("Input P1dB, low setting", "5.205 GHz tone", "olarx", ["model_p1db_low"], "dBm", "-16 min", "model"),
+    ("In-band IIP3 per tone, low setting", "7.5 and 10 MHz above a 5.2 GHz LO", "olarx",
+     "model_receiving.low_gain_iip3_dbm", "dBm", "", "model"),
+    ("Offset while receiving, low setting, magnitude", "code trimmed in the high setting, tt", "olarx",
+     ["receive_offset_low"], "mV", "12 max", "extracted"),
+    ("Offset sigma while receiving, low setting, worse channel", "1000 draws at each corner", "olarx",
+     "model_receiving.low_gain_receive_sigma_mv", "mV", "", "model"),
+    ("Baseband settling after a change of setting", "within 1 mV of the final mean, tt", "olarx",
+     ["setting_settling"], "ns", "100 max", "extracted"),
+    ("LNA current after a change of setting", "within 2% of its final amplitude", "olarx", ["current_recovery"],
+     "ns", "20 max", "extracted"),
+    ("Power-down current, low_gain high", "en low, clk running, ff at 85 C", "olarx", ["powerdown_low_gain"], "uA",
+     "10 max", "extracted"),
     ("TIA loop margin, drawn cell alone", "five corners", "tia", ["tia_loop_margin"], "deg", "45 min",
      "drawn cell"),
     ("DAC smallest step, drawn cell alone", "five corners, 16 samples", "dac", ["dac_monotonic"], "LSB",
@@ -109,10 +132,14 @@ def row_values(run, config, rows):
 def model_values(run, config, figure):
     bench, name = figure.split(".")
     values = []
-    for log in sorted((run / config / "spec" / bench).glob("*/command.log")):
-        found = re.findall(rf"^{name} = (\S+)$", log.read_text(), re.MULTILINE)
-        if found:
-            values.append((log.parent.name, float(found[-1])))
+    for folder in sorted(path for path in (run / config / "spec" / bench).glob("*") if path.is_dir()):
+        # a command bench prints into command.log, a deck into ngspice's run.log
+        for name_of_log in ("command.log", "run.log"):
+            log = folder / name_of_log
+            found = re.findall(rf"^{name} = (\S+)$", log.read_text(), re.MULTILINE) if log.exists() else []
+            if found:
+                values.append((folder.name, float(found[-1])))
+                break
     if not values:
         raise SystemExit(f"no {figure} in {run / config / 'spec' / bench}")
     return values

@@ -179,7 +179,8 @@ Large-signal behaviour
 
 The transistor figures come from `make linearity`, which runs the whole receiver without its trim
 logic at tt, every cell extracted, both channels at mid-scale code, on the circuit of commit
-77d3a60 (later commits leave the circuit as it is). Each run reads the outputs after 100 ns of
+77d3a60. That was before the LNA's cascode was segmented for the low-gain setting, and the runs
+were not repeated on the present LNA. Each run reads the outputs after 100 ns of
 settling. The model's figures come from its two large-signal stages at every corner of the CI run
 that the README names. One stage is the LNA's fundamental current into the running mixers against
 the incident wave, from a tone at the LO stepped through 12 levels in one transient. The other is
@@ -203,7 +204,7 @@ compression. The input power is that of the incident wave per tone, available fr
      - transistors, tt
    * - Input P1dB
      - the same tone, every corner
-     - -24.0 to -21.3 dBm, -23.0 dBm at tt
+     - -24.1 to -21.3 dBm, -23.2 dBm at tt
      - model
    * - In-band IIP3, per tone
      - tones at 7.5 and 10 MHz above a 5.2 GHz LO, trtol 1
@@ -214,7 +215,7 @@ compression. The input power is that of the incident wave per tone, available fr
      - transistors, tt
    * - In-band IIP3, per tone
      - the same tones, lower of the two products, every corner
-     - -13.4 to -4.7 dBm, -7.8 dBm at tt
+     - -13.3 to -5.0 dBm, -8.1 dBm at tt
      - model
    * - Second-order product
      - the same tones at 10 mV incident each (-33 dBm), 8 mismatch samples
@@ -224,7 +225,7 @@ compression. The input power is that of the incident wave per tone, available fr
      - transistors, tt
    * - LO power at the antenna
      - receiving, no tone, differential and common mode, 16 mismatch samples
-     - at most -92.2 dBm differential and -96.9 dBm common mode
+     - at most -96.4 dBm differential and -97.9 dBm common mode
      - transistors, tt
    * - Gain across the channel, largest less smallest
      - tones 2.5, 5 and 10 MHz either side of the LO, LO at 5.15, 5.2 and 5.35 GHz
@@ -232,7 +233,7 @@ compression. The input power is that of the incident wave per tone, available fr
      - transistors, tt
    * - Gain across the channel, largest less smallest
      - the same tones, LO at 5.2 GHz, every corner
-     - 0.20 to 0.78 dB, 0.20 dB at tt
+     - 0.11 to 0.63 dB, 0.11 dB at tt
      - model
 
 The gain holds within 0.07 dB up to 20 mV incident and then falls as the TIA's output reaches the
@@ -246,8 +247,8 @@ the products at 5 mV per tone read -54 to -73 dBc, with I and Q up to 19 dB apar
 solver's own error. With trtol 1 they read -64 to -71 dBc, so the runs below 10 mV use trtol 1.
 
 The channel's shape is the TIA's roll-off, symmetric about the LO. The model reads it flatter than
-the transistors, 0.20 against 0.70 dB at tt, since its gain 10 MHz from the LO is 0.31 to 0.39 dB
-high at every corner (agreement bench). Each run carries three tones of
+the transistors did, since its gain 10 MHz under the LO is 0.36 to 0.43 dB above theirs at every
+corner (agreement bench). Each run carries three tones of
 one sideband, separated in the complex baseband I + jQ, where the other sideband's image of each
 tone lies 52 to 69 dB down. Every gain settled within 0.05 dB 25 ns after the LO started, and one
 (the upper tones about 5.35 GHz) within 50 ns.
@@ -260,6 +261,95 @@ tone lies 52 to 69 dB down. Every gain settled within 0.05 dB 25 ns after the LO
 
    Conversion gain against offset from the LO, for LOs at 5.15, 5.2 and 5.35 GHz, transistors at
    tt (`make linearity`).
+
+Low-gain setting
+----------------
+
+The LNA's cascode is eight equal segments on each side, each a pair of PMOS devices whose sources
+join at the folding node. One device of a pair drains into the output tank and the other into vss.
+With low_gain low all eight segments steer to the output. With low_gain high one segment steers to
+the output and seven to vss, so the RF current into the mixers falls to an eighth. The input
+device, the folding node's current and the output node's capacitance stay the same in both
+settings, so the input match, the active power and the baseband's DC do not change, and a code
+trimmed in one setting holds in the other. The two switched gate lines each have 1 pF to vdd and
+are fed through transmission gates from a cascode diode of 210 uA, which takes back a line's
+charge within a few ns. With en low every cascode gate is at vdd whatever low_gain is.
+
+The specification's rows describe the high setting. The table gives the low setting over the
+corners of the CI run that the README names, and the transistor runs of `make linearity` at tt on
+the schematic netlists of commit 70d058d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Figure
+     - Conditions
+     - Value
+     - From
+   * - Gain step, LNA current into the mixers, high over low
+     - 5.2 GHz, AC, every corner
+     - 16.7 to 17.4 dB
+     - extracted
+   * - Conversion gain, low setting
+     - 5.205 GHz tone, every corner
+     - 10.9 to 12.2 dB
+     - model
+   * - S11, low setting
+     - worst from 5.15 to 5.35 GHz, every corner
+     - -16.0 dB at most
+     - extracted
+   * - LNA noise figure, low setting
+     - 5.2 GHz, with its mixer load, every corner
+     - 12.2 to 14.9 dB
+     - extracted
+   * - Receiver noise figure, low setting
+     - receiving, 5 MHz IF, every corner
+     - 17.1 to 19.6 dB
+     - model estimate
+   * - Input P1dB, low setting
+     - 5.205 GHz tone
+     - -4.8 dBm (258 mV incident)
+     - transistors, tt
+   * - Input P1dB, low setting
+     - the same tone, every corner
+     - -7.2 to -4.6 dBm
+     - model
+   * - In-band IIP3 per tone, low setting
+     - tones at 7.5 and 10 MHz above a 5.2 GHz LO, 56 to 160 mV per tone
+     - products grow at 2.2 to 2.7 dB/dB, so no intercept. From the 56 mV level, +0.9 to +4.7 dBm
+     - transistors, tt
+   * - In-band IIP3 per tone, low setting
+     - the same tones, every corner
+     - +1.1 to +9.0 dBm
+     - model
+   * - LNA current after a change of setting
+     - within 2% of its final amplitude, every corner
+     - 13.5 ns at most
+     - extracted
+   * - Baseband settling after a change of setting
+     - each channel's mean over an LO period within 1 mV of its final mean
+     - one LO period after each edge
+     - extracted, tt
+   * - Offset while receiving, low setting
+     - worse channel, code trimmed in the high setting, no mismatch
+     - 0.18 mV
+     - extracted, tt
+   * - Offset sigma while receiving, low setting
+     - worse channel, 1000 draws at each corner
+     - 2.16 to 4.26 mV
+     - model
+   * - Power-down current, low_gain high
+     - ff, 85 C
+     - 4.50 uA
+     - extracted
+
+The low setting's P1dB is not bounded by the cascode's bias as first expected. Each segment
+carries an eighth of the bias and of the signal, so the cascode cuts off on the troughs near 90 mV
+incident in both settings, but the gain has fallen only 0.1 dB there. The 1 dB point lies where
+the TIA's output swing runs out, which the step moves up by about 17 dB. The noise figure rises
+because the output segment carries an eighth of the cascode's transconductance while most of its
+own channel noise reaches the output.
 
 Wake-up and trim
 ----------------
@@ -294,6 +384,12 @@ high. The search measures each channel's offset at the TIA's parked noise gain. 
 during the search would have the early bits decided at the parked gain and the late ones at the
 running gain, and ready would still rise. The LO may start at any time after ready, and the
 offset while receiving in the electrical characteristics is measured that way.
+
+low_gain may change at any time while en is high, before or after ready, with the LO parked or
+running. The search runs with the LO parked, where no RF current reaches the baseband, so it does
+not see the setting. After a change while receiving, the LNA's current into the mixers is within
+2% of its final amplitude in 13.5 ns at most, and each channel's mean output is within 1 mV of
+its final mean after one LO period.
 
 Curves
 ------

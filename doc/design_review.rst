@@ -291,7 +291,11 @@ the README names.
      - The plan's target for the low setting is -16 dBm. More would need about 2 mA more in M2
        per side.
      - The model's P1dB in each setting at every corner, and the transistor tone sweep at tt.
-     - Open. The low-gain setting is not built yet.
+     - Measured, and the case's bound does not set the P1dB. The cascode cuts off on the troughs
+       near 90 mV incident in the low setting, as the case says, but the gain has fallen only 0.1
+       dB there. The 1 dB point lies at 258 mV, -4.8 dBm, where the TIA's swing runs out
+       (`make linearity`, low setting, schematic netlists of commit 70d058d). Row model_p1db_low,
+       at least -16 dBm, gives -7.2 to -4.6 dBm over the corners in CI.
    * - R27
      - Sixteen receive runs in the low setting and a settling run would add about 60 CPU minutes
        to CI, beyond its bound.
@@ -300,8 +304,9 @@ the README names.
        the low setting's offset. The model gives the low setting's offset from each setting's
        running admittance, and a make target runs 16 transistor samples outside CI.
      - The README records CI's whole CPU time.
-     - Open. The low-gain setting is not built yet. In the CI run that the README names, CI took 270
-       CPU minutes and 43 minutes of wall time, above both bounds before any run of the low setting.
+     - Built as the fix says. The setting bench takes 253 s of analysis at tt and the edges bench
+       about 40 s per corner. CI's time stays open in the pending list, with the figures in the
+       README.
    * - R28
      - A change of setting moves about 0.6 pC on the switched cascode gate lines, which the 10 uA
        cascode diode needs about 60 ns to take away, so the LNA is nearly off meanwhile.
@@ -351,9 +356,9 @@ the README names.
      - The noise bench in each setting at every corner.
      - Measured. The case understates the rise: the output segment carries an eighth of the
        cascode's transconductance, while seven eighths of its own channel noise current reach the
-       output, so its noise referred to the input is several times the source's. The noise bench
-       gives the LNA's noise figure in the low setting at every corner, and the model the
-       receiver's.
+       output, so its noise referred to the input is several times the source's. In CI the LNA's
+       noise figure in the low setting is 12.2 to 14.9 dB over the corners (noise bench), against
+       2.3 to 3.9 dB in the high setting, and the receiver's is 17.1 to 19.6 dB (model).
    * - R32
      - The conversion gain tilted by about 1.9 dB across a 20 MHz channel on the schematic LNA and
        mixers, and the model, which took the current division at one frequency, was 0.96 dB under

@@ -34,7 +34,7 @@ about 0.1 V across it, and the gain fell to 1.6. The loads are now 24 kohm and t
 lower input common mode, which the next two entries describe.
 
 Comparator threshold tens of millivolts off at fast, hot and low supply
-----------------------------------------------------------------------
+-----------------------------------------------------------------------
 
 At ff, 1.08 V and 85 C the wake bench's 16 mismatch samples left residuals of 7.8 to 97 mV, while
 the same corner without mismatch left 0.003 mV. The comparator's threshold sat as far as 58 mV

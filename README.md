@@ -33,7 +33,7 @@ datasheet is `doc/datasheet.rst`.
 ## Results
 
 Every figure below comes from one CI run, `bash .ci/run` in a fresh clone with an empty HOME,
-which runs `make test` on commit 59282b3 and ends SIGNOFF PASS on all seven configurations. Every
+which runs `make test` on commit 86691e5 and ends SIGNOFF PASS on all seven configurations. Every
 analog cell is drawn in Magic and simulated from its extraction with wiring capacitance: the bias,
 the LNA core, and the mixer, TIA, DAC and comparator of both channels. The coils are SPICE models
 outside the drawn core, and the logic's buffers stay schematics.
@@ -47,27 +47,27 @@ the logic's buffers in those decks are schematics, and every other row of the re
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | from |
 |---|---|---|---|---|---|---|
-| conversion gain, lower of I and Q (dB) | at least 20 dB | 28.9 | 28.3 | 27.4 | 29.1 | transistors, extracted |
-| conversion gain (dB) | at least 20 dB | 29.0 | 28.4 | 27.5 | 29.2 | model, extracted blocks |
-| model less transistor conversion gain (dB) | at most 1 dB | 0.025 | 0.049 | 0.21 | 0.020 | model and transistors, extracted |
-| the same for a lower-sideband tone at 5.19 GHz (dB) | at most 1 dB | 0.39 | 0.31 | 0.33 | 0.34 | model and transistors, extracted |
-| input P1dB (dBm) | at least -27 dBm | -23.0 | -24.0 | -21.3 | -22.2 | model, extracted blocks |
-| in-band IIP3 per tone (dBm) | at least -17 dBm | -7.8 | -12.4 | -13.4 | -4.7 | model, extracted blocks |
-| mean output while converting, worse of I and Q (mV) | at most 12 mV | 0.16 | 0.21 | 0.19 | 0.17 | transistors, extracted |
-| active power (mW) | at most 16 mW | 11.7 |  |  |  | transistors, extracted |
-| LNA noise figure at 5.2 GHz (dB) | at most 5 dB | 2.92 | 3.83 | 3.20 | 2.25 | small-signal .noise, extracted |
-| receiver noise figure while receiving, 5 MHz IF (dB) | | 4.41 | 5.53 | 4.66 | 3.63 | model estimate, extracted blocks |
-| receiver noise figure while receiving, 312.5 kHz IF (dB) | | 5.08 | 6.04 | 5.12 | 4.39 | model estimate, extracted blocks |
-| worst S11, 5.15 to 5.35 GHz (dB) | at most -8 dB | -27.2 | -19.3 | -17.8 | -18.1 | small-signal, extracted |
+| conversion gain, lower of I and Q (dB) | at least 20 dB | 29.1 | 28.4 | 27.4 | 29.4 | transistors, extracted |
+| conversion gain (dB) | at least 20 dB | 29.2 | 28.5 | 27.5 | 29.4 | model, extracted blocks |
+| model less transistor conversion gain (dB) | at most 1 dB | 0.038 | 0.037 | 0.21 | 0.0079 | model and transistors, extracted |
+| the same for a lower-sideband tone at 5.19 GHz (dB) | at most 1 dB | 0.43 | 0.39 | 0.43 | 0.36 | model and transistors, extracted |
+| input P1dB (dBm) | at least -27 dBm | -23.2 | -24.1 | -21.3 | -22.6 | model, extracted blocks |
+| in-band IIP3 per tone (dBm) | at least -17 dBm | -8.1 | -12.5 | -13.3 | -5.0 | model, extracted blocks |
+| mean output while converting, worse of I and Q (mV) | at most 12 mV | 0.096 | 0.19 | 0.13 | 0.14 | transistors, extracted |
+| active power (mW) | at most 16 mW | 13.0 |  |  |  | transistors, extracted |
+| LNA noise figure at 5.2 GHz (dB) | at most 5 dB | 2.97 | 3.89 | 3.26 | 2.29 | small-signal .noise, extracted |
+| receiver noise figure while receiving, 5 MHz IF (dB) |  | 4.48 | 5.62 | 4.76 | 3.69 | model estimate, extracted blocks |
+| receiver noise figure while receiving, 312.5 kHz IF (dB) |  | 5.14 | 6.13 | 5.24 | 4.44 | model estimate, extracted blocks |
+| worst S11, 5.15 to 5.35 GHz (dB) | at most -8 dB | -24.0 | -20.6 | -19.1 | -16.4 | small-signal, extracted |
 | residual offset after trim (mV) | at most 12 mV | 0.0037 | 0.010 | 0.013 | 0.0015 | transistors, extracted |
 | offset before trim (mV) | reported | 3.03 | 3.00 | 2.06 | 3.13 | transistors, extracted |
 | final code from the end of its range (LSB) | at least 1 LSB | 31 | 31 | 31 | 31 | transistors, extracted |
 | enable to ready (us) | at most 2 us | 1.29 | 1.29 | 1.29 | 1.29 | transistors, extracted |
-| power-down current, routed logic (uA) | at most 10 uA |  |  |  | 3.77 (85 C) | transistors, extracted |
+| power-down current, routed logic (uA) | at most 10 uA |  |  |  | 4.50 (85 C) | transistors, extracted |
 | TIA differential phase margin (deg) | at least 45 deg | 65.0 | 64.0 | 61.4 | 64.9 | small-signal, extracted |
 | TIA common-mode phase margin (deg) | at least 45 deg | 69.2 | 70.7 | 72.9 | 65.5 | small-signal, extracted |
 | baseband bandwidth into 2 pF (MHz) | at least 10 MHz | 25.0 | 20.0 | 20.7 | 31.6 | small-signal, extracted |
-| bias start-up to 2% (ns) | at most 300 ns | 106 | 131 | 136 | 85.0 | transistors, extracted |
+| bias start-up to 2% (ns) | at most 300 ns | 107 | 131 | 137 | 85.9 | transistors, extracted |
 | ready after a supply ramp with en high (us) | at most 2 us |  |  | 1.00 |  | transistors, extracted |
 | residual offset after that ramp (mV) | at most 12 mV |  |  | 0.013 |  | transistors, extracted |
 | output common mode after that ramp (V) | 0.3 to 0.4 V |  |  | 0.347 |  | transistors, extracted |
@@ -79,9 +79,9 @@ and drift benches' own.
 
 | condition | residual offset after trim (mV), at most 12 mV | enable to ready (us), at most 2 us |
 |---|---|---|
-| tt | 0.44 to 3.19 | 1.29 |
-| ss_hot, ss_cold and ff_cold | 0.32 to 5.24 | 1.29 |
-| ff_hot | 0.53 to 3.62 | 1.29 |
+| tt | 0.34 to 5.60 | 1.29 |
+| ss_hot, ss_cold and ff_cold | 0.34 to 6.01 | 1.29 |
+| ff_hot | 0.31 to 5.45 | 1.29 |
 
 At tt the offset before trim of the 16 samples is 1.9 to 6.4 mV, and the final codes lie 30 or 31
 LSB from the ends of the range. After a supply ramp at ff_hot the output common mode is 0.318 V,
@@ -96,24 +96,23 @@ The trim runs with the LO parked, where each TIA input sees the off mixer switch
 TIA's own input offset returns at a higher noise gain and also reaches the other channel. The
 receive bench wakes and trims with the LO parked, starts the LO at 1.5 us with no tone, 0.2 us
 after ready, and averages each channel's output from 1.55 to 1.57 us. Over its 16 samples at tt
-the worse channel reads 0.26 to 8.80 mV against the 12 mV limit, and the change from the parked
-residual is at most 8.04 mV. The TIA's input-referred offset is 0.31 mV sigma extracted (review
+the worse channel reads 1.43 to 8.54 mV against the 12 mV limit, and the change from the parked
+residual is at most 8.84 mV. The TIA's input-referred offset is 0.31 mV sigma extracted (review
 deck tia_offset, 16 samples at tt, `make review-runs` outside CI on the circuit of commit
 8af23e8), against 1.22 mV with the previous TIA on the circuit of commit 1818ba9. The same runs
-print the LO power that reaches the antenna and is delivered into the source: at most -92.2 dBm
-differentially and -96.9 dBm in common mode, against the project's rows of -65 dBm.
+print the LO power that reaches the antenna and is delivered into the source: at most -96.4 dBm
+differentially and -97.9 dBm in common mode, against the project's rows of -65 dBm.
 
 The model predicts the offset while receiving from the running mixers' admittance matrix, the
 TIAs' input offsets and the mixers' own offsets. A switch whose threshold is mismatched pumps part
 of its channel charge from one baseband terminal to the other at each LO edge, so the mixers give
 an offset of their own while the LO runs. The model takes it from 16 fixed-seed mismatch samples
 of the LNA and both mixers at each corner, with each channel's baseband terminals held at one
-voltage. Over its 1000 draws at tt the sigma while receiving is 2.92 mV on I and 3.83 mV on Q, of
-which the mixers' own share is 2.37 and 3.34 mV, against 2.26 and 3.22 mV over the transistors'
-16 samples: 19 % high on the worse channel and 29 % high on I. Without the mixers' offset the
-model's worse channel was 1.89 mV, 41 % low. The share of draws with both channels within 12 mV
-is 0.990 to 1.000 over the corners, lowest at ff_cold, where the mixers' own sigma is largest
-(4.18 mV on Q).
+voltage. Over its 1000 draws at tt the sigma while receiving is 2.74 mV on I and 3.64 mV on Q, of
+which the mixers' own share is 2.11 and 3.07 mV, against 3.28 and 3.09 mV over the transistors'
+16 samples: 18 % high on Q and 17 % low on I. The share of draws with both channels within 12 mV
+is 0.995 to 1.000 over the corners, lowest at ff_cold, where the mixers' own sigma is largest
+(3.71 mV on Q).
 
 ### I/Q balance
 
@@ -135,50 +134,56 @@ from the mismatch of the drawn mixers, TIAs and LNA and from their wiring.
 
 ### Model and agreement
 
-The model (`olarx/model.py`, bench `model`) takes its parameters from block runs that it makes at
+The model (`olarx/model.py`) takes its parameters from block runs that it makes at
 each corner on the same netlists: the LNA's current into a short and its output impedance, the
 running mixers' rf-side impedance on each sideband and their share of the current from a
 transient of both mixers between the LNA's and the TIAs' impedances, the TIA's transimpedance and
 noise, the DAC's levels, gm over Id of each matched device, the running mixers' baseband
 admittance matrix and their own offsets, the drawn comparator's offset without mismatch, and the
 two large-signal stages below. It draws 1000 seeded mismatch samples through the trim logic's own
-search. At tt it gives a DAC step of 6.05 mV, a residual offset sigma of 1.66 mV and a yield of
-1.000 against the 12 mV limit (the specification's stretch row asks for 0.99). The receiver noise
-figure while receiving is 4.41 dB at a 5 MHz IF and 5.08 dB at 312.5 kHz at tt, against 3.54 dB
-with the LO parked. `doc/datasheet.rst` describes the model and its curves.
+search. The bench `model` makes only the block runs with the LO parked and gives the gain and the
+trim's figures, so that the planted fault that repeats it stays short. The bench `model_receiving`
+adds the runs with the LO running and the low setting's, and gives the figures while receiving
+and the large-signal ones. At tt the model gives a DAC step of 6.05 mV, a residual offset sigma of
+1.66 mV and a yield of 1.000 against the 12 mV limit (the specification's stretch row asks for
+0.99). The receiver noise figure while receiving is 4.48 dB at a 5 MHz IF and 5.14 dB at 312.5 kHz
+at tt, against 3.55 dB with the LO parked. `doc/datasheet.rst` describes the model and its curves.
 
 The running mixers' coupling between the channels depends on the LNA's output impedance at the
-LO. With the output tanks of 3 nH that impedance is inductive, 55 + j259 ohm at tt, and the
-coupling is 0.05 of the diagonal term at tt. Tanks of 7 nH, resonant at the LO, made it 2.5 kohm
-and real, and raised the coupling to 4.4 and the TIA's noise gain while receiving from 3.5 to 6.0
-(model bench at tt outside CI, circuit of commit b3b147c), so the tanks stay at 3 nH.
+LO. With inductive output tanks the coupling is 0.24 of the diagonal term at tt and the TIA's
+noise gain while receiving 3.67, with the present tanks of 2.6 nH. Tanks of 7 nH, resonant at the
+LO, made that impedance 2.5 kohm and real, and raised the coupling to 4.4 and the noise gain from
+3.5 to 6.0 (model bench at tt outside CI, circuit of commit b3b147c), so the tanks stay inductive.
 
 The agreement bench runs the model's gain blocks again and a transistor conversion of the whole
 receiver without its trim logic, both channels at mid-scale code. The run carries a 5.205 GHz and
 a 5.19 GHz tone at an incident 2 mV each, 5 MHz above and 10 MHz below the 5.2 GHz LO, and the
 model and the transistors share the 100 ns of settling after the LO starts and the 200 ns window.
-The model is within 0.21 dB of the transistors on the upper sideband and within 0.39 dB on the
+The model is within 0.21 dB of the transistors on the upper sideband and within 0.43 dB on the
 lower at every corner. Before the mixer block sensed the whole current into each TIA input, the
 model read up to 0.70 dB high at ss_cold (`doc/failures.rst`). The planted feedback resistors at a
-third of their length fail the model's gain row, which then reads 18.6 to 20.5 dB over the
+third of their length fail the model's gain row, which then reads 18.7 to 20.8 dB over the
 corners, below 20 dB at two of the four, and the run caught it. The planted swap of the DAC's bit
-4 steering pair leaves a residual of 65.5 to 100.0 mV, and the planted SAR that keeps a bit fails
-1,780 checks of the logic bench.
+4 steering pair leaves a residual of 65.5 to 100.0 mV, the planted SAR that keeps a bit fails
+1,780 checks of the logic bench, and low_gain planted uninverted at the output group's NAND turns
+the gain step to -3.2 to -1.9 dB.
 
 ### Large-signal behaviour
 
 `make linearity` runs the whole receiver without its trim logic at tt, with every cell extracted,
-outside CI. The runs recorded here were made on the circuit of commit 77d3a60, which later
-commits leave as it is, and took 7.7 CPU hours.
+outside CI. The high setting's runs recorded here were made on the circuit of commit 77d3a60,
+before the LNA's cascode was segmented for the low-gain setting, and took 7.7 CPU hours. They
+were not repeated on the present LNA, whose model figures in the table come from the CI run of
+commit 86691e5.
 
 | figure | transistors at tt | model, tt | model, every corner |
 |---|---|---|---|
-| input P1dB, 5.205 GHz tone (dBm) | -23.2 (30.9 mV incident) | -23.0 | -24.0 to -21.3 |
-| in-band IIP3 per tone, 7.5 and 10 MHz IF (dBm) | -4.4 to -6.9 on two of four products, none for the receiver | -7.8 | -13.4 to -4.7 |
+| input P1dB, 5.205 GHz tone (dBm) | -23.2 (30.9 mV incident) | -23.2 | -24.1 to -21.3 |
+| in-band IIP3 per tone, 7.5 and 10 MHz IF (dBm) | -4.4 to -6.9 on two of four products, none for the receiver | -8.1 | -13.3 to -5.0 |
 | second-order product at 10 mV per tone, 8 samples (dBc) | -55 to -76, no intercept | | |
-| gain from -10 to +10 MHz, largest less smallest, LO at 5.2 GHz (dB) | 0.70 | 0.20 | 0.20 to 0.78 |
-| the same about 5.15 and 5.35 GHz (dB) | 0.74 and 0.94 | 0.11 and 0.46 | |
-| LO at the antenna, 16 samples (dBm) | at most -92.2 differential, -96.9 common mode | | |
+| gain from -10 to +10 MHz, largest less smallest, LO at 5.2 GHz (dB) | 0.70 | 0.11 | 0.11 to 0.63 |
+| the same about 5.15 and 5.35 GHz (dB) | 0.74 and 0.94 | 0.17 and 0.42 | |
+| LO at the antenna, 16 samples (dBm) | at most -96.4 differential, -97.9 common mode (CI) | | |
 
 The gain holds within 0.07 dB up to 20 mV incident and falls once the TIA's output reaches the
 end of its swing. The channel clips hard, so the third-order products grow faster than three
@@ -190,14 +195,53 @@ mismatch samples of the second-order product ran at 10 and 20 mV per tone, where
 grew by 23 to 42 dB for 6 dB more input, so they give no intercept. Without mismatch and at trtol
 1 the IIP2 is +31.2 dBm. The channel's shape is the TIA's roll-off, symmetric about the LO within
 0.04 dB at 5.2 GHz. The tilt of about 1.9 dB that the design review measured on the schematic LNA
-and mixers is not there with every cell drawn. The model reads the channel flatter, since its
-gain 10 MHz from the LO is 0.31 to 0.39 dB high.
+and mixers is not there with every cell drawn. The segmented cascode adds capacitance at the LNA's
+output, which tilted the model's channel to 1.1 dB at tt with the 3 nH output tanks, and the
+tanks are now 2.6 nH. The model's gain 10 MHz under the LO is 0.36 to 0.43 dB above the
+transistors' (agreement bench).
 
 ![gain against incident power at tt](doc/gain_level.png)
 
 ![gain across the channel at tt](doc/channel_shape.png)
 
 The plots are drawn by `olarx/linearity.py` from the runs of `make linearity`.
+
+### Low-gain setting
+
+low_gain high steers seven of the LNA cascode's eight segments into vss, so the current into the
+mixers falls by about 17 dB while the input match, the bias and the baseband's DC stay as they are.
+The rows below are the project's own and come from the same CI run. The receiver's rows above
+describe the high setting.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | from |
+|---|---|---|---|---|---|---|
+| gain step, LNA current into the mixers, high over low setting (dB) | 15 to 21 dB | 17.11 | 16.76 | 16.72 | 17.37 | small-signal, extracted |
+| worst S11 in the low setting, 5.15 to 5.35 GHz (dB) | at most -8 dB | -22.9 | -20.9 | -19.6 | -16.0 | small-signal, extracted |
+| LNA noise figure in the low setting (dB) | reported | 13.4 | 14.9 | 14.0 | 12.2 | small-signal .noise, extracted |
+| conversion gain in the low setting (dB) |  | 12.2 | 11.8 | 10.9 | 12.2 | model, extracted blocks |
+| input P1dB in the low setting (dBm) | at least -16 dBm | -6.1 | -7.2 | -4.6 | -5.1 | model, extracted blocks |
+| in-band IIP3 per tone in the low setting (dBm) |  | 5.6 | 2.6 | 1.1 | 9.0 | model, extracted blocks |
+| receiver noise figure in the low setting, 5 MHz IF (dB) |  | 18.1 | 19.6 | 18.4 | 17.1 | model estimate, extracted blocks |
+| offset sigma while receiving in the low setting, worse channel (mV) |  | 3.64 | 3.01 | 2.16 | 4.26 | model, extracted blocks |
+| LNA current back within 2% after a change of setting (ns) | at most 20 ns | 7.5 | 11.2 | 13.5 | 5.6 | transistors, extracted |
+| mean output in the low setting while receiving, worse channel (mV) | at most 12 mV | 0.18 |  |  |  | transistors, extracted |
+| baseband settling after a change of setting, within 1 mV (ns) | at most 100 ns | 0.19 |  |  |  | transistors, extracted |
+| power-down current with low_gain high (uA) | at most 10 uA |  |  |  | 4.50 (85 C) | transistors, extracted |
+
+The setting bench trims with the LO parked, receives in the high setting, and changes to the low
+setting and back while the LO runs, 250 ns of LO in all. Each channel's mean over an LO period
+stays within 1 mV of its final mean from the first period after each edge. `make low-gain-samples`
+runs the same deck on the 16 mismatch samples at tt outside CI. On the schematic netlists of
+commit f368ccf, before the pass gates and the bias leg were strengthened, the worse channel in the
+low setting read 0.29 to 4.72 mV and every settling took one LO period.
+
+In the low setting the folded cascode cuts off on the troughs near 90 mV incident, where each
+segment's eighth of the signal reaches its eighth of the bias, as in the high setting. The gain
+has fallen only 0.1 dB there. The 1 dB point comes near 258 mV, -4.8 dBm, set mostly by the TIA's
+swing, which the step moves up by 17 dB (`make linearity`, low setting, schematic netlists of
+commit 70d058d, 1.6 CPU hours). Its third-order products grew at 2.2 to 2.7 dB/dB from 56 to
+160 mV per tone, so they give no intercept, and from the 56 mV level they put it between +0.9 and
++4.7 dBm. The second-order products read -46 to -64 dBc.
 
 ### Trim logic
 
@@ -214,33 +258,26 @@ opens and ready closes.
 
 The whole-circuit decks that run the trim logic in d_cosim set ngspice's trtol to 7 in place of
 the 1 that its XSPICE devices impose, after a comparison with and without it that each deck
-records. In the same run, with all six cells extracted, the chain deck took 740 to 819 s of ngspice
-analysis time per corner, the wake deck 33 to 67 s per run over its 84 runs, the receive deck 159
-to 226 s per sample, the agreement bench's conversion 496 to 565 s per corner, the model bench's
-block runs 290 to 391 s per corner and the drift deck 7 to 11 s. The whole of `.ci/run` took
-2,579 s of wall time and 16,187 s (270 CPU minutes) of user and system time, measured with
-/usr/bin/time over the run. Both miss their bounds, 30 minutes on 8 cores and 200 CPU minutes,
-which would let CI finish within 120 minutes on a 2-core machine. In the previous CI run, on
-commit 916b16e, the same measure gave 1,798 s and 204 CPU minutes. A second run of `.ci/run` in a fresh clone with
-an empty HOME, on commit c765800, which changes only how the model's large-signal stages take the
-mixers' conversion, also ended SIGNOFF PASS on all seven configurations, in 2,128 s of wall time and
-13,017 s (217 CPU minutes), still above both bounds. The figures of this README come from the
-first run.
+records. The receiver's configuration factors its matrices with ngspice's klu solver, which took
+38 to 45 % off the whole-receiver decks at tt with the same figures. The decks whose operating
+point falls back to a transient at some corner (S-parameters, gain step, edges and stability), and
+those with a noise analysis, select the sparse solver. In the CI run of commit 86691e5 the chain
+deck took 493 to 512 s of ngspice analysis time per corner, the wake deck 17 to 31 s per run over
+its 84 runs, the receive deck 87 to 115 s per sample, the agreement bench's conversion 326 to 359
+s per corner, the setting deck 253 s and the edges deck about 40 s per corner. The model bench's
+block runs took 89 to 292 s per corner and the receiving bench's 271 to 435 s. Both are longest at
+ss_cold, where the operating points of the rf and baseband blocks fall back to a transient.
 
-The receive deck now reads its mean over 20 ns in place of 50 ns, which moved no sample's mean by
-more than 0.022 mV and cut its time points by about a third, and the comparator's offset search
-strobes from 200 ns in place of 300 ns, with the same thresholds. The model bench's new block
-runs (the mixers' 16 offset samples and the two large-signal stages) added about 200 s per corner,
-and the planted feedback-resistor fault runs the whole model bench again at every corner, 642 s
-of wall time at the end of the run. The largest part of the rise is in decks that did not change:
-the wake deck took 3,680 s in all against about 2,450 s before, and the chain 3,133 s against
-2,500 s, on the same circuit and netlists. The wake deck's run at tt without mismatch took 27.5 s
-alone on the otherwise idle machine against 40.8 s in the CI run (signoff sim, outside CI, commit
-bf49155), so on this machine a fully loaded run costs each process about half as much CPU time
-again.
-The largest items are the wake deck (61 CPU minutes), the chain (52), the receive deck (49), the
-agreement bench (35) and the comparator's offset searches (about 32). The bounds stay open as an
-entry of `signoff/pending`.
+The whole of `.ci/run` took 2,332 s of wall time and 13,691 s (228 CPU minutes) of user and
+system time, measured with /usr/bin/time over the run. Both miss their bounds, 30 minutes on 8
+cores and 200 CPU minutes, which would let CI finish within 120 minutes on a 2-core machine. The
+CI run of commit bad3418, before the low-gain setting, took 2,006 s and 190 CPU minutes, after klu
+took about a third off the whole-receiver decks. The low-gain setting added the setting, edges and
+gain-step benches, a second pass of the S-parameter and noise decks, the model's low-setting block
+runs and a fourth planted fault, and its LNA made every whole-receiver deck slower (the chain 493
+to 512 s per corner against 463 s on average before it). The wake deck now ends at 2.2 us. The model bench
+was split so that the planted feedback-resistor fault repeats only the parked block runs, and
+the fault phase took 420 s against 620 s. The bounds stay open as an entry of `signoff/pending`.
 
 ![wake-up and trim at tt](doc/wake_tt.png)
 
@@ -274,7 +311,7 @@ of commit 8af23e8) to 0.77 to 0.99 LSB with the same layout.
 | cell | area (um2) | wiring capacitance (fF) | row | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|---|
 | bias | 12,575 | 419 | start-up to 2%, at most 300 ns | 106 | 131 | 137 | 84.8 | 88.5 |
-| lna | 19,756 | 595 | noise figure with coils and mixer load, at most 5 dB | 2.94 | 3.90 | 3.32 | 2.25 | 3.11 |
+| lna | 21,527 | 1,493 | noise figure with coils and mixer load, at most 5 dB | 2.99 | 3.97 | 3.38 | 2.29 | 3.16 |
 | mixer | 503 | 149 | switch on-resistance, LO high, at most 80 ohm | 33.9 | 58.4 | 64.6 | 22.9 | 38.0 |
 | tia | 35,146 | 1,505 | loop margin, at least 45 deg | 65.3 | 64.3 | 61.7 | 65.1 | 62.1 |
 | dac | 4,755 | 358 | smallest step, at least 0.5 LSB, 16 samples | 0.77 | 0.77 | 0.79 | 0.79 | 0.78 |
@@ -282,7 +319,7 @@ of commit 8af23e8) to 0.77 to 0.99 LSB with the same layout.
 | comparator | | | offset without mismatch, at most 0.5 mV | 0.125 | 0.125 | 0.125 | 0.125 | 0.125 |
 
 The wiring capacitance is signoff's sum over the extracted cell. The receiver holds one bias, one
-LNA core and two each of the mixer, TIA, DAC and comparator, 125,807 um2 of drawn cells in all
+LNA core and two each of the mixer, TIA, DAC and comparator, 127,578 um2 of drawn cells in all
 before they are assembled. The LNA core's two halves are mirrored about its axis, each input
 device in 32 fingers of 4 um with its gate fed from the outer side and its source strapped wide
 to the degeneration pin on TopMetal1, and its cascode of 48 fingers beside it. In the cascode the
@@ -347,6 +384,8 @@ make test     # the whole of CI: install, build, pytest, signoff run on every co
 make crossings  # each block's shortest bench at the crossings of the specification's ranges
 make plots    # the datasheet's curves, layouts and table from the last signoff run
 make channel-header  # the logic's channel model from the model bench at tt
+make linearity  # the large-signal runs of both settings at tt, outside CI
+make low-gain-samples  # the change of setting on the 16 mismatch samples at tt, outside CI
 ```
 
 The build places and routes the trim logic through the kit's stock flow, which takes about a

@@ -442,7 +442,7 @@ devices of the gate are barely on at ss_cold, so the last 200 mV of the line dra
 LNA's current into the mixers took 38.7 ns at ss_cold and 27.7 ns at ss_hot to come within 2% of
 its final amplitude (edges bench, schematic). The transmission gates are now 16 um and 32 um wide
 and the diode carries 210 uA, 200 uA of it from a leg mirrored from the input pair's bias. The
-edges bench gives 13.5 ns at ss_cold on the extracted LNA.
+edges bench gives 13.5 ns at ss_cold on the extracted LNA in the CI run of commit 86691e5.
 
 Drain to fold capacitance in the first drawn cascode
 ----------------------------------------------------
@@ -452,7 +452,8 @@ against 18.0 dB on the schematic. Its drain and fold strips ran side by side for
 height and put 52.7 fF between drain and fold on each side, which in the low setting bypasses the
 dump fingers and carries signal past them. The dump track now lies below the fold track, the fold
 strips end short of the drain track and the cascode's vias cover only the bottom quarter of each
-strip. That leaves 29 fF, and the step is 16.8 to 17.4 dB over the corners on the extracted LNA.
+strip. That leaves 29 fF, and the step is 16.7 to 17.4 dB over the corners on the extracted LNA
+in the CI run of commit 86691e5.
 
 Operating point of the low setting with klu
 -------------------------------------------

@@ -46,7 +46,8 @@ Pins
      - 10 MHz calibration clock
    * - en
      - input
-     - high to receive, low powers every block down and resets the trim
+     - high to receive, low powers every block down and resets the trim. It must rise only once
+       vdd is within 1.08 to 1.32 V
    * - low_gain
      - input
      - high selects the low-gain setting, with about 17 dB less gain. It is asynchronous and may
@@ -378,6 +379,12 @@ Ready rises 13 cycles after the first clock edge with en high, so within 1.4 us 
 Once ready is high the clock gate of the trim logic closes, the comparators power down and the
 codes hold until en falls. en low powers every block down and resets the logic at once, and
 bias_ok low after a supply dip resets the logic too.
+
+bias_ok senses the reference's current and not the supply level. With en high through a slow
+supply ramp the search can finish before vdd reaches 1.08 V, where the TIAs and comparators do not
+yet work. A 10 us ramp from 0 V fails this way, with the codes at full scale and an offset that
+stays until en is cycled. This is why en rises only once vdd is in its range, or is taken low and
+high again after that.
 
 The LO must stay parked, with all four phases at vdd/2, from the rising edge of en until ready is
 high. The search measures each channel's offset at the TIA's parked noise gain. An LO that starts

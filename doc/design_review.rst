@@ -47,7 +47,7 @@ the README names.
        Unused sequencer states return to idle.
      - The Icarus case power_up, with every flop and both gate latches randomised at time zero.
        The ramp bench at ss_cold.
-     - power_up passes all its checks. The ramp bench meets its rows in CI: ready 1.00 us after the end of the ramp, residual 0.013 mV.
+     - power_up passes all its checks. The ramp bench meets its rows in CI: ready 1.00 us after the end of its 1 us ramp, residual 0.013 mV.
    * - R3
      - An en pulse of 60 ns between two clk edges restarts the bias but not the search, and the
        code can end 14 LSB off.

@@ -68,9 +68,9 @@ the logic's buffers in those decks are schematics, and every other row of the re
 | TIA common-mode phase margin (deg) | at least 45 deg | 69.2 | 70.7 | 72.9 | 65.5 | small-signal, extracted |
 | baseband bandwidth into 2 pF (MHz) | at least 10 MHz | 25.0 | 20.0 | 20.7 | 31.6 | small-signal, extracted |
 | bias start-up to 2% (ns) | at most 300 ns | 107 | 131 | 137 | 85.9 | transistors, extracted |
-| ready after a supply ramp with en high (us) | at most 2 us |  |  | 1.00 |  | transistors, extracted |
-| residual offset after that ramp (mV) | at most 12 mV |  |  | 0.013 |  | transistors, extracted |
-| output common mode after that ramp (V) | 0.3 to 0.4 V |  |  | 0.347 |  | transistors, extracted |
+| ready after a 1 us supply ramp from 0 V with en high, from the ramp's end (us) | at most 2 us |  |  | 1.00 |  | transistors, extracted |
+| residual offset after that 1 us ramp (mV) | at most 12 mV |  |  | 0.013 |  | transistors, extracted |
+| output common mode after that 1 us ramp (V) | 0.3 to 0.4 V |  |  | 0.347 |  | transistors, extracted |
 
 Without mismatch, the offset before trim is the systematic one of the DAC's mid-scale code and
 the drawn cells, and the search leaves at most half a DAC step plus the drawn comparator's own
@@ -83,11 +83,11 @@ and drift benches' own.
 | ss_hot, ss_cold and ff_cold | 0.34 to 6.01 | 1.29 |
 | ff_hot | 0.31 to 5.45 | 1.29 |
 
-At tt the offset before trim of the 16 samples is 1.9 to 6.4 mV, and the final codes lie 30 or 31
-LSB from the ends of the range. After a supply ramp at ff_hot the output common mode is 0.318 V,
-against the project's row of at least 0.3 V. Between the times of the first and the last decision
-the output at a fixed mid-scale code moves by at most 0.0007 mV over the 16 samples at ss_cold and
-ff_cold (drift bench, row of at most 1 mV).
+At tt the offset before trim of the 16 samples is 1.04 to 8.25 mV, and the final codes lie 30 or 31
+LSB from the ends of the range. After the same 1 us supply ramp at ff_hot the output common mode is
+0.318 V, against the project's row of at least 0.3 V. Between the times of the first and the last
+decision the output at a fixed mid-scale code moves by at most 0.0007 mV over the 16 samples at
+ss_cold and ff_cold (drift bench, row of at most 1 mV).
 
 ### Offset while receiving
 

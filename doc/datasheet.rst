@@ -47,7 +47,7 @@ Pins
    * - en
      - input
      - high to receive, low powers every block down and resets the trim. It must rise only once
-       vdd is within 1.08 to 1.32 V
+       vdd is within its range
    * - low_gain
      - input
      - high selects the low-gain setting, with about 17 dB less gain. It is asynchronous and may

@@ -277,7 +277,9 @@ gain-step benches, a second pass of the S-parameter and noise decks, the model's
 runs and a fourth planted fault, and its LNA made every whole-receiver deck slower (the chain 493
 to 512 s per corner against 463 s on average before it). The wake deck now ends at 2.2 us. The model bench
 was split so that the planted feedback-resistor fault repeats only the parked block runs, and
-the fault phase took 420 s against 620 s. The bounds stay open as an entry of `signoff/pending`.
+the fault phase took 420 s against 620 s. The CI run of commit 9765017, which changed only
+documents, took 2,171 s of wall time and 12,423 s (207 CPU minutes), so both bounds are still
+missed. They stay open as an entry of `signoff/pending`.
 
 ![wake-up and trim at tt](doc/wake_tt.png)
 
